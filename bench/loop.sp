@@ -1,0 +1,58 @@
+* isle-drive loop bench: the unity-gain loop's return ratio into 2 pF
+* The loop is broken between OUT and FB by Middlebrook's double injection
+* (a series voltage and a shunt current, each in its own ac run), at
+* INP = 0.15, 0.225 and 0.3 V. Each point writes its operating point
+* (loop_op_N.raw: headroom, gm1, Cc) and its two ac runs (loop_v_N.raw,
+* loop_i_N.raw); `python3 -m measure loop` prints ugf_mhz and pm_deg for
+* each point, gm1/(2 pi Cc) and the headroom margins.
+
+vdd  vdd 0 {vdd}
+* EN held high, through 1 kOhm (rppd, 1.00 kOhm typical).
+ven  enx 0 {vdd}
+xren enx en 0 rppd w=1u l=3.62u b=0
+* INP from the source, through 1 kOhm.
+vinp inpx 0 0.225
+xrin inpx inp 0 rppd w=1u l=3.62u b=0
+xdut vdd 0 en inp fb out isle_drive
+* The ADC's 2 pF sampling capacitor, an on-chip MIM.
+xcl  out 0 cap_cmim w=36.5u l=36.5u
+
+* Return-ratio probe: Tv = -v(pa)/v(pb) with vinj on, Ti = -i(vm1)/i(vm2)
+* with iinj on; T = (Tv Ti - 1)/(Tv + Ti + 2).
+vm1  out pa dc 0
+vinj pb pa dc 0 ac 0
+vm2  pb fb dc 0
+iinj 0 pb dc 0 ac 0
+
+.control
+let point = 1
+foreach inp 0.15 0.225 0.3
+  alter vinp dc = $inp
+  op
+  let vds_tail = v(vdd) - v(xdut.cs)
+  let vds_m1 = v(xdut.cs) - v(xdut.x)
+  let vds_m2 = v(xdut.cs) - v(xdut.m)
+  let vds_m4 = v(xdut.x) - 0
+  let vds_m6 = v(out) - 0
+  let vdss_tail = @n.xdut.xs1.xmt.nsg13_lv_pmos[vdss]
+  let vdss_m1 = @n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]
+  let vdss_m2 = @n.xdut.xs1.xm2.nsg13_lv_pmos[vdss]
+  let vdss_m4 = @n.xdut.xs1.xm4.nsg13_lv_nmos[vdss]
+  let vdss_m6 = @n.xdut.xs2.xm6.nsg13_lv_nmos[vdss]
+  let gm1 = @n.xdut.xs1.xm1.nsg13_lv_pmos[gm]
+  let cc = @c.xdut.xcomp.xcc.c1[capacitance]
+  let inp_v = $inp
+  write loop_op_{$&point}.raw vds_tail vds_m1 vds_m2 vds_m4 vds_m6 vdss_tail vdss_m1 vdss_m2 vdss_m4 vdss_m6 gm1 cc inp_v
+  alter vinj ac = 1
+  alter iinj ac = 0
+  ac dec 40 10k 2g
+  write loop_v_{$&point}.raw v(pa) v(pb) i(vm1) i(vm2)
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 40 10k 2g
+  write loop_i_{$&point}.raw v(pa) v(pb) i(vm1) i(vm2)
+  alter iinj ac = 0
+  let point = point + 1
+end
+.endc
+.end

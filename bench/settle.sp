@@ -1,0 +1,27 @@
+* isle-drive settle bench: 0.1% settling of 0.15 V steps, rising and falling
+* The buffer wakes from sleep (EN up at 50 ns), settles at INP = 0.15 V, then
+* INP steps to 0.3 V at 1.2 us and back to 0.15 V at 1.8 us (1 ns edges,
+* through 1 kOhm), into 2 pF. `python3 -m measure settle` counts each edge
+* from the source edge's midpoint to the last exit of +-150 uV (0.1% of the
+* step) around the final value: rise_ns, fall_ns; it also prints the PB
+* excursion after each edge and the headroom margins at each level.
+
+vdd  vdd 0 {vdd}
+ven  enx 0 pwl(0 0 50n 0 51n {vdd})
+xren enx en 0 rppd w=1u l=3.62u b=0
+vinp inpx 0 pwl(0 0.15 1.2u 0.15 1.201u 0.3 1.8u 0.3 1.801u 0.15)
+xrin inpx inp 0 rppd w=1u l=3.62u b=0
+* Unity gain: FB is tied to OUT at the load.
+xdut vdd 0 en inp out out isle_drive
+xcl  out 0 cap_cmim w=36.5u l=36.5u
+
+.save v(inpx) v(out) v(xdut.pb) v(vdd) v(xdut.cs) v(xdut.x) v(xdut.m)
+.save @n.xdut.xs1.xmt.nsg13_lv_pmos[vdss] @n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]
+.save @n.xdut.xs1.xm2.nsg13_lv_pmos[vdss] @n.xdut.xs1.xm4.nsg13_lv_nmos[vdss]
+.save @n.xdut.xs2.xm6.nsg13_lv_nmos[vdss]
+.tran 0.1n 2.4u
+.control
+run
+write settle.raw
+.endc
+.end

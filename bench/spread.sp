@@ -1,0 +1,42 @@
+* isle-drive spread bench: loop crossing over 0, 27, 55 and 85 C
+* At the corner's process, supply and passives, the loop bench's return
+* ratio (Middlebrook's double injection between OUT and FB, into 2 pF) at
+* each temperature, at INP = 0.15, 0.225 and 0.3 V. Writes
+* spread_v_T_N.raw and spread_i_T_N.raw (T: 1 to 4 for 0, 27, 55, 85 C;
+* N: the input point); `python3 -m measure spread` prints the crossing of
+* each and ugf_spread_pct = (max - min)/min over temperature at each input.
+
+vdd  vdd 0 {vdd}
+ven  enx 0 {vdd}
+xren enx en 0 rppd w=1u l=3.62u b=0
+vinp inpx 0 0.3
+xrin inpx inp 0 rppd w=1u l=3.62u b=0
+xdut vdd 0 en inp fb out isle_drive
+xcl  out 0 cap_cmim w=36.5u l=36.5u
+vm1  out pa dc 0
+vinj pb pa dc 0 ac 0
+vm2  pb fb dc 0
+iinj 0 pb dc 0 ac 0
+
+.control
+let ti = 1
+foreach celsius 0 27 55 85
+  option temp=$celsius
+  let point = 1
+  foreach inp 0.15 0.225 0.3
+    alter vinp dc = $inp
+    alter vinj ac = 1
+    alter iinj ac = 0
+    ac dec 40 10k 2g
+    write spread_v_{$&ti}_{$&point}.raw v(pa) v(pb) i(vm1) i(vm2)
+    alter vinj ac = 0
+    alter iinj ac = 1
+    ac dec 40 10k 2g
+    write spread_i_{$&ti}_{$&point}.raw v(pa) v(pb) i(vm1) i(vm2)
+    alter iinj ac = 0
+    let point = point + 1
+  end
+  let ti = ti + 1
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* isle-drive transistor summary: every device at the settled end of a transient
+* The buffer wakes (EN up at 50 ns) at INP = 0.225 V and runs to 2 us; then
+* each device's Id, gm, gds, Vgs, Vds and Vdsat (the PSP model's vdss) at
+* that last instant are printed. tools/transistors.py turns the log into
+* docs/transistors.md (make summary). Taken from a transient, not from an
+* operating point, which can fall back silently.
+
+vdd  vdd 0 {vdd}
+ven  enx 0 pwl(0 0 50n 0 51n {vdd})
+xren enx en 0 rppd w=1u l=3.62u b=0
+vinp inpx 0 0.225
+xrin inpx inp 0 rppd w=1u l=3.62u b=0
+* Unity gain: FB is tied to OUT at the load.
+xdut vdd 0 en inp out out isle_drive
+xcl  out 0 cap_cmim w=36.5u l=36.5u
+
+.save v(out) v(inpx)
+.tran 0.2n 2u
+.control
+run
+foreach dev xs1.xmt xs1.xm1 xs1.xm2 xs2.xm7 xbias.xmb1 xbias.xmb2a xbias.xmb2b xbias.xmb2c xbias.xmb2d xbias.xmcb xbias.xmpb xbias.xmsp xbias.xmcp xpd.xpi xpd.xpb
+  print @n.xdut.{$dev}.nsg13_lv_pmos[ids]
+  print @n.xdut.{$dev}.nsg13_lv_pmos[gm]
+  print @n.xdut.{$dev}.nsg13_lv_pmos[gds]
+  print @n.xdut.{$dev}.nsg13_lv_pmos[vgs]
+  print @n.xdut.{$dev}.nsg13_lv_pmos[vds]
+  print @n.xdut.{$dev}.nsg13_lv_pmos[vdss]
+end
+foreach dev xs1.xm3 xs1.xm4 xs2.xm6 xbias.xmc1 xbias.xmn1 xbias.xmn2 xbias.xmcd1 xbias.xmcd2 xbias.xmn3 xbias.xmc3 xbias.xmsn xbias.xmsh xbias.xms xbias.xmcn xpd.xni xpd.xnx xpd.xno
+  print @n.xdut.{$dev}.nsg13_lv_nmos[ids]
+  print @n.xdut.{$dev}.nsg13_lv_nmos[gm]
+  print @n.xdut.{$dev}.nsg13_lv_nmos[gds]
+  print @n.xdut.{$dev}.nsg13_lv_nmos[vgs]
+  print @n.xdut.{$dev}.nsg13_lv_nmos[vds]
+  print @n.xdut.{$dev}.nsg13_lv_nmos[vdss]
+end
+.endc
+.end

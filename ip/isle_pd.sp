@@ -1,0 +1,21 @@
+* isle_pd: the power-down network on the EN pin.
+* Ports: VDD VSS EN ENB PB X OUT
+*   EN   high = on; ENB its complement, made here, for isle_bias
+*   PB   clamped to VDD in sleep (tail and stage-2 source off)
+*   X    clamped to VSS in sleep (M6 off; Cc's X-side plate at VSS through Rz)
+*   OUT  pulled to VSS in sleep (Cc's other plate, and the load, at VSS)
+* Cc is kept precharged at a defined charge (both plates at VSS), with no
+* switch in the Miller branch. With EN high every clamp is off and the
+* network draws no static current; with EN low only leakage flows.
+.subckt isle_pd VDD VSS EN ENB PB X OUT
+* EN inverter: minimum-length, about 2:1 P:N for a centred threshold.
+xpi  ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+xni  ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* PB clamp: pulls the PB line (about 4 pF of gates) to VDD in sleep.
+xpb  PB  EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+* X clamp: holds M6's gate and Cc's X-side plate (through Rz) at VSS.
+xnx  X   ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* OUT pull-down: modest, about 1 kOhm, empties 2 pF in a few ns; in sleep the
+* input may still be present, and nothing drives OUT but this.
+xno  OUT ENB VSS VSS sg13_lv_nmos w=4u l=0.13u
+.ends isle_pd

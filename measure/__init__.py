@@ -1,0 +1,1 @@
+"""Measurements on ngspice raw files: reading them (raw) and the figures taken from them (figures)."""

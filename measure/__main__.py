@@ -1,0 +1,211 @@
+"""The benches' posts: `python3 -m measure BENCH`.
+
+Each reads the raw files that bench/BENCH.sp wrote in $SIGNOFF_DIR and prints
+its figures as `name = number`, which signoff reads. Anything it cannot read
+or measure raises, so the run fails and no figure is printed for it.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures, raw
+
+# The return ratio's inputs points, in the order the ac benches step them.
+POINTS = (0.15, 0.225, 0.3)
+# The spread bench's temperatures, in its order.
+TEMPS = (0, 27, 55, 85)
+
+# Headroom, Vds - Vdsat (the PSP model's vdss), of the devices in the budgets'
+# headroom rules: (name, higher node, lower node, vdss name in a transient's
+# .save). The op raw files hold vds_NAME and vdss_NAME of the same devices.
+MARGINS = (
+    ("tail", "vdd", "xdut.cs", "@n.xdut.xs1.xmt.nsg13_lv_pmos[vdss]"),
+    ("m1", "xdut.cs", "xdut.x", "@n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]"),
+    ("m2", "xdut.cs", "xdut.m", "@n.xdut.xs1.xm2.nsg13_lv_pmos[vdss]"),
+    ("m4", "xdut.x", None, "@n.xdut.xs1.xm4.nsg13_lv_nmos[vdss]"),
+    ("m6", "out", None, "@n.xdut.xs2.xm6.nsg13_lv_nmos[vdss]"),
+)
+# What each is, for the log.
+DEVICES = {"tail": "tail", "m1": "pair, X side", "m2": "pair, FB side", "m4": "mirror, X side", "m6": "M6"}
+
+
+def here():
+    """The run folder that the bench wrote in."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("measure: SIGNOFF_DIR is not set, so there is no run to measure")
+    return Path(folder)
+
+
+def say(name, value):
+    if not math.isfinite(value):
+        raise figures.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def margins(at, label, transient=False):
+    """Print the headroom margins in mV; `at(name)` gives a vector's value."""
+    for name, high, low, tran_name in MARGINS:
+        if transient:
+            margin = at(f"v({high})") - (at(f"v({low})") if low else 0.0) - at(tran_name)
+        else:
+            margin = at(f"vds_{name}") - at(f"vdss_{name}")
+        print(f"{label}, {DEVICES[name]}: Vds - Vdsat = {1000 * margin:.1f} mV")
+
+
+def op_reader(data):
+    return lambda name: float(np.real(raw.vec(data, name))[0])
+
+
+def loop_gain(v_run, i_run):
+    """(frequency, T) from the voltage- and current-injection runs."""
+    freq = np.real(raw.vec(v_run, "frequency"))
+    if not np.array_equal(freq, np.real(raw.vec(i_run, "frequency"))):
+        raise figures.MeasureError("the two injection runs have different frequencies")
+    tv = -raw.vec(v_run, "v(pa)") / raw.vec(v_run, "v(pb)")
+    ti = -raw.vec(i_run, "i(vm1)") / raw.vec(i_run, "i(vm2)")
+    return freq, figures.return_ratio(tv, ti)
+
+
+def loop(folder):
+    for n, inp in enumerate(POINTS, 1):
+        op = raw.read(folder / f"loop_op_{n}.raw")
+        at = op_reader(op)
+        f_c, pm = figures.crossing(*loop_gain(raw.read(folder / f"loop_v_{n}.raw"),
+                                              raw.read(folder / f"loop_i_{n}.raw")))
+        print(f"INP = {inp} V point {n}:")
+        say("ugf_mhz", f_c / 1e6)
+        say("pm_deg", pm)
+        # F3: the crossing beside gm1/(2 pi Cc), both at this operating point.
+        say("gm1_2pi_cc_mhz", at("gm1") / (2 * math.pi * at("cc")) / 1e6)
+        margins(at, f"INP {inp} V")
+
+
+def spread(folder):
+    for n, inp in enumerate(POINTS, 1):
+        crossings = []
+        for k, celsius in enumerate(TEMPS, 1):
+            f_c, _ = figures.crossing(*loop_gain(raw.read(folder / f"spread_v_{k}_{n}.raw"),
+                                                 raw.read(folder / f"spread_i_{k}_{n}.raw")))
+            print(f"INP {inp} V, {celsius} C: crossing {f_c / 1e6:.3f} MHz")
+            crossings.append(f_c)
+        say("ugf_spread_pct", figures.spread_pct(crossings))
+
+
+def noise(folder):
+    for n, inp in enumerate(POINTS, 1):
+        spectra = raw.read(folder / f"noise_{n}.raw")
+        density = figures.spot(raw.vec(spectra, "frequency"), raw.vec(spectra, "inoise_spectrum"), 1e5)
+        print(f"INP = {inp} V point {n}:")
+        say("vn_nv", density * 1e9)
+        margins(op_reader(raw.read(folder / f"noise_op_{n}.raw")), f"INP {inp} V")
+
+
+def psrr(folder):
+    for n, inp in enumerate((0.15, 0.3), 1):
+        data = raw.read(folder / f"psrr_{n}.raw")
+        gain = np.abs(raw.vec(data, "v(out)") / raw.vec(data, "v(vdd)"))
+        print(f"INP = {inp} V point {n}:")
+        say("psrr_db", -20 * math.log10(figures.spot(raw.vec(data, "frequency"), gain, 1e6)))
+
+
+def transient(folder, name):
+    data = raw.read(folder / f"{name}.raw")
+    t = raw.vec(data, "time")
+    return data, t, lambda vector, when: figures.final_value(t, np.real(raw.vec(data, vector)), when)
+
+
+def settle(folder):
+    data, t, at = transient(folder, "settle")
+    out, pb = raw.vec(data, "v(out)"), raw.vec(data, "v(xdut.pb)")
+    band = 0.001 * 0.15  # 0.1 % of the 0.15 V step
+    for edge, start, end in (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6)):
+        mid = start + 0.5e-9  # the source edge's midpoint (1 ns edges)
+        say(f"{edge}_ns", figures.settling(t, out, mid, end, band) * 1e9)
+        window = (t >= start) & (t <= end)
+        kick = np.max(np.abs(pb[window] - at("v(xdut.pb)", start)))
+        print(f"PB excursion after the {edge}: {kick * 1e3:.3f} mV")
+    for inp, when in ((0.15, 1.2e-6), (0.3, 1.8e-6)):
+        margins(lambda vector, when=when: at(vector, when), f"INP {inp} V", transient=True)
+
+
+def started(t, out, target, start):
+    """The time from `start` to the last exit of +-0.1 % of the output's final
+    value; a run whose output ends more than 10 mV from `target` (the input)
+    never did its job, and gives the whole window, with a note."""
+    final = figures.final_value(t, out, t[-1])
+    if abs(final - target) > 0.01:
+        print(f"not settled within the run: OUT {final:.4f} V against INP {target:.4f} V at its end")
+        return t[-1] - start
+    return figures.settling(t, out, start, t[-1], 0.001 * abs(final))
+
+
+def wake(folder):
+    data, t, at = transient(folder, "wake")
+    out = np.real(raw.vec(data, "v(out)"))
+    say("wake_ns", started(t, out, at("v(inpx)", t[-1]), 3.0005e-6) * 1e9)
+
+
+def average(t, i, start, end):
+    window = (t >= start) & (t <= end)
+    if np.count_nonzero(window) < 10:
+        raise figures.MeasureError(f"fewer than 10 samples in [{start:g}, {end:g}]")
+    return np.trapezoid(i[window], t[window]) / (t[window][-1] - t[window][0])
+
+
+def supply(folder):
+    data, t, _ = transient(folder, "supply")
+    drawn = -raw.vec(data, "i(vdd)")  # the source's current flows out of its + node
+    say("idd_on_ua", average(t, drawn, 1.5e-6, 2.0e-6) * 1e6)
+    say("idd_off_ua", average(t, drawn, 4.0e-6, 5.0e-6) * 1e6)
+
+
+# The function bench's checkpoints, in seconds: the end of each enabled
+# segment (just before the next event) and of each sleep.
+TRACKED = (1.2e-6, 1.6e-6, 2.0e-6, 2.4e-6, 5.4e-6, 8.0e-6, 9.4e-6)
+ASLEEP = (4.4e-6, 7.0e-6)
+
+
+def function(folder):
+    _, t, at = transient(folder, "function")
+    errors = []
+    for when in TRACKED:
+        when = min(when - 1e-9, t[-1])
+        errors.append(abs(at("v(out)", when) - at("v(inpx)", when)))
+        print(f"at {when * 1e6:.3f} us: INP {at('v(inpx)', when):.4f} V, OUT {at('v(out)', when):.4f} V")
+    say("track_err_mv", max(errors) * 1e3)
+    say("sleep_out_mv", max(abs(at("v(out)", when - 1e-9)) for when in ASLEEP) * 1e3)
+
+
+def startup(folder):
+    data, t, at = transient(folder, "startup")
+    out = np.real(raw.vec(data, "v(out)"))
+    say("start_ns", started(t, out, at("v(inpx)", t[-1]), 0.0) * 1e9)
+    kick = abs(at("i(@n.xdut.xbias.xms.nsg13_lv_nmos[ids])", 2e-6))
+    branch = abs(at("i(@n.xdut.xbias.xmb1.nsg13_lv_pmos[ids])", 2e-6))
+    if branch <= 0:
+        raise figures.MeasureError("the beta multiplier carries no current at 2 us")
+    say("kick_pct", 100 * kick / branch)
+
+
+def offset(folder):
+    data, t, _ = transient(folder, "offset")
+    error = raw.vec(data, "v(out)") - raw.vec(data, "v(inpx)")
+    say("offset_mv", average(t, error, 1.4e-6, 1.5e-6) * 1e3)
+
+
+POSTS = {f.__name__: f for f in (loop, spread, noise, psrr, settle, wake, supply, function, startup, offset)}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in POSTS:
+        raise SystemExit(f"usage: python3 -m measure {{{'|'.join(POSTS)}}}")
+    POSTS[argv[0]](here())
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
