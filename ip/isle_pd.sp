@@ -11,7 +11,7 @@
 * EN inverter: minimum-length, about 2:1 P:N for a centred threshold.
 xpi  ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xni  ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* PB clamp: pulls the PB line (about 4 pF of gates) to VDD in sleep.
+* PB clamp: pulls the PB line (about 3 pF of gates) to VDD in sleep.
 xpb  PB  EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 * X clamp: holds M6's gate and Cc's X-side plate (through Rz) at VSS.
 xnx  X   ENB VSS VSS sg13_lv_nmos w=2u l=0.13u

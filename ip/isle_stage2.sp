@@ -4,10 +4,11 @@
 *   X    stage 1's output, M6's gate
 *   OUT  the buffer's output, into 2 pF
 .subckt isle_stage2 VDD VSS PB X OUT
-* Current source: 14 x the PB diode (W = 20u ng = 4 at 12.5 uA), 175 uA;
+* Current source: 14 x the PB diode (W = 20u ng = 4 at 12.4 uA), 180 uA;
 * the same 5 um finger and L = 1 um as the diode, so it mirrors it.
 xm7  OUT PB VDD VDD sg13_lv_pmos w=280u l=1u ng=56
-* M6: 175 uA at gm/Id about 17, gm6 about 3 mS, which sets p2 near gm6/CL.
+* M6: 180 uA at gm/Id about 23, gm6 about 4 mS (summary bench, tt), which
+* sets p2 near gm6/CL.
 * Wide and short (18 fingers of 10 um, L = 0.3 um) for a low current density:
 * its Vdsat stays near the PSP model's floor (about 0.12 V), so with OUT at
 * 0.15 V it stays at the edge of saturation when hot, and X (= Vgs6) low

@@ -92,6 +92,7 @@ def spread(folder):
             f_c, _ = figures.crossing(*loop_gain(raw.read(folder / f"spread_v_{k}_{n}.raw"),
                                                  raw.read(folder / f"spread_i_{k}_{n}.raw")))
             print(f"INP {inp} V, {celsius} C: crossing {f_c / 1e6:.3f} MHz")
+            margins(op_reader(raw.read(folder / f"spread_{k}_op_{n}.raw")), f"INP {inp} V, {celsius} C")
             crossings.append(f_c)
         say("ugf_spread_pct", figures.spread_pct(crossings))
 
@@ -111,6 +112,7 @@ def psrr(folder):
         gain = np.abs(raw.vec(data, "v(out)") / raw.vec(data, "v(vdd)"))
         print(f"INP = {inp} V point {n}:")
         say("psrr_db", -20 * math.log10(figures.spot(raw.vec(data, "frequency"), gain, 1e6)))
+        margins(op_reader(raw.read(folder / f"psrr_op_{n}.raw")), f"INP {inp} V")
 
 
 def transient(folder, name):
@@ -177,6 +179,7 @@ def function(folder):
         when = min(when - 1e-9, t[-1])
         errors.append(abs(at("v(out)", when) - at("v(inpx)", when)))
         print(f"at {when * 1e6:.3f} us: INP {at('v(inpx)', when):.4f} V, OUT {at('v(out)', when):.4f} V")
+        margins(lambda vector, when=when: at(vector, when), f"at {when * 1e6:.3f} us", transient=True)
     say("track_err_mv", max(errors) * 1e3)
     say("sleep_out_mv", max(abs(at("v(out)", when - 1e-9)) for when in ASLEEP) * 1e3)
 
