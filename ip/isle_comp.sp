@@ -7,8 +7,8 @@
 * corner was closed): a larger Rz raised the phase margin but made the
 * crossing lean on the zero, whose place follows 1/gm6 and Rz's own
 * temperature coefficient, and widened the crossing's temperature spread at
-* ff_hot (1.46 kOhm: 8.0 %, 1.2 kOhm: 7.2 %); a smaller Cc won back the
-* crossing at ss_hot.
+* ff_hot (with M6 at 180u/0.3u: 1.46 kOhm and 1.22 pF gave 7.7 %, 1.2 kOhm
+* and 1.10 pF give 7.2 %); the smaller Cc won back the crossing at ss_hot.
 .subckt isle_comp X OUT VSS
 * Rz: about 1.2 kOhm, 2 um wide: 4.5 squares of 260 ohm/sq plus the heads.
 * Its body (bn) is the substrate.

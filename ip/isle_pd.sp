@@ -8,14 +8,16 @@
 * switch in the Miller branch. With EN high every clamp is off and the
 * network draws no static current; with EN low only leakage flows.
 .subckt isle_pd VDD VSS EN ENB PB X OUT
-* EN inverter: minimum-length, about 2:1 P:N for a centred threshold.
+* EN inverter: minimum length, 2:1 P:N: its threshold is 0.62 V on 1.2 V at
+* tt (a dc sweep of this block alone).
 xpi  ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xni  ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * PB clamp: pulls the PB line (about 3 pF of gates) to VDD in sleep.
 xpb  PB  EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 * X clamp: holds M6's gate and Cc's X-side plate (through Rz) at VSS.
 xnx  X   ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
-* OUT pull-down: modest, about 1 kOhm, empties 2 pF in a few ns; in sleep the
+* OUT pull-down: modest, 190 ohm at 0.15 V (dc, tt), takes OUT from 0.25 V to
+* under 1 mV in 3.2 ns after EN falls (function bench, tt); in sleep the
 * input may still be present, and nothing drives OUT but this.
 xno  OUT ENB VSS VSS sg13_lv_nmos w=4u l=0.13u
 .ends isle_pd

@@ -12,19 +12,23 @@
 * Units: PMOS fingers of 10 um at L = 1 um for the pair, 5 um at L = 1 um for
 * the tail (the finger of the PB diode, so the tail mirrors it).
 .subckt isle_stage1 VDD VSS PB INP FB X CS M
-* Tail: 4 x the PB diode (W = 20u ng = 4), 50 uA; low density (about
-* 0.6 uA/sq, gm/Id near 13) for a small Vdsat, so it keeps 50 mV beyond
-* Vdsat at INP = 0.3 V on 1.08 V (slow corners).
+* Tail: 4 x the PB diode (W = 20u ng = 4), 50 uA; low density (0.63 uA/sq,
+* gm/Id 13.6) for a small Vdsat: at INP = 0.3 V on 1.08 V it keeps 196 mV
+* (ss_cold) and 190 mV (ss_hot) beyond Vdsat (loop bench), the rule being 50.
 xmt  CS PB VDD VDD sg13_lv_pmos w=80u l=1u ng=16
-* Pair: 25 uA a side on W/L = 100, 0.25 uA/sq: gm/Id about 19 (near weak
-* inversion), gm1 about 0.48 mS; the same L and density as MB1 in isle_bias,
-* so gm1 tracks Rb. 100 um2 a device keeps its flicker near 10 nV/rtHz at
-* 100 kHz.
+* Pair: 25 uA a side on W/L = 100, 0.25 uA/sq: gm/Id 18.3 (near weak
+* inversion), gm1 0.46 mS (summary bench, tt); the same L and density as MB1
+* in isle_bias, so gm1 tracks Rb. 100 um2 a device: one such device alone at
+* 25 uA gave 10 nV/rtHz at 100 kHz (a single-device .noise run at tt). The
+* X-side device keeps 111 mV beyond Vdsat at INP = 0.15 V, ff_hot.
 xm1  X  INP CS CS sg13_lv_pmos w=100u l=1u ng=10
 xm2  M  FB  CS CS sg13_lv_pmos w=100u l=1u ng=10
-* Mirror: W/L = 14 at 25 uA, gm/Id about 15 (gm3 about 0.8 gm1, its noise
-* share); L = 1.5 um for flicker, small enough an area (31.5 um2) that the
-* mirror pole sits well above the loop crossing. Vgs about 0.30 V sets X.
+* Mirror: W/L = 14 at 25 uA, gm/Id 15.1 (gm3 = 0.83 gm1, its noise share);
+* L = 1.5 um for flicker, with a small area (31.5 um2) to keep the mirror's
+* pole-zero pair away from the crossing (the pole was not simulated on its
+* own). Vgs 0.30 V sets X. Its gds (14 uS) sets stage 1's gain of about 26.
+* At ff_hot X is low, and the X-side device keeps only 31 to 43 mV beyond
+* Vdsat (loop bench), under the budgets' 50 mV: listed in signoff/pending.
 xm3  M  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
 xm4  X  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
 .ends isle_stage1

@@ -38,7 +38,7 @@ sit at VSS.
 
 | block (ip/) | what it is | at tt (summary bench) |
 |---|---|---|
-| isle_bias | PMOS beta multiplier (MB1 40u/1u, MB2 4 x 40u/1u, Rb 6.5 kOhm rppd), cascoded NMOS mirror, start-up branch gated by EN, PB diode fed by an NMOS copy | I_B 10.0 uA, gm(MB1) 184 uS, 34 uA in all |
+| isle_bias | PMOS beta multiplier (MB1 40u/1u, MB2 4 x 40u/1u, Rb 6.5 kOhm rppd), cascoded NMOS mirror, start-up branch gated by EN, PB diode fed by an NMOS copy | I_B 10.0 uA, gm(MB1) 184 uS; 34 uA in all (isle_bias test deck, by hand) |
 | isle_stage1 | PMOS tail 80u/1u on PB, PMOS pair 100u/1u in its own well, NMOS mirror 21u/1.5u | 50 uA, gm1 460 uS (gm/Id 18.3) |
 | isle_stage2 | NMOS common source M6 180u/0.3u, PMOS source 280u/1u on PB | 180 uA, gm6 4.1 mS |
 | isle_comp | Rz 1.2 kOhm rppd in series with Cc 1.10 pF MIM, X to OUT | |

@@ -44,8 +44,9 @@ tt is 1.2 V, 27 C; worst is over tt, ss_cold, ss_hot and ff_hot.
 | offset, sigma of 30 mismatch samples | 0.83 mV | | untrimmed | offset |
 | settled tracking error through enable, steps, sleep | 0.46 mV | 2.16 mV (ff_hot) | <= 10 mV | function |
 
-Known limits of this first cut: the DC loop gain is about 50 dB, so the
-settled gain error is about 0.3 % (the tracking error above); PB moves about
+Known limits of this first cut: the loop gain at 10 kHz is about 50 dB (loop
+bench), so the settled error is a few tenths of a percent (the tracking error
+above); PB moves about
 5 mV after each 0.15 V step (it does not set the settling); M6 and the
 mirror work closer to Vdsat at ff_hot than the budgets' 50 mV. Each is in
 docs/failures.md or signoff/pending.

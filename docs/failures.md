@@ -38,9 +38,10 @@ the loop bench). p2 lies below gm6/CL because of X's own capacitance and M6's
 Cgd. Rz 1.2 kOhm puts the zero near p2 (66 deg at tt, 62 deg at ff_hot).
 
 ## Low DC loop gain
-The loop gain at 10 kHz is about 50 dB: stage 1 gives about 26 (the NMOS
-mirror's gds, 14 uS at 25 uA and Vds 0.3 V, is four times the pair's) and
-stage 2 about 15 (M6 at Vds 0.15 to 0.3 V). The settled tracking error is
+The loop gain at 10 kHz is about 50 dB (loop bench, tt): stage 1 gives about
+26 (gm1/(gds1 + gds4) from the summary bench: the NMOS mirror's gds, 14 uS at
+25 uA and Vds 0.3 V, is four times the pair's) and stage 2 about 15 (gm6/(gds6
++ gds7) at OUT = 0.225 V). The settled tracking error is
 0.46 mV at tt and 2.16 mV at ff_hot (function row, limit 10 mV). Not fixed in
 this first cut; a longer mirror moves its pole towards the crossing.
 
