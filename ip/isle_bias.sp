@@ -6,29 +6,33 @@
 * input pair, which has xmb1's L and current density, gets a gm that tracks
 * 1/Rb.  Low-voltage cascodes (xmc1, xmc3) hold the mirror drains at NB's
 * level so the loop current does not follow VDD.  An NMOS copy (xmn3) of
-* 1.25 I_B feeds the PB diode (xmpb), which the tail and stage-2 sources of
-* other blocks mirror.  A start-up branch pulls PG down while NB is low and
-* lets go once the loop runs; it acts only when enabled.
+* 2.5 I_B feeds the PB diode (xmpb), which the tail and stage-2 sources of
+* other blocks mirror; a MIM from PB to VDD (xcpb) holds PB still when the
+* tail's drain moves with a step.  A second copy (xmn4) feeds a long PMOS
+* diode (xmpc) that sets PC, the gate of stage 2's PMOS cascode.  A start-up
+* branch pulls PG down while NB is low and lets go once the loop runs; it
+* acts only when enabled.
 *
 * Ports
 *   VDD, VSS  supply, 1.08 to 1.32 V
 *   EN, ENB   enable (high = on) and its complement, full swing
 *   PB        gate of the PB diode: bias for PMOS L=1u, 5u-finger mirrors
+*   PC        gate bias of stage 2's PMOS cascode, about 0.36 V below PB
 * Sleep (EN low): PG clamped to VDD, NB and the start-up sense node to VSS;
-* all branches off, leakage only.  PB is clamped by the block that uses it.
+* all branches off, leakage only.  PB and PC are clamped by isle_pd.
 *
 * Measured with tests/cases/isle_bias_tb.sp at tt, res/cap typ, 27 C,
-* VDD 1.2 V, PB loaded by a W=80u and a W=280u L=1u PMOS (2.8 pF at PB):
+* VDD 1.2 V, PB loaded by the tail (W=80u) and stage 2's source (W=280u),
+* L=1u, before the PB feed was doubled and PC added (first circuit):
 *   I_B (xmb1)            9.97 uA     gm(xmb1)   184 uS (gm/Id 18.4)
 *   Rb                    6.50 kOhm   gm(xmb1)*Rb = 1.19
-*   PB                    0.742 V     PB diode current 12.45 uA
-*   supply current        33.9 uA     sleep current 1.7 nA
 *   sense branch          0.54 uA     xms current at 2 us: 1e-14 A
-*   PB within 0.1 % after EN rises from sleep: 190 ns
 * gm(xmb1) at tt over 0/27/55/85 C: 184.4/183.8/183.0/182.1 uS,
 * I_B 9.08/9.97/10.89/11.88 uA.  I_B over VDD 1.08-1.32 V: +-1 %.
+* The PB feed, PB and PC in the whole buffer: docs/transistors.md
+* (summary bench).
 
-.subckt isle_bias VDD VSS EN ENB PB
+.subckt isle_bias VDD VSS EN ENB PB PC
 
 * beta multiplier
 * unit: L=1u and 0.25 uA/sq like the input pair, gm/Id 18.4 at I_B
@@ -56,13 +60,28 @@ xmcd1 VC VC VD VSS sg13_lv_nmos w=0.5u l=0.5u
 xmcd2 VD VD VSS VSS sg13_lv_nmos w=1u l=2u
 
 * PB diode and its feed
-* 5 fingers of the mirror's 2.5u finger: 1.25 I_B = 12.45 uA at tt
-xmn3  X3 NB VSS VSS sg13_lv_nmos w=12.5u l=2u ng=5
-* cascode at 5/4 of xmc1: X3 within 3 mV of X, so I_PB does not follow VDD
-xmc3  PB VC X3 VSS sg13_lv_nmos w=6.25u l=0.5u ng=5
-* 5u fingers that the 4x tail and 14x stage-2 source repeat; 0.62 uA/sq,
-* gm/Id 13.6, gm 169 uS: PB pole 9.7 MHz with 2.8 pF at PB (test load)
-xmpb  PB PB VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+* 10 fingers of the mirror's 2.5u finger: 2.5 I_B = 25 uA at tt; twice the
+* first circuit's feed, so PB, with its MIM, charges in half the time at wake
+xmn3  X3 NB VSS VSS sg13_lv_nmos w=25u l=2u ng=10
+* cascode at 10/4 of xmc1: X3 next to X, so I_PB does not follow VDD
+xmc3  PB VC X3 VSS sg13_lv_nmos w=12.5u l=0.5u ng=10
+* 5u fingers that the 2x tail and 7x stage-2 source repeat; 0.62 uA/sq,
+* gm/Id 13.6 (the tail's and M7's density, so they mirror it)
+xmpb  PB PB VDD VDD sg13_lv_pmos w=40u l=1u ng=8
+* PB's MIM, 5.4 pF (60 um square): a step moves the tail's drain (CS) by
+* 0.15 V, and the tail's Cgd puts that charge on PB; with 3.8 pF of gates
+* alone PB moved 2.4 mV (settle bench, tt, with M7 cascoded), with the MIM
+* 0.9 mV (design review F8: under 1 mV).  Bottom plate on VDD, so PB
+* follows the supply as the PMOS sources do.
+xcpb  PB VDD cap_cmim w=60u l=60u
+
+* PC: stage 2's cascode gate
+* one finger of the mirror's 2.5u: I_B/4 = 2.5 uA at tt
+xmn4  PC NB VSS VSS sg13_lv_nmos w=2.5u l=2u
+* long, narrow diode (W/L 1/4, 10 uA/sq, strong inversion): PC sits about
+* 0.36 V below PB, which leaves M7 (below its cascode) 122 mV beyond Vdsat
+* at ss_cold and the cascode 400 mV at OUT = 0.3 V (op check, schematic)
+xmpc  PC PC VDD VDD sg13_lv_pmos w=1u l=4u
 
 * start-up: ST high while NB is low, xms then pulls PG down
 * weak pull-up, on only when enabled: 0.54 uA tt, 0.66 uA ff 85 C 1.32 V

@@ -11,23 +11,14 @@
 * Junction areas: the kit's sg13_lv wrappers compute as, ad, ps and pd from
 * w and ng (end 0.34 um, shared 0.38 um); no device here shares diffusion
 * otherwise, so none is given by hand.
-* Wire loads: estimated, the kit's cparasitic (which follows the cap corner),
-* at about 0.1 fF/um for Metal2 over substrate with fringe; lengths are
-* estimates for a core of about 150 um x 150 um.
+* Wire loads: none here.  The macro is drawn (layout/isle_drive.py) and every
+* bench simulates its C-only extraction, which carries the wires' capacitance;
+* the first circuit's estimated loads (the kit's cparasitic on PB, X, OUT, CS
+* and M) were taken out when the layout came.
 .subckt isle_drive VDD VSS EN INP FB OUT
-xbias  VDD VSS EN ENB PB isle_bias
+xbias  VDD VSS EN ENB PB PC isle_bias
 xs1    VDD VSS PB INP FB X CS M isle_stage1
-xs2    VDD VSS PB X OUT isle_stage2
+xs2    VDD VSS PB PC X OUT isle_stage2
 xcomp  X OUT VSS isle_comp
-xpd    VDD VSS EN ENB PB X OUT isle_pd
-* PB: bias row to the tail and across stage 2's source, about 120 um.
-xwpb   PB  VSS cparasitic c=12f
-* X: pair drain to M6's gate, the X clamp and Rz, about 60 um.
-xwx    X   VSS cparasitic c=6f
-* OUT: M6 and M7 drains, Cc's bottom plate and the OUT pin, about 150 um.
-xwout  OUT VSS cparasitic c=15f
-* Tail node CS: tail drain to the pair's sources and well, about 40 um.
-xwcs   CS  VSS cparasitic c=4f
-* Mirror node M: FB-side drain, the mirror's gates, about 30 um.
-xwm    M   VSS cparasitic c=3f
+xpd    VDD VSS EN ENB PB PC X OUT isle_pd
 .ends isle_drive

@@ -12,7 +12,7 @@
 * Units: PMOS fingers of 10 um at L = 1 um for the pair, 5 um at L = 1 um for
 * the tail (the finger of the PB diode, so the tail mirrors it).
 .subckt isle_stage1 VDD VSS PB INP FB X CS M
-* Tail: 4 x the PB diode (W = 20u ng = 4), 50 uA; low density (0.63 uA/sq,
+* Tail: 2 x the PB diode (W = 40u ng = 8), 50 uA; low density (0.63 uA/sq,
 * gm/Id 13.6) for a small Vdsat: at INP = 0.3 V on 1.08 V it keeps 196 mV
 * (ss_cold) and 190 mV (ss_hot) beyond Vdsat (loop bench), the rule being 50.
 xmt  CS PB VDD VDD sg13_lv_pmos w=80u l=1u ng=16

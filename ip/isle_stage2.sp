@@ -1,19 +1,27 @@
-* isle_stage2: NMOS common-source second stage with a PMOS current source.
-* Ports: VDD VSS PB X OUT
+* isle_stage2: NMOS common-source second stage with a cascoded PMOS current
+* source.
+* Ports: VDD VSS PB PC X OUT
 *   PB   gate bias of the current source, from the PB diode in isle_bias
+*   PC   gate bias of its cascode, from isle_bias
 *   X    stage 1's output, M6's gate
 *   OUT  the buffer's output, into 2 pF
-.subckt isle_stage2 VDD VSS PB X OUT
-* Current source: 14 x the PB diode (W = 20u ng = 4 at 12.4 uA), 180 uA;
-* the same 5 um finger and L = 1 um as the diode, so it mirrors it.
-xm7  OUT PB VDD VDD sg13_lv_pmos w=280u l=1u ng=56
-* M6: 180 uA at gm/Id about 23, gm6 about 4 mS (summary bench, tt), which
-* sets p2 near gm6/CL.
-* Wide and short (18 fingers of 10 um, L = 0.3 um) for a low current density:
-* its Vdsat stays near the PSP model's floor (about 0.12 V), so with OUT at
-* 0.15 V it stays at the edge of saturation when hot, and X (= Vgs6) low
-* enough for the X-side pair device's headroom. At W = 60u, L = 0.5u it fell
-* into triode at 85 C, and the loop crossing at INP = 0.15 V dropped by 11 %
-* over 0 to 85 C at tt (spread bench).
-xm6  OUT X   VSS VSS sg13_lv_nmos w=180u l=0.3u ng=18
+* The cascode keeps OUT's swing off PB, the gate line that the tail shares:
+* uncascoded, M7's Cgd moved PB by 5.4 mV after a 0.15 V step at tt, and
+* PB's recovery set the last 0.1 % of settling (31.9 ns); cascoded, PB moved
+* 2.4 mV and the rise settled in 20.9 ns (settle bench, tt, before PB's MIM).
+.subckt isle_stage2 VDD VSS PB PC X OUT
+* Current source: 7 x the PB diode (W = 40u ng = 8 at 25 uA), 175 uA; the
+* same 5 um finger and L = 1 um as the diode, so it mirrors it.
+xm7  D7 PB VDD VDD sg13_lv_pmos w=280u l=1u ng=56
+* Cascode: half M7's width at L = 0.3 um, 0.39 uA/sq; its Cgd takes OUT's
+* steps onto PC, which moves M7's drain, not its gate.
+xm7c OUT PC D7 VDD sg13_lv_pmos w=140u l=0.3u ng=14
+* M6: 175 uA at a low current density (0.29 uA/sq at L = 0.2 um), gm6
+* about 4 mS (summary bench, tt), which sets p2 near gm6/CL.  Short, so
+* that its Vdsat stays near the PSP model's floor (about 0.12 V) and its gds
+* does not rise as fast when OUT = 0.15 V and hot: the crossing's spread
+* over 0 to 85 C at ff_hot fell from 7.0 % (180u/0.3u) to 6.3 % (120u/0.2u),
+* while 300u/0.5u gave 9.0 % and 90u/0.15u cost loop gain (3.7 mV tracking
+* error at ff_hot against 0.5 mV) (spread and function benches, schematic).
+xm6  OUT X   VSS VSS sg13_lv_nmos w=120u l=0.2u ng=12
 .ends isle_stage2
