@@ -5,7 +5,7 @@ CONFIG := signoff/isle_drive.toml
 B ?= function
 C ?= tt
 
-.PHONY: setup sim check test signoff bench summary results plots clean
+.PHONY: setup sim check test signoff bench summary devices results plots clean crossings ramps
 
 # What the project imports, from PyPI; ngspice, the IHP kit under PDK_ROOT and
 # signoff come with the machine (see the README).
@@ -33,10 +33,16 @@ bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 # The transistor and bias summary at tt, from the settled end of a transient
-# (docs/transistors.md, generated, committed with its generator).
+# (docs/transistors.md, generated, committed with its generator). On the
+# schematic: the bench probes devices by their schematic names.
 summary: setup
-	signoff sim $(CONFIG) summary --corner tt --out build/sim.summary
+	signoff sim $(CONFIG) summary --corner tt --schematic --out build/sim.summary
 	$(PYTHON) tools/transistors.py build/sim.summary/spec/summary/tt/run.log > docs/transistors.md
+
+# Each device's headroom, gm1/(2 pi Cc) and noise shares at every corner, on
+# the schematic (the devices bench; the logs are in build/sim.devices).
+devices: setup
+	signoff sim $(CONFIG) devices --corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/sim.devices
 
 # The README's table of results, from the last `make signoff` run.
 results:
@@ -49,3 +55,11 @@ plots: setup
 
 clean:
 	rm -rf build spec
+
+# Records outside CI (docs/crossings.md): the short benches at the ranges' crossings, start-up from slow supply ramps.
+CROSSINGS := signoff/crossings/isle_drive_crossings.toml
+CROSSING_CORNERS := ss_cold_bcs,ss_hot_hv,ff_hot_lv_wcs,ff_hot_lv_bcs,ff_cold_hv,tt_wcs,tt_bcs,tt_rwcs_cbcs,tt_rbcs_cwcs,sf_cold,sf_hot,fs_cold,fs_hot
+crossings: setup
+	signoff sim $(CROSSINGS) loop settle wake startup noise function --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
+ramps: setup
+	signoff sim $(CROSSINGS) startup_slow --corner tt,ss_cold,ss_hot,ff_hot --at tramp=20u,1m --samples 0 -j 2 --out build/ramps

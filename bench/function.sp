@@ -8,8 +8,7 @@
 * `python3 -m measure function` prints track_err_mv, the worst settled
 * |v(out) - v(source)| at the end of each enabled segment (1.2, 1.6, 2.0,
 * 2.4, 5.4, 8.0 and 9.4 us), and sleep_out_mv, the worst |v(out)| at the
-* end of each sleep (4.4 and 7.0 us); the headroom margins at each end of an
-* enabled segment go to its log.
+* end of each sleep (4.4 and 7.0 us).
 
 vdd  vdd 0 {vdd}
 ven  enx 0 pwl(0 0 0.2u 0 0.201u {vdd} 2.4u {vdd} 2.401u 0 4.4u 0 4.401u {vdd}
@@ -23,10 +22,7 @@ xrin inpx inp 0 rppd w=1u l=3.62u b=0
 xdut vdd 0 en inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
-.save v(enx) v(inpx) v(out) v(vdd) v(xdut.cs) v(xdut.x) v(xdut.m)
-.save @n.xdut.xs1.xmt.nsg13_lv_pmos[vdss] @n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]
-.save @n.xdut.xs1.xm2.nsg13_lv_pmos[vdss] @n.xdut.xs1.xm4.nsg13_lv_nmos[vdss]
-.save @n.xdut.xs2.xm6.nsg13_lv_nmos[vdss]
+.save v(enx) v(inpx) v(out)
 .tran 0.2n 9.4u
 .control
 run

@@ -1,10 +1,12 @@
 * isle-drive loop bench: the unity-gain loop's return ratio into 2 pF
 * The loop is broken between OUT and FB by Middlebrook's double injection
 * (a series voltage and a shunt current, each in its own ac run), at
-* INP = 0.15, 0.225 and 0.3 V. Each point writes its operating point
-* (loop_op_N.raw: headroom, gm1, Cc) and its two ac runs (loop_v_N.raw,
-* loop_i_N.raw); `python3 -m measure loop` prints ugf_mhz and pm_deg for
-* each point, gm1/(2 pi Cc) and the headroom margins.
+* INP = 0.15, 0.225 and 0.3 V. Each point writes its two ac runs
+* (loop_v_N.raw, loop_i_N.raw); `python3 -m measure loop` prints ugf_mhz and
+* pm_deg for each point, and each stage's gain at 10 kHz from the voltage
+* injection run: stage 1 from FB to X (INP is quiet), stage 2 from X to OUT.
+* Only nets are probed, so the deck runs on the extracted layout as well;
+* the devices' headroom and gm1/(2 pi Cc) are in the headroom bench.
 
 vdd  vdd 0 {vdd}
 * EN held high, through 1 kOhm (rppd, 1.00 kOhm typical).
@@ -25,16 +27,13 @@ vm2  pb fb dc 0
 iinj 0 pb dc 0 ac 0
 
 .control
-set prefix = loop
 let point = 1
 foreach inp 0.15 0.225 0.3
   alter vinp dc = $inp
-  op
-  .include headroom.inc
   alter vinj ac = 1
   alter iinj ac = 0
   ac dec 40 10k 2g
-  write loop_v_{$&point}.raw v(pa) v(pb) i(vm1) i(vm2)
+  write loop_v_{$&point}.raw v(pa) v(pb) i(vm1) i(vm2) v(xdut.x)
   alter vinj ac = 0
   alter iinj ac = 1
   ac dec 40 10k 2g

@@ -1,9 +1,9 @@
 * isle-drive noise bench: input-referred noise density, from .noise
 * The closed unity-gain buffer into 2 pF, at INP = 0.15, 0.225 and 0.3 V;
 * noise at OUT referred to the source vinp, so the 1 kOhm source resistor's
-* own noise is included. Each point writes noise_N.raw (the spectra) and
-* noise_op_N.raw (its headroom); `python3 -m measure noise` prints vn_nv at
-* 100 kHz for each point and the margins.
+* own noise is included. Each point writes noise_N.raw (the spectra);
+* `python3 -m measure noise` prints vn_nv at 100 kHz for each point. Each
+* device's share is printed by the devices bench (schematic names).
 
 vdd  vdd 0 {vdd}
 ven  enx 0 {vdd}
@@ -15,12 +15,9 @@ xdut vdd 0 en inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
 .control
-set prefix = noise
 let point = 1
 foreach inp 0.15 0.225 0.3
   alter vinp dc = $inp
-  op
-  .include headroom.inc
   noise v(out) vinp dec 20 1k 10meg
 * ngspice names the spectra plot noise1, noise3, ... (noise2, ... integrated)
   let spectra = 2*point - 1

@@ -1,8 +1,8 @@
 * isle-drive psrr bench: supply rejection of the closed buffer at 1 MHz
 * An ac source on VDD, the buffer in unity gain into 2 pF, INP = 0.15 and
-* 0.3 V (through 1 kOhm, ac-quiet). Writes psrr_N.raw and psrr_op_N.raw;
+* 0.3 V (through 1 kOhm, ac-quiet). Writes psrr_N.raw;
 * `python3 -m measure psrr` prints psrr_db = -20 log10 |v(out)/v(vdd)| at
-* 1 MHz for each point, and the headroom margins.
+* 1 MHz for each point.
 
 vdd  vdd 0 dc {vdd} ac 1
 ven  enx 0 {vdd}
@@ -14,12 +14,9 @@ xdut vdd 0 en inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
 .control
-set prefix = psrr
 let point = 1
 foreach inp 0.15 0.3
   alter vinp dc = $inp
-  op
-  .include headroom.inc
   ac dec 20 10k 100meg
   write psrr_{$&point}.raw v(out) v(vdd)
   let point = point + 1

@@ -4,7 +4,7 @@
 * through 1 kOhm), into 2 pF. `python3 -m measure settle` counts each edge
 * from the source edge's midpoint to the last exit of +-150 uV (0.1% of the
 * step) around the final value: rise_ns, fall_ns; it also prints the PB
-* excursion after each edge and the headroom margins at each level.
+* excursion after each edge (design review F8: under 1 mV).
 
 vdd  vdd 0 {vdd}
 ven  enx 0 pwl(0 0 50n 0 51n {vdd})
@@ -15,10 +15,7 @@ xrin inpx inp 0 rppd w=1u l=3.62u b=0
 xdut vdd 0 en inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
-.save v(inpx) v(out) v(xdut.pb) v(vdd) v(xdut.cs) v(xdut.x) v(xdut.m)
-.save @n.xdut.xs1.xmt.nsg13_lv_pmos[vdss] @n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]
-.save @n.xdut.xs1.xm2.nsg13_lv_pmos[vdss] @n.xdut.xs1.xm4.nsg13_lv_nmos[vdss]
-.save @n.xdut.xs2.xm6.nsg13_lv_nmos[vdss]
+.save v(inpx) v(out) v(xdut.pb)
 .tran 0.1n 2.4u
 .control
 run

@@ -3,9 +3,8 @@
 * ratio (Middlebrook's double injection between OUT and FB, into 2 pF) at
 * each temperature, at INP = 0.15, 0.225 and 0.3 V. Writes
 * spread_v_T_N.raw and spread_i_T_N.raw (T: 1 to 4 for 0, 27, 55, 85 C;
-* N: the input point) and the headroom at each, spread_T_op_N.raw;
-* `python3 -m measure spread` prints the crossing and the margins of
-* each and ugf_spread_pct = (max - min)/min over temperature at each input.
+* N: the input point); `python3 -m measure spread` prints each crossing and
+* ugf_spread_pct = (max - min)/min over temperature at each input.
 
 vdd  vdd 0 {vdd}
 ven  enx 0 {vdd}
@@ -24,11 +23,8 @@ let ti = 1
 foreach celsius 0 27 55 85
   option temp=$celsius
   let point = 1
-  set prefix = spread_{$&ti}
   foreach inp 0.15 0.225 0.3
     alter vinp dc = $inp
-    op
-    .include headroom.inc
     alter vinj ac = 1
     alter iinj ac = 0
     ac dec 40 10k 2g

@@ -20,17 +20,24 @@ POINTS = (0.15, 0.225, 0.3)
 TEMPS = (0, 27, 55, 85)
 
 # Headroom, Vds - Vdsat (the PSP model's vdss), of the devices in the budgets'
-# headroom rules: (name, higher node, lower node, vdss name in a transient's
-# .save). The op raw files hold vds_NAME and vdss_NAME of the same devices.
-MARGINS = (
-    ("tail", "vdd", "xdut.cs", "@n.xdut.xs1.xmt.nsg13_lv_pmos[vdss]"),
-    ("m1", "xdut.cs", "xdut.x", "@n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]"),
-    ("m2", "xdut.cs", "xdut.m", "@n.xdut.xs1.xm2.nsg13_lv_pmos[vdss]"),
-    ("m4", "xdut.x", None, "@n.xdut.xs1.xm4.nsg13_lv_nmos[vdss]"),
-    ("m6", "out", None, "@n.xdut.xs2.xm6.nsg13_lv_nmos[vdss]"),
-)
-# What each is, for the log.
-DEVICES = {"tail": "tail", "m1": "pair, X side", "m2": "pair, FB side", "m4": "mirror, X side", "m6": "M6"}
+# headroom rules and of stage 2's current source: the devices bench writes
+# vds_NAME and vdss_NAME of each.
+DEVICES = {"tail": "tail", "m1": "pair, X side", "m2": "pair, FB side", "m4": "mirror, X side",
+           "m6": "M6", "m7": "M7", "m7c": "M7's cascode"}
+# The devices bench's noise sources, as ngspice names their output noise.
+NOISE_SOURCES = {
+    "onoise_n.xrin.nr1": "source resistor, 1 kOhm",
+    "onoise_n.xdut.xs1.xm1.nsg13_lv_pmos": "pair, INP side",
+    "onoise_n.xdut.xs1.xm2.nsg13_lv_pmos": "pair, FB side",
+    "onoise_n.xdut.xs1.xm3.nsg13_lv_nmos": "mirror, diode",
+    "onoise_n.xdut.xs1.xm4.nsg13_lv_nmos": "mirror, X side",
+    "onoise_n.xdut.xs1.xmt.nsg13_lv_pmos": "tail",
+    "onoise_n.xdut.xs2.xm6.nsg13_lv_nmos": "M6",
+    "onoise_n.xdut.xs2.xm7.nsg13_lv_pmos": "M7",
+    "onoise_n.xdut.xs2.xm7c.nsg13_lv_pmos": "M7's cascode",
+    "onoise_n.xdut.xbias.xmpb.nsg13_lv_pmos": "PB diode",
+    "onoise_n.xdut.xcomp.xrz.nr1": "Rz",
+}
 
 
 def here():
@@ -47,14 +54,11 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def margins(at, label, transient=False):
+def margins(at, label):
     """Print the headroom margins in mV; `at(name)` gives a vector's value."""
-    for name, high, low, tran_name in MARGINS:
-        if transient:
-            margin = at(f"v({high})") - (at(f"v({low})") if low else 0.0) - at(tran_name)
-        else:
-            margin = at(f"vds_{name}") - at(f"vdss_{name}")
-        print(f"{label}, {DEVICES[name]}: Vds - Vdsat = {1000 * margin:.1f} mV")
+    for name, device in DEVICES.items():
+        margin = at(f"vds_{name}") - at(f"vdss_{name}")
+        print(f"{label}, {device}: Vds - Vdsat = {1000 * margin:.1f} mV")
 
 
 def op_reader(data):
@@ -71,18 +75,28 @@ def loop_gain(v_run, i_run):
     return freq, figures.return_ratio(tv, ti)
 
 
+def stage_gains(v_run):
+    """Each stage's gain at the voltage injection run's first frequency: stage 1
+    from FB to X (INP is quiet, so -v(fb) is its input), stage 2 from X to OUT."""
+    first = lambda name: complex(raw.vec(v_run, name)[0])
+    fb, x, out = first("v(pb)"), first("v(xdut.x)"), first("v(pa)")
+    if 0 in (fb, x):
+        raise figures.MeasureError("a stage's input is zero in the injection run")
+    return abs(x / fb), abs(out / x)
+
+
 def loop(folder):
     for n, inp in enumerate(POINTS, 1):
-        op = raw.read(folder / f"loop_op_{n}.raw")
-        at = op_reader(op)
-        f_c, pm = figures.crossing(*loop_gain(raw.read(folder / f"loop_v_{n}.raw"),
-                                              raw.read(folder / f"loop_i_{n}.raw")))
+        v_run = raw.read(folder / f"loop_v_{n}.raw")
+        f_c, pm = figures.crossing(*loop_gain(v_run, raw.read(folder / f"loop_i_{n}.raw")))
         print(f"INP = {inp} V point {n}:")
         say("ugf_mhz", f_c / 1e6)
         say("pm_deg", pm)
-        # F3: the crossing beside gm1/(2 pi Cc), both at this operating point.
-        say("gm1_2pi_cc_mhz", at("gm1") / (2 * math.pi * at("cc")) / 1e6)
-        margins(at, f"INP {inp} V")
+        # Design review C5: what the headroom rule protects, each stage's gain.
+        a1, a2 = stage_gains(v_run)
+        print(f"stage gains at {np.real(raw.vec(v_run, 'frequency'))[0] / 1e3:g} kHz:")
+        say("stage1_gain", a1)
+        say("stage2_gain", a2)
 
 
 def spread(folder):
@@ -92,7 +106,6 @@ def spread(folder):
             f_c, _ = figures.crossing(*loop_gain(raw.read(folder / f"spread_v_{k}_{n}.raw"),
                                                  raw.read(folder / f"spread_i_{k}_{n}.raw")))
             print(f"INP {inp} V, {celsius} C: crossing {f_c / 1e6:.3f} MHz")
-            margins(op_reader(raw.read(folder / f"spread_{k}_op_{n}.raw")), f"INP {inp} V, {celsius} C")
             crossings.append(f_c)
         say("ugf_spread_pct", figures.spread_pct(crossings))
 
@@ -103,7 +116,6 @@ def noise(folder):
         density = figures.spot(raw.vec(spectra, "frequency"), raw.vec(spectra, "inoise_spectrum"), 1e5)
         print(f"INP = {inp} V point {n}:")
         say("vn_nv", density * 1e9)
-        margins(op_reader(raw.read(folder / f"noise_op_{n}.raw")), f"INP {inp} V")
 
 
 def psrr(folder):
@@ -112,7 +124,20 @@ def psrr(folder):
         gain = np.abs(raw.vec(data, "v(out)") / raw.vec(data, "v(vdd)"))
         print(f"INP = {inp} V point {n}:")
         say("psrr_db", -20 * math.log10(figures.spot(raw.vec(data, "frequency"), gain, 1e6)))
-        margins(op_reader(raw.read(folder / f"psrr_op_{n}.raw")), f"INP {inp} V")
+
+
+def devices(folder):
+    for n, inp in enumerate(POINTS, 1):
+        at = op_reader(raw.read(folder / f"devices_op_{n}.raw"))
+        print(f"INP = {inp} V point {n}:")
+        margins(at, f"INP {inp} V")
+        # F3: gm1/(2 pi Cc) at this operating point, beside the loop bench's crossing.
+        say("gm1_2pi_cc_mhz", at("gm1") / (2 * math.pi * at("cc")) / 1e6)
+        spectra = raw.read(folder / f"devices_noise_{n}.raw")
+        shares = figures.noise_shares(raw.vec(spectra, "frequency"), raw.vec(spectra, "onoise_spectrum"),
+                                      {name: raw.vec(spectra, name) for name in NOISE_SOURCES}, 1e5)
+        for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+            print(f"INP {inp} V, share of the output noise power at 100 kHz: {NOISE_SOURCES[name]} {100 * share:.1f} %")
 
 
 def transient(folder, name):
@@ -131,8 +156,6 @@ def settle(folder):
         window = (t >= start) & (t <= end)
         kick = np.max(np.abs(pb[window] - at("v(xdut.pb)", start)))
         print(f"PB excursion after the {edge}: {kick * 1e3:.3f} mV")
-    for inp, when in ((0.15, 1.2e-6), (0.3, 1.8e-6)):
-        margins(lambda vector, when=when: at(vector, when), f"INP {inp} V", transient=True)
 
 
 def started(t, out, target, start):
@@ -179,20 +202,69 @@ def function(folder):
         when = min(when - 1e-9, t[-1])
         errors.append(abs(at("v(out)", when) - at("v(inpx)", when)))
         print(f"at {when * 1e6:.3f} us: INP {at('v(inpx)', when):.4f} V, OUT {at('v(out)', when):.4f} V")
-        margins(lambda vector, when=when: at(vector, when), f"at {when * 1e6:.3f} us", transient=True)
     say("track_err_mv", max(errors) * 1e3)
     say("sleep_out_mv", max(abs(at("v(out)", when - 1e-9)) for when in ASLEEP) * 1e3)
 
 
-def startup(folder):
+# The start-up pull-down (xms) and MB1, by their schematic names; a flat
+# extraction renames them, and measure.command finds them there.
+KICK = ("@n.xdut.xbias.xms.nsg13_lv_nmos[ids]",)
+BRANCH = ("@n.xdut.xbias.xmb1.nsg13_lv_pmos[ids]",)
+
+
+def release_pct(at, when, kick=KICK, branch=BRANCH):
+    """The start-up branch's current (the sum over the pieces of xms) at `when`
+    as a percentage of the beta multiplier's MB1 branch; `at(vector, when)`
+    gives a vector's value."""
+    kicked = abs(sum(at(f"i({name})", when) for name in kick))
+    carried = abs(sum(at(f"i({name})", when) for name in branch))
+    if carried <= 0:
+        raise figures.MeasureError(f"the beta multiplier carries no current at {when * 1e6:g} us")
+    return 100 * kicked / carried
+
+
+def startup(folder, kick=KICK, branch=BRANCH):
     data, t, at = transient(folder, "startup")
     out = np.real(raw.vec(data, "v(out)"))
     say("start_ns", started(t, out, at("v(inpx)", t[-1]), 0.0) * 1e9)
-    kick = abs(at("i(@n.xdut.xbias.xms.nsg13_lv_nmos[ids])", 2e-6))
-    branch = abs(at("i(@n.xdut.xbias.xmb1.nsg13_lv_pmos[ids])", 2e-6))
-    if branch <= 0:
-        raise figures.MeasureError("the beta multiplier carries no current at 2 us")
-    say("kick_pct", 100 * kick / branch)
+    say("kick_pct", release_pct(at, 2e-6, kick, branch))
+
+
+def ramp_end(t, vdd):
+    """The end of a supply ramp: the first instant at which vdd reaches its
+    final value (its last sample) within 1 ppm. Raises if vdd does not rise
+    to a positive final value, reaches it only at the run's last sample, or
+    leaves it again by more than 1 mV."""
+    t, vdd = np.asarray(t, dtype=float), np.real(np.asarray(vdd))
+    final = vdd[-1]
+    if not final > 0 or vdd[0] >= final:
+        raise figures.MeasureError(f"the supply does not ramp up (from {vdd[0]:g} V to {final:g} V)")
+    k = int(np.argmax(vdd >= final * (1 - 1e-6)))
+    if k == len(t) - 1:
+        raise figures.MeasureError("the supply reaches its final value only at the run's end")
+    if np.max(np.abs(vdd[k:] - final)) > 1e-3:
+        raise figures.MeasureError("the supply moves by more than 1 mV after the ramp's end")
+    return float(t[k])
+
+
+def entered(t, v, band):
+    """The first sample from which v stays within +-band of its final value
+    (its last sample) to the end of the run."""
+    v = np.real(np.asarray(v))
+    outside = np.flatnonzero(np.abs(v - v[-1]) > band)
+    return float(t[0] if outside.size == 0 else t[outside[-1] + 1])
+
+
+def startup_slow(folder):
+    data, t, at = transient(folder, "startup_slow")
+    vdd, out = np.real(raw.vec(data, "v(vdd)")), np.real(raw.vec(data, "v(out)"))
+    end = ramp_end(t, vdd)
+    if t[-1] < end + 2.5e-6:
+        raise figures.MeasureError(f"the run ends {(t[-1] - end) * 1e6:.3g} us after the ramp, short of 2.5 us")
+    say("ramp_us", end * 1e6)
+    say("start_ns", started(t, out, at("v(inpx)", t[-1]), end) * 1e9)
+    say("kick_pct", release_pct(at, end + 2e-6))
+    say("settled_vdd_v", float(np.interp(entered(t, out, 0.001 * abs(out[-1])), t, vdd)))
 
 
 def offset(folder):
@@ -201,7 +273,8 @@ def offset(folder):
     say("offset_mv", average(t, error, 1.4e-6, 1.5e-6) * 1e3)
 
 
-POSTS = {f.__name__: f for f in (loop, spread, noise, psrr, settle, wake, supply, function, startup, offset)}
+POSTS = {f.__name__: f for f in (loop, spread, noise, psrr, devices, settle, wake, supply, function, startup,
+                                 startup_slow, offset)}
 
 
 def main(argv):

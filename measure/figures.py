@@ -144,3 +144,19 @@ def spot(freq, density, f0):
     if not freq[0] <= f0 <= freq[-1]:
         raise MeasureError(f"f0 = {f0:g} outside the sweep [{freq[0]:g}, {freq[-1]:g}]")
     return float(np.exp(np.interp(np.log(f0), np.log(freq), np.log(density))))
+
+
+def noise_shares(freq, total, sources, f0):
+    """Each source's share of the output noise power at f0.
+
+    total and each of sources (a dict of name to spectrum) are noise
+    densities in V/rtHz on the same freq, as ngspice's .noise gives them with
+    one point per summary; a share is (source/total)^2 at f0, interpolated as
+    spot() does. Raises MeasureError where spot() would, when a source is
+    larger than the total, or when the shares add up to more than the whole.
+    """
+    whole = spot(freq, total, f0)
+    shares = {name: (spot(freq, spectrum, f0) / whole) ** 2 for name, spectrum in sources.items()}
+    if sum(shares.values()) > 1 + 1e-6:
+        raise MeasureError(f"the sources' shares add up to {sum(shares.values()):.4g} of the total")
+    return shares

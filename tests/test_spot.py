@@ -57,3 +57,22 @@ def test_spot_bad_data_raises():
         figures.spot(FREQ[::-1], d[::-1], 1e5)
     with pytest.raises(figures.MeasureError):
         figures.spot(FREQ, d[:-1], 1e5)
+
+
+def test_noise_shares_add_powers_not_densities():
+    # Two sources of 3 and 4 nV/rtHz make 5 nV/rtHz: shares 36 % and 64 %,
+    # whichever order they come in.
+    freq = np.logspace(3, 6, 31)
+    three, four = np.full_like(freq, 3e-9), np.full_like(freq, 4e-9)
+    total = np.full_like(freq, 5e-9)
+    for sources in ({"a": three, "b": four}, {"b": four, "a": three}):
+        shares = figures.noise_shares(freq, total, sources, 1e5)
+        assert shares["a"] == pytest.approx(0.36, rel=1e-9)
+        assert shares["b"] == pytest.approx(0.64, rel=1e-9)
+
+
+def test_noise_shares_refuse_sources_larger_than_the_total():
+    freq = np.logspace(3, 6, 31)
+    with pytest.raises(figures.MeasureError):
+        figures.noise_shares(freq, np.full_like(freq, 5e-9),
+                             {"a": np.full_like(freq, 4e-9), "b": np.full_like(freq, 4e-9)}, 1e5)

@@ -1,0 +1,54 @@
+* isle-drive devices bench: headroom and noise shares, device by device
+* The closed unity-gain buffer into 2 pF at INP = 0.15, 0.225 and 0.3 V. At
+* each point an operating point writes devices_op_N.raw with Vds and Vdsat
+* (the PSP model's vdss) of the tail, both pair devices, the mirror's X-side
+* device, M6, M7 and its cascode, and gm1 and Cc; a .noise run with one
+* point per summary writes devices_noise_N.raw with the output noise of the
+* main devices and resistors.  `python3 -m measure devices` prints each
+* margin Vds - Vdsat, gm1/(2 pi Cc) and each share of the output noise power
+* at 100 kHz (design review F1, F3, F6, F7, C4).  It probes devices by their
+* schematic names, so it runs on the schematic (`make devices`: signoff sim
+* --schematic at every corner); no row judges it.  The C-only extraction
+* adds capacitance only, so its operating point is the schematic's.
+
+vdd  vdd 0 {vdd}
+ven  enx 0 {vdd}
+xren enx en 0 rppd w=1u l=3.62u b=0
+vinp inpx 0 dc 0.225 ac 1
+xrin inpx inp 0 rppd w=1u l=3.62u b=0
+* Unity gain: FB is tied to OUT at the load.
+xdut vdd 0 en inp out out isle_drive
+xcl  out 0 cap_cmim w=36.5u l=36.5u
+
+.control
+let point = 1
+foreach inp 0.15 0.225 0.3
+  alter vinp dc = $inp
+  op
+  let vds_tail = v(vdd) - v(xdut.cs)
+  let vds_m1 = v(xdut.cs) - v(xdut.x)
+  let vds_m2 = v(xdut.cs) - v(xdut.m)
+  let vds_m4 = v(xdut.x)
+  let vds_m6 = v(out)
+  let vds_m7 = v(vdd) - v(xdut.xs2.d7)
+  let vds_m7c = v(xdut.xs2.d7) - v(out)
+  let vdss_tail = @n.xdut.xs1.xmt.nsg13_lv_pmos[vdss]
+  let vdss_m1 = @n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]
+  let vdss_m2 = @n.xdut.xs1.xm2.nsg13_lv_pmos[vdss]
+  let vdss_m4 = @n.xdut.xs1.xm4.nsg13_lv_nmos[vdss]
+  let vdss_m6 = @n.xdut.xs2.xm6.nsg13_lv_nmos[vdss]
+  let vdss_m7 = @n.xdut.xs2.xm7.nsg13_lv_pmos[vdss]
+  let vdss_m7c = @n.xdut.xs2.xm7c.nsg13_lv_pmos[vdss]
+  let gm1 = @n.xdut.xs1.xm1.nsg13_lv_pmos[gm]
+  let cc = @c.xdut.xcomp.xcc.c1[capacitance]
+  write devices_op_{$&point}.raw vds_tail vds_m1 vds_m2 vds_m4 vds_m6 vds_m7 vds_m7c vdss_tail vdss_m1 vdss_m2 vdss_m4 vdss_m6 vdss_m7 vdss_m7c gm1 cc
+  noise v(out) vinp dec 10 10k 1meg 1
+* the spectra plot of the n-th .noise is noise(2n-1)
+  let spectra = 2*point - 1
+  setplot noise{$&spectra}
+  write devices_noise_{$&point}.raw onoise_spectrum onoise_n.xrin.nr1 onoise_n.xdut.xs1.xm1.nsg13_lv_pmos onoise_n.xdut.xs1.xm2.nsg13_lv_pmos onoise_n.xdut.xs1.xm3.nsg13_lv_nmos onoise_n.xdut.xs1.xm4.nsg13_lv_nmos onoise_n.xdut.xs1.xmt.nsg13_lv_pmos onoise_n.xdut.xs2.xm6.nsg13_lv_nmos onoise_n.xdut.xs2.xm7.nsg13_lv_pmos onoise_n.xdut.xs2.xm7c.nsg13_lv_pmos onoise_n.xdut.xbias.xmpb.nsg13_lv_pmos onoise_n.xdut.xcomp.xrz.nr1
+  setplot const
+  let point = point + 1
+end
+.endc
+.end
