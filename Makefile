@@ -5,7 +5,7 @@ CONFIG := signoff/isle_drive.toml
 B ?= function
 C ?= tt
 
-.PHONY: setup sim check test signoff bench summary devices results plots clean crossings ramps
+.PHONY: setup sim check test signoff bench summary devices results plots layout clean crossings ramps
 
 # What the project imports, from PyPI; ngspice, the IHP kit under PDK_ROOT and
 # signoff come with the machine (see the README).
@@ -22,7 +22,8 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # signoff run on every configuration in signoff/; only SIGNOFF PASS is signed off.
-signoff:
+# The drawn core's GDS is built first, from layout/isle_drive.py.
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -44,22 +45,28 @@ summary: setup
 devices: setup
 	signoff sim $(CONFIG) devices --corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/sim.devices
 
-# The README's table of results, from the last `make signoff` run.
+# The README's tables of results, from the last `make signoff` run.
 results:
-	$(PYTHON) tools/results.py build/signoff/isle_drive
+	$(PYTHON) tools/results.py build/signoff/isle_drive build/signoff/isle_drive_core
 
 # The datasheet's plots (docs/img/*.png), from bench runs at tt.
 plots: setup
 	for b in loop settle noise wake; do signoff sim $(CONFIG) $$b --corner tt --out build/sim.$$b || exit 1; done
 	$(PYTHON) tools/plots.py build docs/img
 
+# The drawn core, build/gds/isle_drive.gds, from the kit's PCells (KLayout with
+# the kit's technology; PDK_ROOT as for the benches).
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/isle_drive.py
+
 clean:
 	rm -rf build spec
 
-# Records outside CI (docs/crossings.md): the short benches at the ranges' crossings, start-up from slow supply ramps.
+# Records outside CI (docs/crossings.md): the short benches (and headroom) at the ranges' crossings; slow supply ramps.
 CROSSINGS := signoff/crossings/isle_drive_crossings.toml
 CROSSING_CORNERS := ss_cold_bcs,ss_hot_hv,ff_hot_lv_wcs,ff_hot_lv_bcs,ff_cold_hv,tt_wcs,tt_bcs,tt_rwcs_cbcs,tt_rbcs_cwcs,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: setup
-	signoff sim $(CROSSINGS) loop settle wake startup noise function --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
+	signoff sim $(CROSSINGS) loop settle wake startup noise function devices --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
 ramps: setup
 	signoff sim $(CROSSINGS) startup_slow --corner tt,ss_cold,ss_hot,ff_hot --at tramp=20u,1m --samples 0 -j 2 --out build/ramps

@@ -5,7 +5,8 @@
 Reads the raw files that `signoff sim signoff/isle_drive.toml BENCH --corner tt
 --out build/sim.BENCH` left for the loop, settle, noise and wake benches, and
 writes loop.png, settle.png, noise.png and wake.png. Each title names its
-bench and corner; the figures are the schematic's.
+bench and corner, and the netlist it ran on (the run folder's cells.spice:
+the drawn core's extraction, or the schematic).
 """
 
 import sys
@@ -24,6 +25,12 @@ from measure.__main__ import loop_gain  # noqa: E402
 
 def run(build, bench):
     return Path(build) / f"sim.{bench}" / "spec" / bench / "tt"
+
+
+def netlist(build, bench):
+    """'extracted' or 'schematic': what the bench's run simulated."""
+    head = (run(build, bench) / "cells.spice").read_text()[:400]
+    return "extracted" if "extracted" in head else "schematic"
 
 
 def save(fig, path):
@@ -47,7 +54,7 @@ def loop(build, out):
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
     mag.legend(fontsize=8)
-    mag.set_title("Loop gain (return ratio), loop bench, tt, schematic")
+    mag.set_title(f"Loop gain (return ratio), loop bench, tt, {netlist(build, 'loop')}")
     save(fig, out / "loop.png")
 
 
@@ -62,7 +69,7 @@ def settle(build, out):
         ax.set_xlabel(f"time after the {edge} edge (ns)")
         ax.set_ylabel("V")
     axes[0].legend(fontsize=8)
-    fig.suptitle("0.15 V steps through 1 kOhm into 2 pF, settle bench, tt, schematic", fontsize=9)
+    fig.suptitle(f"0.15 V steps through 1 kOhm into 2 pF, settle bench, tt, {netlist(build, 'settle')}", fontsize=9)
     save(fig, out / "settle.png")
 
 
@@ -74,7 +81,7 @@ def noise(build, out):
     ax.axvline(1e5, color="grey", lw=0.5)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input noise (nV/rtHz)")
-    ax.set_title("Input-referred noise, 1 kOhm source included, noise bench, tt, schematic", fontsize=9)
+    ax.set_title(f"Input-referred noise, 1 kOhm source included, noise bench, tt, {netlist(build, 'noise')}", fontsize=9)
     ax.legend(fontsize=8)
     save(fig, out / "noise.png")
 
@@ -89,7 +96,7 @@ def wake(build, out):
     ax.plot((t[window] - 3e-6) * 1e9, raw.vec(data, "v(xdut.pb)")[window] / 4, label="PB / 4")
     ax.set_xlabel("time after EN rises (ns)")
     ax.set_ylabel("V")
-    ax.set_title("Wake from 2 us of sleep, INP = 0.3 V, wake bench, tt, schematic", fontsize=9)
+    ax.set_title(f"Wake from 2 us of sleep, INP = 0.3 V, wake bench, tt, {netlist(build, 'wake')}", fontsize=9)
     ax.legend(fontsize=8)
     save(fig, out / "wake.png")
 

@@ -1,0 +1,517 @@
+# isle_drive layout: the power-gated reference buffer (ip/isle_drive.sp) drawn
+# on IHP SG13G2 from the kit's SG13_dev PCells, placed and wired by hand.
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#     klayout -zz -r layout/isle_drive.py        (writes build/gds/isle_drive.gds)
+#
+# Floorplan (um, origin at the lower left of the device rows), one device
+# group a row, bottom to top:
+#   N-A  y  0..8   bias NMOS at L = 2u: the NB mirror and its copies
+#   N-B  y 10..24  cascodes, start-up, stage-1 mirror, M6, power-down NMOS
+#   P-C  y 25..40  M7's cascode, tail, PB diode, small bias and enable PMOS
+#   P-B  y 42..51  M7, two halves
+#   P-A  y 52..67  input pair (ABBA, own well on CS), MB1, MB2 x4 (well on SB)
+# Rz sits in N-B beside M6, Cc (x 59.5..87.7) right of N-A and N-B, Rb in a
+# column at x 89..91 and the PB capacitor (x 93.5..154.7) beside it: the core
+# is 156.7 x 71.3 um.
+#
+# Each transistor: source strips run down to the row's tap rail (or to a
+# source bar 2 um above it), drain strips up to a drain bar 0.4 um above the
+# active area, gates up to a poly bar above that with a Metal1 strap.  Metal1
+# is the devices' layer, Metal2 runs horizontally and Metal3 vertically
+# between them; Metal5 and TopMetal1 are the capacitor plates.
+import os
+import pya
+
+OUT = "build/gds/isle_drive.gds"
+
+# Size table: name: (kind, w um, l um, ng, x, y) with (x, y) the lower left of
+# the active area.  Sizes are ip/'s; a device drawn in two parts has half the
+# width in each (LVS merges parallel parts).
+DEVICES = {
+    # N-A: tap rail y 0..1; the NB-gated devices top-aligned at y 6 so that
+    # one gate strap runs along them; xmn2 and xmn1, the 1:1 mirror, side by
+    # side in the same orientation, xmn3 (10 fingers) and xmn4 beside them.
+    "xmcd2": ("nmos", 1, 2, 1, 0.00, 2.0),
+    "xmsn": ("nmos", 4, 2, 1, 3.88, 2.0),
+    "xmn4": ("nmos", 2.5, 2, 1, 7.76, 3.5),
+    "xmn2": ("nmos", 10, 2, 4, 11.64, 3.5),
+    "xmn1": ("nmos", 10, 2, 4, 22.66, 3.5),
+    "xmn3": ("nmos", 25, 2, 10, 33.68, 3.5),
+    # N-B: tap rail y 10..11, source bar y 12..12.5 for the sources off VSS
+    # (xms/xmcd1 on VD, xmc1 on X of the bias, xmc3 on X3); the VC-gated
+    # devices top-aligned at y 14.15 and the ENB-gated ones at y 16, each
+    # group on one gate strap.
+    "xms": ("nmos", 4, 0.5, 1, 0.00, 12.9),
+    "xmcd1": ("nmos", 0.5, 0.5, 1, 2.38, 13.65),
+    "xmc1": ("nmos", 5, 0.5, 4, 4.76, 12.9),
+    "xmc3": ("nmos", 12.5, 0.5, 10, 9.78, 12.9),
+    "xmsh": ("nmos", 0.5, 0.13, 1, 20.08, 15.5),
+    "xmcn": ("nmos", 1, 0.13, 1, 22.09, 15.0),
+    "xnx": ("nmos", 2, 0.13, 1, 24.10, 14.0),
+    "xno": ("nmos", 4, 0.13, 1, 26.11, 12.0),
+    "xni": ("nmos", 0.5, 0.13, 1, 28.12, 12.0),
+    # stage 1's mirror: xm3 (diode) and xm4 side by side, same orientation
+    "xm3": ("nmos", 21, 1.5, 3, 30.13, 12.0),
+    "xm4": ("nmos", 21, 1.5, 3, 37.27, 12.0),
+    # M6: 175 uA from OUT, its seven source strips straight onto the rail
+    "xm6": ("nmos", 120, 0.2, 12, 44.41, 12.0),
+    # P-C: ntap rail y 25.5..26.5 (VDD); xm7c's source bar (D7) at y 27.5.
+    # The tail and the PB diode (same 5 um finger and L) side by side on one
+    # gate strap; the enable clamps top-aligned at y 29.5 on one EN strap.
+    "xm7c": ("pmos", 140, 0.3, 14, 0.00, 28.4),
+    "xmt": ("pmos", 80, 1, 16, 11.02, 27.5),
+    "xmpb": ("pmos", 40, 1, 8, 34.60, 27.5),
+    "xmcb": ("pmos", 4, 1, 1, 47.14, 27.5),
+    "xmpc": ("pmos", 1, 4, 1, 50.02, 27.5),
+    "xpc": ("pmos", 1, 0.13, 1, 55.90, 28.5),
+    "xpb": ("pmos", 2, 0.13, 1, 57.91, 27.5),
+    "xpi": ("pmos", 1, 0.13, 1, 59.92, 28.5),
+    "xmcp": ("pmos", 1, 0.13, 1, 61.93, 28.5),
+    "xmsp": ("pmos", 0.3, 20, 1, 63.94, 27.5),
+    # P-B: ntap rail y 42..43 (VDD); M7 (w=280u ng=56) as two halves of
+    # the PB diode's finger, 29 source strips each onto the rail (175 uA)
+    "xm7a": ("pmos", 140, 1, 28, 0.00, 44.0),
+    "xm7b": ("pmos", 140, 1, 28, 40.14, 44.0),
+    # P-A: ntap rails y 52.5..53.5 on CS, VDD and SB.  The pair ABBA, each
+    # device as two halves of 5 fingers, all in one orientation, with a
+    # dummy finger at each end (all its terminals on CS).
+    "xdum1": ("pmos", 10, 1, 1, 0.00, 54.5),
+    "xm1a": ("pmos", 50, 1, 5, 2.88, 54.5),
+    "xm2a": ("pmos", 50, 1, 5, 11.28, 54.5),
+    "xm2b": ("pmos", 50, 1, 5, 19.68, 54.5),
+    "xm1b": ("pmos", 50, 1, 5, 28.08, 54.5),
+    "xdum2": ("pmos", 10, 1, 1, 36.48, 54.5),
+    # MB1 (VDD well) and the four MB2 units (SB well) in one orientation
+    "xmb1": ("pmos", 40, 1, 4, 42.50, 54.5),
+    "xmb2a": ("pmos", 40, 1, 4, 52.62, 54.5),
+    "xmb2b": ("pmos", 40, 1, 4, 59.64, 54.5),
+    "xmb2c": ("pmos", 40, 1, 4, 66.66, 54.5),
+    "xmb2d": ("pmos", 40, 1, 4, 73.68, 54.5),
+}
+
+# Tap rails: (kind, x0, x1, y) of the tap's active area, 1 um tall (l = 1u,
+# which keeps ntap1's buried layer over 1 um wide, NBL.a); a rail runs under
+# each row, so every device is within 12 um of its tie (LU.a, LU.b: 20 um).
+TAPS = {
+    "sub_na": ("ptap1", 0.00, 57.78, 0.0),    # VSS under N-A
+    "sub_nb": ("ptap1", 0.00, 51.67, 10.0),   # VSS under N-B
+    "well_pc": ("ntap1", 0.00, 84.62, 25.5),  # VDD under P-C
+    "well_pb": ("ntap1", 0.00, 79.08, 42.0),  # VDD under P-B
+    "well_cs": ("ntap1", 0.00, 38.16, 52.5),  # the pair's well, on CS
+    "well_b1": ("ntap1", 42.50, 48.32, 52.5),  # MB1's well, on VDD
+    "well_sb": ("ntap1", 52.62, 79.50, 52.5),  # MB2's well, on SB
+}
+# N-wells (x0, y0, x1, y1): one for P-C and P-B on VDD, and three in P-A,
+# 3.3 um apart or more (NW.b1 1.8 um; the ties' buried layer, NBL.c/d,
+# 3.2/2.2 um).
+WELLS = {
+    "VDD": (-0.50, 25.26, 85.00, 49.31),
+    "CS": (-0.60, 52.26, 38.80, 64.81),
+    "VDD_b1": (42.10, 52.26, 48.72, 64.81),
+    "SB": (52.22, 52.26, 79.90, 64.81),
+}
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "nwell": (31, 0),
+          "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+          "m1pin": (8, 2), "m1txt": (8, 25)}
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("isle_drive")
+L = {name: ly.layer(*ld) for name, ld in LAYERS.items()}
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(L[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def pcell(kind, params, x, y):
+    # one PCell at a time, as the kit asks; parameters as strings
+    cell = ly.create_cell(kind, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+class Mos:
+    """A placed transistor: strip centres (sources even, drains odd), gates."""
+    def __init__(self, name):
+        kind, w, l, ng, x, y = DEVICES[name]
+        pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, y)
+        self.l, self.x, self.y, self.top = l, x, y, round(y + w / ng, 3)
+        pitch = l + 0.38  # gate plus shared contact strip
+        self.xs = [round(x + 0.15 + i * pitch, 3) for i in range(ng + 1)]
+        self.gates = [(round(x + 0.34 + i * pitch, 3), round(x + 0.34 + i * pitch + l, 3)) for i in range(ng)]
+        self.s, self.d = self.xs[0::2], self.xs[1::2]
+        self.gc = [round((a + b) / 2, 3) for a, b in self.gates]
+        t = self.top
+        self.dbar = (self.d[0] - 0.25, t + 0.4, self.d[-1] + 0.25, t + 0.9)  # drain bar
+        self.gbar = (self.gc[0] - 0.25, t + 1.37, self.gc[-1] + 0.25, t + 1.67)  # gate strap
+
+    def source(self, y_to, bar=False):
+        """Source strips down to y_to (a rail), or to a 0.5 um bar at y_to."""
+        for x in self.s:
+            box("m1", x - 0.08, self.y, x + 0.08, y_to)
+        if bar:
+            box("m1", self.s[0] - 0.25, y_to, self.s[-1] + 0.25, y_to + 0.5)
+
+    def drain(self):
+        for x in self.d:
+            box("m1", x - 0.08, self.top, x + 0.08, self.top + 0.5)
+        box("m1", *self.dbar)
+
+    def gate(self):
+        """Poly up past the drain bar, a poly bar with one contact a finger."""
+        t, e = self.top, max(0.0, 0.15 - self.l / 2)
+        for a, b in self.gates:
+            box("poly", a, t + 0.1, b, t + 1.3)
+        box("poly", self.gates[0][0] - e, t + 1.3, self.gates[-1][1] + e, t + 1.74)
+        for c in self.gc:
+            box("cont", c - 0.08, t + 1.44, c + 0.08, t + 1.6)
+        box("m1", *self.gbar)
+
+    def diode(self):
+        """Drain to gate, for the mirror and bias diodes."""
+        box("m1", min(self.dbar[0], self.gbar[0]), self.top + 0.4, max(self.dbar[2], self.gbar[2]), self.top + 1.67)
+
+
+for name, (kind, x0, x1, y) in TAPS.items():
+    pcell(kind, {"w": f"{round(x1 - x0, 3):g}u", "l": "1u"}, x0, y)
+for name, (x0, y0, x1, y1) in WELLS.items():
+    box("nwell", x0, y0, x1, y1)
+dev = {name: Mos(name) for name in DEVICES}
+
+
+# ---- Metal1 in the rows -------------------------------------------------
+# Rails: Metal1 over each tap, 0.94 um wide (250 uA needs far less); the VSS
+# rails of N-A and N-B and the VDD rails of P-C and P-B meet at x = -2..-1.
+for name, (kind, x0, x1, y) in TAPS.items():
+    left = -2.0 if name in ("sub_na", "sub_nb", "well_pc", "well_pb") else x0 - 0.3
+    box("m1", left, y + 0.03, x1 + 0.3, y + 0.97)
+box("m1", -2.0, 0.03, -1.0, 10.97)   # VSS spine
+box("m1", -2.0, 25.53, -1.0, 42.97)  # VDD spine
+
+# Sources: to the rail below, or to a bar at y 12 (N-B) or 27.5 (P-C) for the
+# sources that are not on a supply.
+on_bar = {"xms": 12.0, "xmcd1": 12.0, "xmc1": 12.0, "xmc3": 12.0, "xm7c": 27.5}
+rail = {0.0: 0.9, 10.0: 10.9, 25.5: 26.4, 42.0: 42.9, 52.5: 53.4}  # tap y: strip end
+for name, d in dev.items():
+    if name in on_bar:
+        d.source(on_bar[name], bar=True)
+    else:
+        y_rail = max(y for y in rail if y < d.y)
+        d.source(rail[y_rail])
+    if name.startswith("xdum"):
+        # dummies: drain strip to the CS rail as well, gate tied below
+        for x in d.d:
+            box("m1", x - 0.08, d.y, x + 0.08, 53.4)
+    else:
+        d.drain()
+    d.gate()
+box("m1", -0.1, 12.0, 2.78, 12.5)  # xms and xmcd1 share their source (VD)
+
+# Dummy gates to CS, on the outer side of each dummy
+box("m1", -0.5, 52.53, -0.2, dev["xdum1"].gbar[3])
+box("m1", -0.5, dev["xdum1"].gbar[1], dev["xdum1"].gbar[2], dev["xdum1"].gbar[3])
+box("m1", 38.36, 52.53, 38.66, dev["xdum2"].gbar[3])
+box("m1", dev["xdum2"].gbar[0], dev["xdum2"].gbar[1], 38.66, dev["xdum2"].gbar[3])
+
+# Diodes: the NB mirror, VC, PB and PC bias diodes, stage 1's mirror, MB1
+for name in ("xmn2", "xmcd2", "xmcd1", "xm3", "xmpb", "xmpc", "xmb1"):
+    dev[name].diode()
+
+
+def strap(a, b):
+    """One gate strap along devices of a common gate, top-aligned in a row."""
+    box("m1", dev[a].gbar[0], dev[a].gbar[1], dev[b].gbar[2], dev[a].gbar[3])
+
+
+strap("xmsn", "xmn3")   # NB: xmsn, xmn4, xmn2, xmn1, xmn3
+strap("xmcd1", "xmc3")  # VC: xmcd1, xmc1, xmc3
+strap("xmsh", "xno")    # ENB: xmsh, xmcn, xnx, xno
+strap("xm3", "xm4")     # M
+strap("xmt", "xmpb")    # PB: tail and PB diode
+strap("xpc", "xmcp")    # EN: xpc, xpb, xpi, xmcp
+strap("xm7a", "xm7b")   # PB: M7's halves
+strap("xm2a", "xm2b")   # FB: the pair's inner (B) halves
+strap("xmb1", "xmb2d")  # PG: MB1 and the MB2 units
+
+# ---- Wiring helpers ------------------------------------------------------
+# Metal2 runs horizontally and Metal3 vertically, 0.4 um wide for signals and
+# 0.6 um for the output current (OUT, D7, CS: 50 to 175 uA); two via cuts
+# where that current changes layer.  Each call names the net it carries.
+METALS = ("m1", "m2", "m3", "m4", "m5")
+
+
+def via(n, x, y, cuts=1):
+    """Via n (1..4: Metal n to n+1), one or two cuts side by side, with pads."""
+    half = 0.2 + 0.205 * (cuts - 1)
+    for k in range(cuts):
+        cx = x + 0.41 * k - 0.205 * (cuts - 1)
+        box(f"v{n}", cx - 0.095, y - 0.095, cx + 0.095, y + 0.095)
+    for m in METALS[n - 1:n + 1]:
+        box(m, x - half, y - 0.2, x + half, y + 0.2)
+
+
+def stack(net, x, y, lo, hi, cuts=1):
+    """Vias from Metal lo up to Metal hi at (x, y)."""
+    for n in range(lo, hi):
+        via(n, x, y, cuts)
+
+
+def h(net, layer, y, x0, x1, w=0.4):
+    box(layer, min(x0, x1) - w / 2, y - w / 2, max(x0, x1) + w / 2, y + w / 2)
+
+
+def v(net, layer, x, y0, y1, w=0.4):
+    box(layer, x - w / 2, min(y0, y1) - w / 2, x + w / 2, max(y0, y1) + w / 2)
+
+
+def label(net, x, y, w=0.3):
+    """A port: text and pin on Metal1, over drawn Metal1 of the top cell."""
+    box("m1pin", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+    top.shapes(L["m1txt"]).insert(pya.DText(net, x, y))
+
+
+# ---- Passives --------------------------------------------------------------
+# Rb: straight, 50 um, in the column at x 89..91; its upper head meets the SB
+# rail of MB2's well at y 53, the lower one VDD at y 2.5.
+pcell("rppd", {"w": "2u", "l": "50u", "b": "0"}, 89.0, 2.8)
+# Rz: in N-B beside M6; the upper head takes X, the lower one C.
+pcell("rppd", {"w": "2u", "l": "8.25u", "b": "0"}, 54.0, 12.3)
+# Cc (27 um square) right of N-A and N-B, over empty substrate.
+pcell("cmim", {"w": "27u", "l": "27u"}, 60.1, -2.7)
+# The PB capacitor (60 um square), right of Rb; its bottom plate (Metal5) is VDD.
+pcell("cmim", {"w": "60u", "l": "60u"}, 94.1, 5.6)
+
+# ---- Nets ----------------------------------------------------------------
+# VDD: the spine joins the P-C and P-B rails; MB1's well rail drops to P-B's
+# on Metal3; P-B's rail runs on to the PB capacitor's bottom plate, which
+# also feeds Rb's lower head.
+stack("VDD", 45.4, 53.0, 1, 3)
+v("VDD", "m3", 45.4, 42.5, 53.0)
+stack("VDD", 45.4, 42.5, 1, 3)
+box("m1", 79.0, 42.03, 92.9, 42.97)
+stack("VDD", 92.5, 42.5, 1, 5)
+box("m5", 91.9, 41.9, 93.6, 43.1)
+box("m1", 89.0, 2.2, 92.6, 2.8)
+stack("VDD", 92.2, 2.5, 1, 5)
+box("m5", 91.8, 1.9, 94.5, 5.6)
+label("VDD", -1.5, 34.0)
+label("VSS", -1.5, 5.5)
+
+# SB: MB2's source rail runs right to Rb's upper head.
+box("m1", 79.0, 52.53, 91.0, 53.47)
+
+# CS: the tail's drain bar up to the pair's well rail at the pair's centre
+# (x 19.08), so that both halves of each device see the same feed.
+stack("CS", 19.08, 33.15, 1, 3, cuts=2)
+v("CS", "m3", 19.08, 33.15, 53.0, w=0.6)
+stack("CS", 19.08, 53.0, 1, 3, cuts=2)
+
+# D7: M7's drain bars joined on Metal2 over them, down to M7c's source bar.
+for x in (2.0, 8.0, 14.0, 20.0, 26.0, 32.0, 37.0, 42.0, 48.0, 54.0, 60.0, 66.0, 72.0, 77.0):
+    via(1, x, 49.65)
+h("D7", "m2", 49.65, 2.0, 77.0, w=0.5)
+for x in (3.0, 7.0):
+    via(2, x, 49.65)
+    v("D7", "m3", x, 27.75, 49.65, w=0.6)
+    stack("D7", x, 27.75, 1, 3, cuts=2)
+
+# OUT: M7c's drain bar, xno's and M6's, and Cc's bottom plate (Metal5).
+stack("OUT", 8.5, 39.05, 1, 3, cuts=2)
+v("OUT", "m3", 8.5, 24.5, 39.05, w=0.6)
+via(2, 8.5, 24.5, cuts=2)
+h("OUT", "m2", 24.5, 8.5, 59.0, w=0.6)
+stack("OUT", 50.9, 22.65, 1, 3, cuts=2)
+v("OUT", "m3", 50.9, 22.65, 24.5, w=0.6)
+via(2, 50.9, 24.5, cuts=2)
+stack("OUT", 26.77, 16.65, 1, 3)
+v("OUT", "m3", 26.77, 16.65, 24.5)
+via(2, 26.77, 24.5)
+stack("OUT", 59.0, 24.5, 2, 5, cuts=2)
+box("m5", 58.6, 24.0, 59.6, 24.9)
+label("OUT", 4.0, 39.05)
+
+# PB: the tail's and the PB diode's gate strap, M7's gate strap, xmc3's
+# drain (the PB feed), the clamp xpb and the PB capacitor's top plate.
+stack("PB", 40.0, 34.02, 1, 3)
+v("PB", "m3", 40.0, 34.02, 50.52)
+stack("PB", 40.0, 50.52, 1, 3)
+stack("PB", 14.3, 14.8, 1, 3)
+v("PB", "m3", 14.3, 14.8, 34.02)
+stack("PB", 14.3, 34.02, 1, 3)
+stack("PB", 58.57, 30.15, 1, 3)
+v("PB", "m3", 58.57, 30.15, 35.5)
+via(2, 58.57, 35.5)
+via(2, 40.0, 35.5)
+h("PB", "m2", 35.5, 40.0, 91.55)
+stack("PB", 91.55, 35.5, 2, 5)
+box("m5", 91.1, 35.05, 92.0, 35.95)
+box("tv1", 91.34, 35.29, 91.76, 35.71)
+box("tm1", 90.9, 34.5, 94.6, 36.5)
+
+# PC: the PC diode, the clamp xpc, xmn4's drain (its feed) and M7c's gate.
+box("m1", 54.3, 29.9, 56.81, 30.4)
+stack("PC", 55.3, 30.15, 1, 3)
+v("PC", "m3", 55.3, 30.15, 41.0)
+via(2, 55.3, 41.0)
+h("PC", "m2", 41.0, 5.0, 55.3)
+via(2, 5.0, 41.0)
+v("PC", "m3", 5.0, 39.92, 41.0)
+stack("PC", 5.0, 39.92, 1, 3)
+via(2, 10.3, 41.0)
+v("PC", "m3", 10.3, 6.65, 41.0)
+stack("PC", 10.3, 6.65, 1, 3)
+
+# Pair: X on Metal2 above the gate straps (y 67), INP above it (y 67.8);
+# M and FB join the inner halves in Metal1.
+box("m1", 18.5, 64.9, 21.0, 65.4)  # M: xm2a to xm2b drain bars
+for x in (7.0, 31.16):  # X: xm1a, xm1b drains, symmetric about x 19.08
+    stack("X", x, 65.15, 1, 3)
+    v("X", "m3", x, 65.15, 67.0)
+    via(2, x, 67.0)
+h("X", "m2", 67.0, 7.0, 31.16)
+for x in (5.0, 33.16):  # INP: xm1a, xm1b gates, symmetric about x 19.08
+    stack("INP", x, 66.02, 1, 3)
+    v("INP", "m3", x, 66.02, 67.8)
+    via(2, x, 67.8)
+h("INP", "m2", 67.8, 5.0, 33.16)
+label("INP", 6.5, 66.02)
+label("FB", 15.0, 66.02)
+
+# X down to N-B: xm4's drain, xnx's drain, M6's gate and Rz's upper head.
+via(2, 17.8, 67.0)
+v("X", "m3", 17.8, 21.8, 67.0)
+via(2, 17.8, 21.8)
+h("X", "m2", 21.8, 17.8, 55.0)
+for x, y in ((42.0, 19.65), (46.0, 23.52), (24.76, 16.65)):
+    stack("X", x, y, 1, 3)
+    v("X", "m3", x, y, 21.8)
+    via(2, x, 21.8)
+box("m1", 54.5, 20.7, 55.5, 22.0)
+via(1, 55.0, 21.8)
+
+# M down to stage 1's mirror (xm3's gate strap).
+stack("M", 20.3, 65.15, 1, 3)
+v("M", "m3", 20.3, 20.52, 65.15)
+via(2, 20.3, 20.52)
+h("M", "m2", 20.52, 20.3, 33.0)
+via(1, 33.0, 20.52)
+
+# C: Rz's lower head to Cc's top plate (TopMetal1) through a Metal5 island.
+box("m1", 54.0, 11.8, 57.55, 12.2)
+stack("C", 57.35, 12.0, 1, 5)
+box("m5", 57.0, 11.6, 57.8, 12.4)
+box("tv1", 57.14, 11.79, 57.56, 12.21)
+box("tm1", 56.5, 11.0, 60.6, 13.0)
+
+# PG: MB1/MB2 gate strap down to y 36.5, across to xms and xmc1 (drains),
+# xmcb's gate and the clamp xmcp.
+stack("PG", 49.6, 66.02, 1, 3)
+v("PG", "m3", 49.6, 36.5, 66.02)
+via(2, 49.6, 36.5)
+h("PG", "m2", 36.5, 1.35, 62.59)
+stack("PG", 47.98, 33.02, 1, 3)
+v("PG", "m3", 47.98, 33.02, 36.5)
+via(2, 47.98, 36.5)
+stack("PG", 62.59, 30.15, 1, 3)
+v("PG", "m3", 62.59, 30.15, 36.5)
+via(2, 62.59, 36.5)
+via(2, 1.35, 36.5)
+v("PG", "m3", 1.35, 14.8, 36.5)
+stack("PG", 1.35, 17.55, 1, 3)
+via(2, 1.35, 14.8)
+h("PG", "m2", 14.8, 1.35, 6.7)
+via(1, 6.7, 14.8)
+
+# NB: MB2's drain bars, down to the N-A gate strap; xmcn's drain.
+for x in (55.5, 62.5, 69.5, 76.5):
+    via(1, x, 65.15)
+h("NB", "m2", 65.15, 53.3, 76.5)
+via(2, 53.3, 65.15)
+v("NB", "m3", 53.3, 7.52, 65.15)
+stack("NB", 53.3, 7.52, 1, 3)
+stack("NB", 22.75, 16.65, 1, 3)
+v("NB", "m3", 22.75, 7.52, 16.65)
+stack("NB", 22.75, 7.52, 1, 3)
+
+# VC: xmcb's drain down to the VC gate strap of N-B.
+stack("VC", 48.67, 32.15, 1, 3)
+v("VC", "m3", 48.67, 18.6, 32.15)
+via(2, 48.67, 18.6)
+h("VC", "m2", 18.6, 18.3, 48.67)
+via(2, 18.3, 18.6)
+v("VC", "m3", 18.3, 15.67, 18.6)
+stack("VC", 18.3, 15.67, 1, 3)
+
+# VD, BX (the bias mirror's cascode node X) and X3: N-B source bars to N-A.
+stack("VD", 2.5, 12.25, 1, 3)
+v("VD", "m3", 2.5, 3.65, 12.25)
+stack("VD", 2.5, 3.65, 1, 3)
+stack("BX", 8.0, 12.25, 1, 3)
+v("BX", "m3", 8.0, 9.0, 12.25)
+via(2, 8.0, 9.0)
+h("BX", "m2", 9.0, 8.0, 27.5)
+via(2, 27.5, 9.0)
+v("BX", "m3", 27.5, 6.65, 9.0)
+stack("BX", 27.5, 6.65, 1, 3)
+stack("X3", 18.5, 12.25, 1, 3)
+v("X3", "m3", 18.5, 9.8, 12.25)
+via(2, 18.5, 9.8)
+h("X3", "m2", 9.8, 18.5, 36.5)
+via(2, 36.5, 9.8)
+v("X3", "m3", 36.5, 6.65, 9.8)
+stack("X3", 36.5, 6.65, 1, 3)
+
+# ST: xmsp's drain (far right of P-C) over to x 12, down to xmsh's drain and
+# xms's gate (N-B) and xmsn's drain (N-A).
+stack("ST", 84.47, 28.45, 1, 3)
+v("ST", "m3", 84.47, 28.45, 39.5)
+via(2, 84.47, 39.5)
+h("ST", "m2", 39.5, 12.0, 84.47)
+via(2, 12.0, 39.5)
+v("ST", "m3", 12.0, 5.0, 39.5)
+via(2, 12.0, 16.65)
+h("ST", "m2", 16.65, 0.45, 20.74)
+via(1, 20.74, 16.65)
+via(2, 0.45, 16.65)
+v("ST", "m3", 0.45, 16.65, 18.42)
+stack("ST", 0.45, 18.42, 1, 3)
+via(2, 12.0, 5.0)
+h("ST", "m2", 5.0, 6.41, 12.0)
+via(2, 6.41, 5.0)
+v("ST", "m3", 6.41, 5.0, 6.65)
+stack("ST", 6.41, 6.65, 1, 3)
+
+# ENB: xpi's drain and xmsp's gate (P-C) on Metal2 at y 37.5, down at x 28.75
+# to the ENB gate strap and xni's drain (N-B).
+stack("ENB", 60.58, 30.15, 1, 3)
+v("ENB", "m3", 60.58, 30.15, 37.5)
+via(2, 60.58, 37.5)
+stack("ENB", 74.28, 29.32, 1, 3)
+v("ENB", "m3", 74.28, 29.32, 37.5)
+via(2, 74.28, 37.5)
+h("ENB", "m2", 37.5, 28.75, 74.28)
+via(2, 28.75, 37.5)
+v("ENB", "m3", 28.75, 13.15, 37.5)
+stack("ENB", 28.75, 13.15, 1, 3)
+via(2, 28.75, 17.52)
+h("ENB", "m2", 17.52, 26.0, 28.75)
+via(1, 26.0, 17.52)
+
+# EN: the enable gate strap of P-C (xpc, xpb, xpi, xmcp) and xni's gate.
+stack("EN", 57.0, 31.02, 1, 3)
+v("EN", "m3", 57.0, 31.02, 38.5)
+via(2, 57.0, 38.5)
+h("EN", "m2", 38.5, 27.6, 57.0)
+via(2, 27.6, 38.5)
+v("EN", "m3", 27.6, 14.02, 38.5)
+via(2, 27.6, 14.02)
+h("EN", "m2", 14.02, 27.6, 28.4)
+via(1, 28.4, 14.02)
+label("EN", 59.0, 31.02)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+

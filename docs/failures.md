@@ -1,6 +1,7 @@
 # Design failures
 
-Each failure met while designing the first circuit, with its cause and fix.
+Each failure met while designing, with its cause and fix: first the first
+circuit's, then those met while closing the corners and drawing the core.
 Runs are `signoff sim signoff/isle_drive.toml BENCH --corner CORNER` on the
 schematic unless said otherwise; scratch runs used the same decks on copies
 of ip/ with one device changed.
@@ -65,3 +66,48 @@ above its gate once the loop runs: 7.8e-5 % at ff_hot (startup_release row).
   refuses. The benches write untyped differences (vds_*) instead.
 - Device quantities saved in a transient come out typed as currents,
   i(@n...[ids]); the startup post first looked for the bare name and failed.
+
+## PB kicked by every output step (design review C1)
+In the first circuit the tail and M7 shared PB, and M7 (280u/1u, drain on
+OUT) coupled each 0.15 V output step into PB through its Cgd: PB moved
+5.4 mV at tt, and PB's own recovery (16.6 ns) set the last 0.1 % of settling
+(rise 31.9 ns; settle bench, tt). Attempts, each a settle run at tt on a
+copy of ip/: M7 cascoded (140u/0.3u on a new gate line PC): PB 2.4 mV, rise
+20.9 ns, the rest of the kick now from the tail's Cgd (its drain CS follows
+the input); a 3.75 pF MIM from PB to VDD added: 1.19 mV, rise 13.5 ns, but
+wake at ss_cold grew with PB's charge (586 ns with 5.4 pF); with 5.4 pF and
+7.35 pF: 0.97 and 0.80 mV, wake 586 and 706 ns at ss_cold. Fix: the cascode,
+a 5.4 pF MIM, and the PB diode and its feed doubled (25 uA), which halves
+PB's charging time at wake: PB moves 0.74 to 0.97 mV at the four corners
+(worst ff_hot), rise 13.8 to 17.7 ns, wake 379 ns at ss_cold (settle and
+wake benches, schematic). Cost: 5.7 uA more supply current at tt.
+
+## Crossing spread 7.0 % at ff_hot after the cascode (design review C2)
+With M7 cascoded the spread at ff_hot (INP = 0.15 V) was 7.0 % against the
+6.5 % budget for the schematic. gm1/(2 pi Cc) itself moved only 1.6 % over 0
+to 85 C (spread bench's operating points), so the rest came from stage 2:
+with its cascoded source, stage 2's output conductance is M6's gds alone, and
+M6 at OUT = 0.15 V slides out of saturation when hot. Attempts (spread bench
+at ff_hot, schematic): more stage-2 current (M7 at 320u and 360u, M6 at 220u
+and 260u) 7.2 and 7.4 %; a longer M6 (300u/0.5u) 9.0 %; a shorter mirror
+(14u/1u) 7.0 % with more noise; a smaller Rz (1.0 kOhm) 6.8 % with 2.6 deg
+less margin. Fix: a short M6 at a low density, 120u/0.2u: 6.4 %, and Rz
+1.1 kOhm: 6.3 % (phase margin 61.2 deg at ff_hot). M6 at 90u/0.15u gave 6.2 %
+but cost loop gain (3.7 mV tracking error at ff_hot, function bench).
+
+## Systematic offset after the stage-2 change
+With M6 at 120u/0.2u the function bench's settled tracking error at tt rose
+from 0.46 mV to 2.08 mV (OUT above INP by 1.4 to 2.1 mV at every checkpoint):
+M6 needs a Vgs for its 175 uA that the mirror's drain (X) does not give at
+balance, and stage 1's gain (about 23 at INP = 0.15 V) leaves the difference
+at the input. Within the function row's 10 mV; not mended in this step.
+
+## Bench probes that an extraction does not have
+The benches printed headroom from the devices' own quantities
+(@n.xdut.xs1.xm1.nsg13_lv_pmos[vdss]) and the startup post read two device
+currents. A flat extraction renames every device (X0, X1, ...), so on the
+drawn core each such deck would stop with an error. Fix: the row benches
+probe only nets, which keep their schematic names; the device figures moved
+to the devices bench, run on the schematic (its C-only extraction has the
+same operating point); the startup bench became a command that finds its two
+devices in whichever netlist it is given, by the nets on their terminals.
