@@ -23,14 +23,18 @@
 *
 * Measured with tests/cases/isle_bias_tb.sp at tt, res/cap typ, 27 C,
 * VDD 1.2 V, PB loaded by the tail (W=80u) and stage 2's source (W=280u),
-* L=1u, before the PB feed was doubled and PC added (first circuit):
+* L=1u, and PC by its clamp (by hand, schematic):
 *   I_B (xmb1)            9.97 uA     gm(xmb1)   184 uS (gm/Id 18.4)
 *   Rb                    6.50 kOhm   gm(xmb1)*Rb = 1.19
+*   PB                    0.742 V     PB diode current 24.9 uA
+*   supply current        48.9 uA     sleep current 1.8 nA
 *   sense branch          0.54 uA     xms current at 2 us: 1e-14 A
-* gm(xmb1) at tt over 0/27/55/85 C: 184.4/183.8/183.0/182.1 uS,
-* I_B 9.08/9.97/10.89/11.88 uA.  I_B over VDD 1.08-1.32 V: +-1 %.
-* The PB feed, PB and PC in the whole buffer: docs/transistors.md
-* (summary bench).
+*   PB within 0.1 % after EN rises from sleep: 336 ns
+* The supply current is over the 35 uA budget of the block since the PB
+* feed was doubled (design review C1; signoff/pending).  From the first
+* circuit's runs of the same deck: gm(xmb1) at tt over 0/27/55/85 C:
+* 184.4/183.8/183.0/182.1 uS, I_B 9.08/9.97/10.89/11.88 uA; I_B over VDD
+* 1.08-1.32 V: +-1 %.
 
 .subckt isle_bias VDD VSS EN ENB PB PC
 
@@ -68,12 +72,13 @@ xmc3  PB VC X3 VSS sg13_lv_nmos w=12.5u l=0.5u ng=10
 * 5u fingers that the 2x tail and 7x stage-2 source repeat; 0.62 uA/sq,
 * gm/Id 13.6 (the tail's and M7's density, so they mirror it)
 xmpb  PB PB VDD VDD sg13_lv_pmos w=40u l=1u ng=8
-* PB's MIM, 5.4 pF (60 um square): a step moves the tail's drain (CS) by
+* PB's MIM, 6.5 pF (66 um square): a step moves the tail's drain (CS) by
 * 0.15 V, and the tail's Cgd puts that charge on PB; with 3.8 pF of gates
-* alone PB moved 2.4 mV (settle bench, tt, with M7 cascoded), with the MIM
-* 0.9 mV (design review F8: under 1 mV).  Bottom plate on VDD, so PB
-* follows the supply as the PMOS sources do.
-xcpb  PB VDD cap_cmim w=60u l=60u
+* alone PB moved 2.4 mV (settle bench, tt, schematic, with M7 cascoded);
+* with 5.4 pF 0.95 mV at tt and 1.04 mV at ff_hot on the extraction, with
+* 6.5 pF 0.86 and 0.94 mV (design review F8: under 1 mV).  Bottom plate on
+* VDD, so PB follows the supply as the PMOS sources do.
+xcpb  PB VDD cap_cmim w=66u l=66u
 
 * PC: stage 2's cascode gate
 * one finger of the mirror's 2.5u: I_B/4 = 2.5 uA at tt

@@ -11,8 +11,8 @@
 #   P-B  y 42..51  M7, two halves
 #   P-A  y 52..67  input pair (ABBA, own well on CS), MB1, MB2 x4 (well on SB)
 # Rz sits in N-B beside M6, Cc (x 59.5..87.7) right of N-A and N-B, Rb in a
-# column at x 89..91 and the PB capacitor (x 93.5..154.7) beside it: the core
-# is 156.7 x 71.3 um.
+# column at x 89..91 and the PB capacitor (x 93.5..160.7) beside it: the core
+# is 162.7 x 75.5 um (x -2..160.7, y -3.3..72.2).
 #
 # Each transistor: source strips run down to the row's tap rail (or to a
 # source bar 2 um above it), drain strips up to a drain bar 0.4 um above the
@@ -281,8 +281,8 @@ pcell("rppd", {"w": "2u", "l": "50u", "b": "0"}, 89.0, 2.8)
 pcell("rppd", {"w": "2u", "l": "8.25u", "b": "0"}, 54.0, 12.3)
 # Cc (27 um square) right of N-A and N-B, over empty substrate.
 pcell("cmim", {"w": "27u", "l": "27u"}, 60.1, -2.7)
-# The PB capacitor (60 um square), right of Rb; its bottom plate (Metal5) is VDD.
-pcell("cmim", {"w": "60u", "l": "60u"}, 94.1, 5.6)
+# The PB capacitor (66 um square), right of Rb; its bottom plate (Metal5) is VDD.
+pcell("cmim", {"w": "66u", "l": "66u"}, 94.1, 5.6)
 
 # ---- Nets ----------------------------------------------------------------
 # VDD: the spine joins the P-C and P-B rails; MB1's well rail drops to P-B's

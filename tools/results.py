@@ -38,6 +38,19 @@ def pending(config):
     return reasons
 
 
+def netlist_of(config, row, label):
+    """What a value was simulated on, in the datasheet's words: signoff labels
+    a configuration's own netlists 'configured' or 'layout', which for a
+    configuration with a layout is its C-only extraction; the rules bench
+    measures the GDS itself."""
+    if row["figure"].startswith("rules."):
+        return "drawn GDS"
+    library = tomllib.loads((ROOT / f"signoff/{config}.toml").read_text()).get("library", {})
+    if label in ("configured", "layout") and library.get("layout"):
+        return "extracted"
+    return label
+
+
 def worst(row, values):
     return min(values) if "min" in row else max(values)
 
@@ -74,7 +87,7 @@ def table(run):
         status += " (stretch)" if row.get("stretch") else ""
         status += f"; pending: {reasons[name]}" if name in reasons else ""
         tt_text = f"{worst(row, at_tt):.4g}" if at_tt and ("min" in row or "max" in row) else (f"{at_tt[0]:.4g}" if at_tt else "")
-        lines.append(f"| {name} | {limit} | {tt_text} | {value:.4g} | {where} | {got[0][2]} | {status} |")
+        lines.append(f"| {name} | {limit} | {tt_text} | {value:.4g} | {where} | {netlist_of(config, row, got[0][2])} | {status} |")
     return "\n".join(lines)
 
 

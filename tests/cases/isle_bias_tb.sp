@@ -40,9 +40,11 @@ ren  enx en 1k
 xinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xinvn enb en 0 0 sg13_lv_nmos w=1u l=0.13u
 
-x1 vddb 0 en enb pb isle_bias
+x1 vddb 0 en enb pb pc isle_bias
 
 xclp  pb en vdd vdd sg13_lv_pmos w=2u l=0.13u
+* PC's clamp, as isle_pd puts it on PC
+xclpc pc en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtail vt pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16
 xst2  vs pb vdd vdd sg13_lv_pmos w=280u l=1u ng=56
 vt vt 0 0.5

@@ -74,13 +74,15 @@ OUT) coupled each 0.15 V output step into PB through its Cgd: PB moved
 (rise 31.9 ns; settle bench, tt). Attempts, each a settle run at tt on a
 copy of ip/: M7 cascoded (140u/0.3u on a new gate line PC): PB 2.4 mV, rise
 20.9 ns, the rest of the kick now from the tail's Cgd (its drain CS follows
-the input); a 3.75 pF MIM from PB to VDD added: 1.19 mV, rise 13.5 ns, but
-wake at ss_cold grew with PB's charge (586 ns with 5.4 pF); with 5.4 pF and
-7.35 pF: 0.97 and 0.80 mV, wake 586 and 706 ns at ss_cold. Fix: the cascode,
-a 5.4 pF MIM, and the PB diode and its feed doubled (25 uA), which halves
-PB's charging time at wake: PB moves 0.74 to 0.97 mV at the four corners
-(worst ff_hot), rise 13.8 to 17.7 ns, wake 379 ns at ss_cold (settle and
-wake benches, schematic). Cost: 5.7 uA more supply current at tt.
+the input); a 3.75 pF MIM from PB to VDD added: 1.19 mV, rise 13.5 ns; a
+5.4 pF and a 7.35 pF MIM: 0.97 and 0.80 mV, but wake at ss_cold grew with
+PB's charge to 586 and 706 ns. Fix: the cascode, a 5.4 pF MIM, and the PB
+diode and its feed doubled (25 uA), which halves PB's charging time at wake:
+PB moved 0.74 to 0.97 mV at the four corners on the schematic, wake 379 ns at
+ss_cold. On the extraction of the drawn core PB moved 1.04 mV at ff_hot
+(0.95 mV at tt), over the 1 mV target; the MIM went to 6.5 pF (66 um
+square): 0.72 to 0.94 mV, rise 14.0 to 17.7 ns, wake 231 to 469 ns (settle
+and wake benches, extracted). Cost: 5.7 uA more supply current at tt.
 
 ## Crossing spread 7.0 % at ff_hot after the cascode (design review C2)
 With M7 cascoded the spread at ff_hot (INP = 0.15 V) was 7.0 % against the
