@@ -255,7 +255,7 @@ def entered(t, v, band):
     return float(t[0] if outside.size == 0 else t[outside[-1] + 1])
 
 
-def startup_slow(folder):
+def startup_slow(folder, kick=KICK, branch=BRANCH):
     data, t, at = transient(folder, "startup_slow")
     vdd, out = np.real(raw.vec(data, "v(vdd)")), np.real(raw.vec(data, "v(out)"))
     end = ramp_end(t, vdd)
@@ -263,7 +263,7 @@ def startup_slow(folder):
         raise figures.MeasureError(f"the run ends {(t[-1] - end) * 1e6:.3g} us after the ramp, short of 2.5 us")
     say("ramp_us", end * 1e6)
     say("start_ns", started(t, out, at("v(inpx)", t[-1]), end) * 1e9)
-    say("kick_pct", release_pct(at, end + 2e-6))
+    say("kick_pct", release_pct(at, end + 2e-6, kick, branch))
     say("settled_vdd_v", float(np.interp(entered(t, out, 0.001 * abs(out[-1])), t, vdd)))
 
 

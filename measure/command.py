@@ -3,13 +3,15 @@
 `python3 -m measure.command startup` (signoff runs it with cell = isle_drive,
 once a corner) simulates bench/startup.sp with the corner's header
 ($SIGNOFF_HEADER) and netlist ($SIGNOFF_NETLIST), in $SIGNOFF_DIR, and prints
-the startup post's figures. The startup_release row needs two devices'
-currents (the start-up pull-down xms and MB1). On the schematic they have
-their own names; in a flat extraction devices are renumbered, so each is
-found by the nets on its terminals, which keep the schematic's names there
-(xbias/pg becomes xbias_pg). A device drawn in pieces is every piece, and
-their currents add. Nothing found, a simulation that fails, or a raw file
-that is missing fails the bench.
+the startup post's figures; `python3 -m measure.command startup_slow` does the
+same with bench/startup_slow.sp and the startup_slow post. The startup_release
+and startup_slow_release rows need two devices' currents (the start-up
+pull-down xms and MB1). On the schematic they have their own names; in a flat
+extraction devices are renumbered, so each is found by the nets on its
+terminals, which keep the schematic's names there (xbias/pg becomes
+xbias_pg). A device drawn in pieces is every piece, and their currents add.
+Nothing found, a simulation that fails, or a raw file that is missing fails
+the bench.
 """
 
 import os
@@ -66,16 +68,25 @@ def probes(netlist):
     return result
 
 
+def compose(deck, header, netlist, extra_saves):
+    """The deck that is run: its title, the header and the netlist included, the
+    extra .save lines before its .tran. A .param that the header sets (a sweep's
+    --at tramp=...) takes the place of the deck's own default for it, since
+    ngspice keeps the last."""
+    given = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", Path(header).read_text()))
+    lines = [deck[0], f".include {header}", f".include {netlist}"]
+    lines += [line for line in deck[1:] if not ((m := re.match(r"(?i)\.param\s+(\w+)\s*=", line)) and m[1] in given)]
+    tran = next(k for k, line in enumerate(lines) if line.lower().startswith(".tran"))
+    lines[tran:tran] = [f".save {vector}" for vector in extra_saves]
+    return "\n".join(lines) + "\n"
+
+
 def simulate(deck_name, extra_saves, folder):
     """Run bench/DECK_NAME.sp with the corner's header and netlist and the extra
     .save lines; raise on a failed simulation."""
     deck = (ROOT / "bench" / f"{deck_name}.sp").read_text().splitlines()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    lines = [deck[0], f".include {header}", f".include {netlist}", *deck[1:]]
-    tran = next(k for k, line in enumerate(lines) if line.lower().startswith(".tran"))
-    lines[tran:tran] = [f".save {vector}" for vector in extra_saves]
     run = folder / "run.sp"
-    run.write_text("\n".join(lines) + "\n")
+    run.write_text(compose(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], extra_saves))
     with open(folder / "run.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text()
@@ -83,15 +94,25 @@ def simulate(deck_name, extra_saves, folder):
         raise figures.MeasureError(f"ngspice failed on {run} (exit {code}); see {folder / 'run.log'}")
 
 
-def startup(folder):
+def probed(deck_name, post, folder):
+    """Find the start-up pull-down and MB1, simulate the deck with their
+    currents saved, and run its post on them."""
     found = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     for role, vectors in found.items():
         print(f"{role}: {', '.join(vectors)}")
-    simulate("startup", [v for vectors in found.values() for v in vectors], folder)
-    posts.startup(folder, kick=found["kick"], branch=found["branch"])
+    simulate(deck_name, [v for vectors in found.values() for v in vectors], folder)
+    post(folder, kick=found["kick"], branch=found["branch"])
 
 
-COMMANDS = {"startup": startup}
+def startup(folder):
+    probed("startup", posts.startup, folder)
+
+
+def startup_slow(folder):
+    probed("startup_slow", posts.startup_slow, folder)
+
+
+COMMANDS = {"startup": startup, "startup_slow": startup_slow}
 
 
 def main(argv):

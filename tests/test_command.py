@@ -1,6 +1,9 @@
-"""The startup command bench finds its two devices in a flat extraction by the
-nets on their terminals: every piece of a device drawn in pieces, with drain
-and source in either order, and nothing else; finding nothing fails."""
+"""The startup command benches find their two devices in a flat extraction by
+the nets on their terminals: every piece of a device drawn in pieces, with
+drain and source in either order, and nothing else; finding nothing fails.
+The deck they run saves those devices' currents before its .tran, and a
+parameter that the corner's header sets (a swept tramp) replaces the deck's
+own default."""
 
 import pytest
 
@@ -49,3 +52,26 @@ def test_a_device_that_is_not_there_fails():
         command.probes(missing)
     with pytest.raises(figures.MeasureError):
         command.find("* no subcircuit here\n", "sg13_lv_nmos", "a", "b", "c")
+
+
+DECK = """* a slow ramp
+.param tramp = 20u
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+.save v(vdd)
+.tran 1n {tramp + 3u} 0 10n
+.end""".splitlines()
+
+
+def test_the_composed_deck_saves_the_probes_and_takes_the_headers_tramp(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n.param tramp=1m\n")
+    lines = command.compose(DECK, header, "cells.spice", ["@n.xdut.x3.nsg13_lv_pmos[ids]"]).splitlines()
+    assert lines[:3] == ["* a slow ramp", f".include {header}", ".include cells.spice"]
+    assert not any(line.startswith(".param tramp") for line in lines)
+    assert lines.index(".save @n.xdut.x3.nsg13_lv_pmos[ids]") == lines.index(".tran 1n {tramp + 3u} 0 10n") - 1
+
+
+def test_the_decks_default_stands_where_the_header_sets_none(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    assert ".param tramp = 20u" in command.compose(DECK, header, "cells.spice", []).splitlines()

@@ -141,10 +141,10 @@ the last `make check`), `make plots` (docs/img), and the records outside CI,
   (`make devices`).
 - measure/: the Python measurement code (raw reader, crossing and phase
   margin, settling, spread, spot noise, noise shares), the benches' posts
-  (`python3 -m measure BENCH`) and the startup command bench
-  (`python3 -m measure.command startup`), which finds its two devices in the
-  netlist it is given; tests/ holds the tests, with the decks they simulate
-  in tests/cases/.
+  (`python3 -m measure BENCH`) and the command benches of start-up
+  (`python3 -m measure.command startup`, and `startup_slow` for the slow
+  ramps), which find their two devices in the netlist they are given;
+  tests/ holds the tests, with the decks they simulate in tests/cases/.
 - signoff/: the configurations (isle_drive: every row on the extraction;
   isle_drive_core: DRC, LVS, the loop crossing and the layout rules of the
   drawn core), the locked limits (equal copies) and the pending list;
