@@ -90,7 +90,9 @@ def simulate(deck_name, extra_saves, folder):
     with open(folder / "run.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text()
-    if code != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+    failed = r"(?im)^\s*(error|fatal)\b|simulation interrupted|aborted|timestep too small|no such command|" \
+             r"undefined parameter|unable to open|could not find a valid modelname"
+    if code != 0 or re.search(failed, text):
         raise figures.MeasureError(f"ngspice failed on {run} (exit {code}); see {folder / 'run.log'}")
 
 
