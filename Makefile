@@ -55,10 +55,15 @@ plots: setup
 	$(PYTHON) tools/plots.py build docs/img
 
 # The drawn core, build/gds/isle_drive.gds, from the kit's PCells (KLayout with
-# the kit's technology; PDK_ROOT as for the benches).
+# the kit's technology; PDK_ROOT as for the benches). The kit's PCell library
+# writes its preprocessed modules under the temporary folder by fixed names,
+# so each build gets a folder of its own: builds of planted faults run side
+# by side.
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/isle_drive.py
+	tmp=$$(mktemp -d) && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/isle_drive.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 clean:
 	rm -rf build spec

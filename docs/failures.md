@@ -64,6 +64,11 @@ above its gate once the loop runs: 7.8e-5 % at ff_hot (startup_release row).
 - ngspice's `write` of an operating point puts the plot's first node voltage
   in front, so writing v(vdd) gave a vector twice, which the raw reader
   refuses. The benches write untyped differences (vds_*) instead.
+- Two planted faults' layout builds, run side by side by signoff, collided:
+  the kit's PCell library writes each preprocessed module to the temporary
+  folder under a fixed name (/tmp/via_stack_code_pre.py) and removes it, so
+  one build found the other's file gone (FileNotFoundError; the faults check
+  of CI's run). `make layout` now gives each build its own TMPDIR.
 - Device quantities saved in a transient come out typed as currents,
   i(@n...[ids]); the startup post first looked for the bare name and failed.
 
