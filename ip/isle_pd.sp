@@ -16,12 +16,14 @@ xni  ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * PB clamp: pulls the PB line (about 3.8 pF of gates and its 6.5 pF MIM)
 * to VDD in sleep; once EN falls it has 2 us of sleep at least to do so.
 xpb  PB  EN VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PC clamp: the cascode's gate line (about 0.4 pF) to VDD in sleep.
+* PC clamp: the cascode's gate line (its 140u/0.3u gate and the PC diode)
+* to VDD in sleep; the same size as the other gate clamps.
 xpc  PC  EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * X clamp: holds M6's gate and Cc's X-side plate (through Rz) at VSS.
 xnx  X   ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 * OUT pull-down: modest, 190 ohm at 0.15 V (dc, tt), takes OUT from 0.25 V to
-* under 1 mV in 3.2 ns after EN falls (function bench, tt); in sleep the
+* under 1 mV in 3.2 ns after EN falls (function bench, tt, first circuit,
+* schematic; not measured again since); in sleep the
 * input may still be present, and nothing drives OUT but this.
 xno  OUT ENB VSS VSS sg13_lv_nmos w=4u l=0.13u
 .ends isle_pd

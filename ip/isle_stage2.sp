@@ -10,18 +10,23 @@
 * PB's recovery set the last 0.1 % of settling (31.9 ns); cascoded, PB moved
 * 2.4 mV and the rise settled in 20.9 ns (settle bench, tt, before PB's MIM).
 .subckt isle_stage2 VDD VSS PB PC X OUT
-* Current source: 7 x the PB diode (W = 40u ng = 8 at 25 uA), 175 uA; the
-* same 5 um finger and L = 1 um as the diode, so it mirrors it.
+* Current source: 7 x the PB diode (W = 40u ng = 8 at 25 uA), 171 uA; the
+* same 5 um finger and L = 1 um as the diode, so it mirrors it.  Worst
+* margin beyond Vdsat 121 mV (ss_cold, devices bench).
 xm7  D7 PB VDD VDD sg13_lv_pmos w=280u l=1u ng=56
-* Cascode: half M7's width at L = 0.3 um, 0.39 uA/sq; its Cgd takes OUT's
-* steps onto PC, which moves M7's drain, not its gate.
+* Cascode: half M7's width at L = 0.3 um, 0.37 uA/sq; its Cgd takes OUT's
+* steps onto PC, which moves M7's drain, not its gate.  Worst margin 271 mV
+* (ss_hot, OUT = 0.3 V, devices bench).
 xm7c OUT PC D7 VDD sg13_lv_pmos w=140u l=0.3u ng=14
-* M6: 175 uA at a low current density (0.29 uA/sq at L = 0.2 um), gm6
-* about 4 mS (summary bench, tt), which sets p2 near gm6/CL.  Short, so
+* M6: 171 uA at a low current density (0.29 uA/sq at L = 0.2 um), gm6
+* 3.7 mS (summary bench, tt), which sets p2 near gm6/CL.  Short, so
 * that its Vdsat stays near the PSP model's floor (about 0.12 V) and its gds
 * does not rise as fast when OUT = 0.15 V and hot: the crossing's spread
 * over 0 to 85 C at ff_hot fell from 7.0 % (180u/0.3u) to 6.3 % (120u/0.2u),
 * while 300u/0.5u gave 9.0 % and 90u/0.15u cost loop gain (3.7 mV tracking
 * error at ff_hot against 0.5 mV) (spread and function benches, schematic).
+* At OUT = 0.15 V, ff_hot, it sits at the edge of saturation (-0.1 mV by
+* PSP's vdss, devices bench); what that costs is stage 2's gain, 8.7 there
+* against 10.8 at tt (loop bench, extracted; design review C5).
 xm6  OUT X   VSS VSS sg13_lv_nmos w=120u l=0.2u ng=12
 .ends isle_stage2

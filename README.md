@@ -38,7 +38,7 @@ Kelvin sense); unity gain is that wire. EN high is on. In sleep every current
 path is cut, every internal gate sits at a rail, and OUT and both plates of Cc
 sit at VSS.
 
-| block (ip/) | what it is | at tt (summary bench) |
+| block (ip/) | what it is | at tt (summary bench, schematic) |
 |---|---|---|
 | isle_bias | PMOS beta multiplier (MB1 40u/1u, MB2 4 x 40u/1u, Rb 6.5 kOhm rppd), cascoded NMOS mirror, start-up branch gated by EN, PB diode (40u/1u) fed by a 25 uA NMOS copy with a 6.5 pF MIM to VDD, PC diode for stage 2's cascode | I_B 10.0 uA, gm(MB1) 184 uS, 48.9 uA in all (isle_bias test deck, by hand, schematic) |
 | isle_stage1 | PMOS tail 80u/1u on PB, PMOS pair 100u/1u in its own well, NMOS mirror 21u/1.5u | 50 uA, gm1 0.46 mS (gm/Id 18.3) |

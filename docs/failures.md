@@ -69,6 +69,14 @@ above its gate once the loop runs: 7.8e-5 % at ff_hot (startup_release row).
   folder under a fixed name (/tmp/via_stack_code_pre.py) and removes it, so
   one build found the other's file gone (FileNotFoundError; the faults check
   of CI's run). `make layout` now gives each build its own TMPDIR.
+- Written with `write ... all`, a .noise run with one point per summary
+  gives a raw file in which some names stand twice (the kit's PSP devices
+  have two noise sources both named _flicker), which the raw reader refuses
+  as garbled. The devices bench writes each device's total by name instead.
+- The rules bench first read only the GDS; signoff refused its figures,
+  since a command bench that never reads $SIGNOFF_NETLIST may be measuring
+  another circuit. layout/rules.py now takes the extracted netlist too and
+  fails unless it is the extraction of the same cell.
 - Device quantities saved in a transient come out typed as currents,
   i(@n...[ids]); the startup post first looked for the bare name and failed.
 

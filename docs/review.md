@@ -23,12 +23,12 @@ are in docs/crossings.md.
 | F7 tail headroom at the top of the input range | devices bench at ss_cold and ss_hot, INP = 0.3 V | Done: 195 mV (ss_cold), 189 mV (ss_hot), against the 50 mV rule. |
 | F8 steps kicking the beta multiplier's node | settle at every corner prints the PB excursion after each edge | Done (see C1). Tail and stage 2 sit on a PB diode outside the beta multiplier's loop; PB moves 0.72 to 0.94 mV over the four corners (worst ff_hot, rise), target under 1 mV. |
 | F9 the model lacked the mirror's pole-zero pair | the model bench | Not built yet (the model comes next); model_settling is pending. |
-| F10 smaller corrections | Rz, wake budget, spread, slew, bench load | Rz: the zero near p2 needed 1.1 kOhm with M6 at 120u/0.2u (isle_comp's comments). Wake: 231 to 469 ns, inside the 600 ns budget. Spread: 3.1 to 6.4 % (target 4, limit 8). Bench load: a 2 pF cap_cmim in every bench. Slew was not measured separately. |
+| F10 smaller corrections | Rz, wake budget, spread, slew, bench load | Rz: the zero near p2 needed 1.1 kOhm with M6 at 120u/0.2u (isle_comp's comments). Wake: 231 to 469 ns, inside the 600 ns budget. Spread: 3.1 to 6.4 % (limit 8; the 4 % target at tt is missed, 5.6 %: signoff/pending, spread-target). Bench load: a 2 pF cap_cmim in every bench. Slew was not measured separately. |
 | R2-1 bias mismatch can pull the crossing below 35 MHz | project row ugf_mismatch: the loop bench over 16 fixed-seed mismatch samples at tt, every input point, at least 44 MHz | Met: lowest 50.6 MHz (sample 9, extracted). |
 | R2-2 the extra layout rules only reported, and one worst space hiding a violation | layout/rules.py computes each rule's margin per layer and width class; rows of isle_drive_core (min 0) judge LU.b and the wide-line classes that have lines; tests/test_layout_rules.py with unequal violations in both orders; the layout fault | Done. LU.b margin 9.0 um; space beside wide lines: Metal1 +0.25 um, Metal2 +0.16, Metal3 +0.19; Metal4, Metal5 and TopMetal2 have no wide line with a neighbour within reach of the rule, and no line passes 10 um on Metal1 to Metal4 (printed as notes, no figure). The layout fault layout_missing_tie (MB2's well tie left out) is caught by the kit's DRC deck (LU.a) and by LVS. |
 | R2-3 the spread bench at 0.3 V alone misses the low-input headroom | spread at INP = 0.15, 0.225 and 0.3 V, each input's spread judged, the worst counts | Done: 3.1 to 6.4 % over the corners, worst at INP = 0.15 V, ff_hot (extracted). |
 | C1 PB kick sets the last 0.1 % of settling | settle at every corner: rise_ns, fall_ns and the PB excursion | Fixed at the cause (docs/failures.md): M7 cascoded on PC, a 6.5 pF MIM from PB to VDD, the PB diode and its feed doubled. PB 0.72 to 0.94 mV; rise 14.0 ns at tt (31.9 in the first circuit), worst 18.4 ns (fall, ss_hot), now set by the loop. |
-| C2 the spread has the least margin of any row | spread at every corner, schematic budget 6.5 % | Met after three recorded attempts and a fix (docs/failures.md): M6 120u/0.2u and Rz 1.1 kOhm gave 6.33 % at ff_hot on the schematic (before PB's MIM grew from 5.4 to 6.5 pF); on the extraction 6.41 % at ff_hot, 5.62 % at tt. |
+| C2 the spread has the least margin of any row | spread at every corner, schematic budget 6.5 % | Met after three recorded attempts and a fix (docs/failures.md): M6 120u/0.2u and Rz 1.1 kOhm gave 6.33 % at ff_hot on the schematic (before PB's MIM grew from 5.4 to 6.5 pF); on the extraction 6.41 % at ff_hot, 5.62 % at tt; the plan's 4 % target at tt stays unmet (signoff/pending). |
 | C3 low loop gain | loop bench stage gains; function row | Not a row. Stage 1 gives 19.9 to 29.3 and stage 2 8.7 to 15.8 at 10 kHz over the corners and inputs (loop bench, extracted); tracking error 0.54 to 2.89 mV (limit 10). The shorter M6 raised the systematic offset at tt (2.08 mV against 0.46 mV): noted in docs/failures.md, not mended. |
 | C4 noise shares can be printed | devices bench: .noise with one point per summary, the output noise of the pair, mirror, tail, M6, M7, its cascode, the PB diode, Rz and the source resistor, as shares of the output noise power at 100 kHz | Done (see F6). The shares come from the schematic: the extraction renames devices. |
 | C5 the 50 mV rule cannot be judged for M6 in weak inversion | loop bench: stage 1's gain from FB to X and stage 2's from X to OUT at 10 kHz, at each input point, every corner (nets only, so on the extraction) | Done. At INP = 0.15 V: stage 2's gain 10.8 (tt), 12.6 (ss_cold), 9.3 (ss_hot), 8.7 (ff_hot); stage 1's 22.7, 24.0, 21.0, 19.9; tracking error at ff_hot 0.54 mV. The gains are printed in the loop bench's log, not beside the function row, since the function bench is a transient. |
