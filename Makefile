@@ -5,7 +5,7 @@ CONFIG := signoff/isle_drive.toml
 B ?= function
 C ?= tt
 
-.PHONY: setup sim check test signoff bench summary devices results plots layout clean crossings ramps
+.PHONY: setup sim check test signoff bench summary devices results datasheet plots layout model clean crossings ramps records
 
 # What the project imports, from PyPI; ngspice, the IHP kit under PDK_ROOT and
 # signoff come with the machine (see the README).
@@ -13,8 +13,8 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The main job: the whole buffer through enable, steps and sleep at tt.
-sim: setup
-	signoff sim $(CONFIG) function --corner tt
+sim: setup model
+	signoff sim $(CONFIG) function --corner tt --out build/sim.function
 
 check: setup test signoff
 
@@ -22,16 +22,17 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # signoff run on every configuration in signoff/; only SIGNOFF PASS is signed off.
-# The drawn core's GDS is built first, from layout/isle_drive.py.
-signoff: layout
+# The drawn core's GDS is built first, from layout/isle_drive.py, and the
+# Verilog-A model is compiled for the model bench.
+signoff: layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-bench:
-	signoff sim $(CONFIG) $(B) --corner $(C)
+bench: model
+	signoff sim $(CONFIG) $(B) --corner $(C) --out build/bench.$(B)
 
 # The transistor and bias summary at tt, from the settled end of a transient
 # (docs/transistors.md, generated, committed with its generator). On the
@@ -45,14 +46,22 @@ summary: setup
 devices: setup
 	signoff sim $(CONFIG) devices --corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/sim.devices
 
-# The README's tables of results, from the last `make signoff` run.
-results:
-	$(PYTHON) tools/results.py build/signoff/isle_drive build/signoff/isle_drive_core
+# The sign-off runs that the README's tables, the datasheet and its plots
+# come from (the last `make signoff`).
+RUNS := build/signoff/isle_drive build/signoff/isle_drive_core
 
-# The datasheet's plots (docs/img/*.png), from bench runs at tt.
-plots: setup
-	for b in loop settle noise wake; do signoff sim $(CONFIG) $$b --corner tt --out build/sim.$$b || exit 1; done
-	$(PYTHON) tools/plots.py build docs/img
+# The README's tables of results.
+results:
+	$(PYTHON) tools/results.py $(RUNS)
+
+# The datasheet's generated sections, from the same runs as the README's tables.
+datasheet: results
+	$(PYTHON) tools/datasheet.py $(RUNS)
+
+# The datasheet's plots (docs/img, all but layout.png), from the sign-off
+# run and the devices bench.
+plots: setup devices
+	$(PYTHON) tools/plots.py build/signoff/isle_drive build/sim.devices docs/img
 
 # The drawn core, build/gds/isle_drive.gds, from the kit's PCells (KLayout with
 # the kit's technology; PDK_ROOT as for the benches). The kit's PCell library
@@ -64,6 +73,12 @@ layout:
 	tmp=$$(mktemp -d) && \
 	TMPDIR=$$tmp KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/isle_drive.py; \
 	status=$$?; rm -rf $$tmp; exit $$status
+
+# The Verilog-A macromodel, compiled from source by OpenVAF.
+model: build/model/isle_drive.osdi
+build/model/isle_drive.osdi: model/isle_drive.va
+	mkdir -p build/model
+	openvaf model/isle_drive.va -o $@
 
 clean:
 	rm -rf build spec
@@ -82,3 +97,12 @@ crossings: setup layout
 	exit $$status
 ramps: setup layout
 	signoff sim $(CROSSINGS) startup_slow --corner tt,ss_cold,ss_hot,ff_hot --at tramp=20u,1m --samples 0 -j 3 --out build/ramps
+
+# Records outside CI, through the Verilog-A model (docs/records.md): the
+# model bench's fit at tt, ss_hot and ff_hot on the extraction of the drawn
+# core (so the GDS is built first), then tools/records.py: integrated output
+# noise at each fitted corner and the telemetry schedule at tt, each beside
+# the same deck on the transistors. Two simulations at a time.
+records: model layout
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ff_hot --samples 0 -j 2 --out build/records.fit
+	$(PYTHON) tools/records.py build/records.fit build/model/isle_drive.osdi

@@ -1,14 +1,32 @@
-"""The datasheet's plots, from bench runs at tt:
+"""The datasheet's plots, from a sign-off run's bench folders:
 
-    python3 tools/plots.py build docs/img      (make plots)
+    python3 tools/plots.py build/signoff/isle_drive build/sim.devices docs/img      (make plots)
 
-Reads the raw files that `signoff sim signoff/isle_drive.toml BENCH --corner tt
---out build/sim.BENCH` left for the loop, settle, noise and wake benches, and
-writes loop.png, settle.png, noise.png and wake.png. Each title names its
-bench and corner, and the netlist it ran on (the run folder's cells.spice:
-the drawn core's extraction, or the schematic).
+RUN is a `signoff run signoff/isle_drive.toml` folder: each plot reads the
+raw files its bench left in RUN/spec/BENCH/CORNER/ and the netlist it ran on
+from the head of that folder's cells.spice ("extracted by Magic": the drawn
+core's extraction; else the schematic). DEVICES is a `signoff sim ...
+devices --schematic` folder, for the noise shares. Writes, at 6 x 4 in and
+72 dpi, each titled with its bench, corners and netlist and with the run
+that made it in its foot:
+
+  loop.png    the loop gain T at INP = 0.225 V, tt, ss_hot and ff_hot, with
+              each crossing and phase margin (loop bench);
+  settle.png  the settle bench's deck at tt on the extracted transistors and
+              on the Verilog-A model (the model bench's two raw files): the
+              steps, and the settling error on a log scale with the 0.1 % band;
+  noise.png   the input-referred noise at tt, INP = 0.225 V (noise bench),
+              with the largest device shares at 100 kHz (devices bench);
+  spread.png  the loop crossing over 0 to 85 C at every corner, INP = 0.225 V
+              (spread bench), as the percentage above its lowest: the row's
+              spread, (max - min)/min, is the height of each curve;
+  wake.png    the wake from EN (wake bench) and the power-on (startup bench), tt.
+
+A missing folder or file raises. Every plot is tried; the script exits
+non-zero naming those that could not be drawn, whose old PNG is left as it was.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -16,98 +34,288 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import results  # noqa: E402
 from measure import figures, raw  # noqa: E402
-from measure.__main__ import loop_gain  # noqa: E402
+from measure.__main__ import POINTS, TEMPS, loop_gain, started  # noqa: E402
+
+SIZE = (6, 4)
+DPI = 72
+POINT = 2  # INP = 0.225 V, the middle of the input range
+BAND = 0.001 * 0.15  # the settle bench's band: 0.1 % of its 0.15 V step
+# The settle deck's edges: (name, source edge start, end of its window).
+EDGES = (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6))
+WAKE_AT = 3.0005e-6  # the wake deck's second EN edge, midpoint
 
 
-def run(build, bench):
-    return Path(build) / f"sim.{bench}" / "spec" / bench / "tt"
+def folder(run, bench, corner):
+    path = Path(run) / "spec" / bench / corner
+    if not path.is_dir():
+        raise FileNotFoundError(f"{path}: no such folder (no {bench} bench at {corner} in {run})")
+    return path
 
 
-def netlist(build, bench):
-    """'extracted' or 'schematic': what the bench's run simulated."""
-    head = (run(build, bench) / "cells.spice").read_text()[:400]
-    return "extracted" if "extracted" in head else "schematic"
+def read(path):
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    return raw.read(path)
 
 
-def save(fig, path):
-    fig.tight_layout()
-    fig.savefig(path, dpi=72)
+def netlist(*folders):
+    """'extracted' or 'schematic', from the head of each folder's cells.spice;
+    folders that ran on different netlists raise."""
+    found = set()
+    for path in folders:
+        cells = Path(path) / "cells.spice"
+        if not cells.is_file():
+            raise FileNotFoundError(f"{cells}: no such file")
+        found.add("extracted" if "extracted by Magic" in cells.read_text()[:400] else "schematic")
+    if len(found) != 1:
+        raise ValueError(f"the folders ran on different netlists ({', '.join(sorted(found))}): {folders}")
+    return found.pop()
+
+
+def made_by(run, what="signoff run"):
+    """The run's name and date for a plot's foot."""
+    name = results.report(run)["name"] if (Path(run) / "report.json").is_file() else None
+    config = f"signoff/{name}.toml" if name else f"{Path(run).name} (signoff sim)"
+    return f"{what} {config}, {results.date_text(run)}"
+
+
+def save(fig, path, foot):
+    fig.text(0.005, 0.005, foot, fontsize=6, color="grey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=DPI)
     plt.close(fig)
 
 
-def loop(build, out):
-    fig, (mag, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for n, inp in enumerate((0.15, 0.225, 0.3), 1):
-        folder = run(build, "loop")
-        freq, gain = loop_gain(raw.read(folder / f"loop_v_{n}.raw"), raw.read(folder / f"loop_i_{n}.raw"))
+def loop(run, out, corners=("tt", "ss_hot", "ff_hot"), point=POINT):
+    folders = [folder(run, "loop", corner) for corner in corners]
+    fig, (mag, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner, path in zip(corners, folders):
+        freq, gain = loop_gain(read(path / f"loop_v_{point}.raw"), read(path / f"loop_i_{point}.raw"))
         f_c, pm = figures.crossing(freq, gain)
-        label = f"INP {inp} V: {f_c / 1e6:.1f} MHz, {pm:.1f} deg"
-        mag.semilogx(freq, 20 * np.log10(np.abs(gain)), label=label)
-        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))))
+        line, = mag.semilogx(freq, 20 * np.log10(np.abs(gain)),
+                             label=f"{corner}: {f_c / 1e6:.1f} MHz, PM {pm:.1f} deg")
+        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), color=line.get_color())
+        mag.plot([f_c], [0], "o", color=line.get_color(), ms=3)
     mag.axhline(0, color="grey", lw=0.5)
     phase.axhline(-180, color="grey", lw=0.5)
     mag.set_ylabel("|T| (dB)")
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
-    mag.legend(fontsize=8)
-    mag.set_title(f"Loop gain (return ratio), loop bench, tt, {netlist(build, 'loop')}")
-    save(fig, out / "loop.png")
+    mag.legend(fontsize=7)
+    mag.set_title(f"Loop gain, loop bench, INP {POINTS[point - 1]} V, {', '.join(corners)}, "
+                  f"{netlist(*folders)}", fontsize=8)
+    save(fig, Path(out) / "loop.png", made_by(run))
 
 
-def settle(build, out):
-    data = raw.read(run(build, "settle") / "settle.raw")
-    t = raw.vec(data, "time")
-    fig, axes = plt.subplots(1, 2, figsize=(7, 3))
-    for ax, (edge, start) in zip(axes, (("rise", 1.2e-6), ("fall", 1.8e-6))):
-        window = (t >= start - 20e-9) & (t <= start + 200e-9)
-        ax.plot((t[window] - start) * 1e9, raw.vec(data, "v(inpx)")[window], label="source")
-        ax.plot((t[window] - start) * 1e9, raw.vec(data, "v(out)")[window], label="OUT")
-        ax.set_xlabel(f"time after the {edge} edge (ns)")
-        ax.set_ylabel("V")
-    axes[0].legend(fontsize=8)
-    fig.suptitle(f"0.15 V steps through 1 kOhm into 2 pF, settle bench, tt, {netlist(build, 'settle')}", fontsize=9)
-    save(fig, out / "settle.png")
+def settling_error(t, v, start, end):
+    """(time after the source edge's midpoint, |v - v(end)|) over one edge's window."""
+    t, v = np.asarray(t, dtype=float), np.real(np.asarray(v))
+    mid = start + 0.5e-9
+    final = figures.final_value(t, v, end)
+    window = (t >= mid) & (t <= end)
+    return t[window] - mid, np.abs(v[window] - final)
 
 
-def noise(build, out):
-    fig, ax = plt.subplots(figsize=(6, 3.2))
-    for n, inp in enumerate((0.15, 0.225, 0.3), 1):
-        data = raw.read(run(build, "noise") / f"noise_{n}.raw")
-        ax.loglog(raw.vec(data, "frequency"), raw.vec(data, "inoise_spectrum") * 1e9, label=f"INP {inp} V")
-    ax.axvline(1e5, color="grey", lw=0.5)
+def settle(transistors, model, out, title, foot):
+    """The settle deck's two raw files, on the transistors and on the model."""
+    runs = {"transistors": read(transistors), "model": read(model)}
+    fig, axes = plt.subplots(2, 2, figsize=SIZE, sharex="col")
+    for k, (edge, start, end) in enumerate(EDGES):
+        step, error = axes[0][k], axes[1][k]
+        for n, (tag, data) in enumerate(runs.items()):
+            t, v = raw.vec(data, "time"), np.real(raw.vec(data, "v(out)"))
+            after, dev = settling_error(t, v, start, end)
+            ns = figures.settling(t, v, start + 0.5e-9, end, BAND) * 1e9
+            shown = after <= 80e-9
+            color = f"C{n}"
+            if n == 0:
+                inp = np.real(raw.vec(data, "v(inpx)"))
+                near = (t >= start - 5e-9) & (t <= start + 80e-9)
+                step.plot((t[near] - start - 0.5e-9) * 1e9, inp[near], color="grey", lw=0.8, label="source")
+            near = (t >= start - 5e-9) & (t <= start + 80e-9)
+            step.plot((t[near] - start - 0.5e-9) * 1e9, v[near], color=color, lw=0.9, label=tag)
+            error.semilogy(after[shown] * 1e9, np.maximum(dev[shown], 1e-7), color=color, lw=0.9,
+                           label=f"{tag}: {ns:.1f} ns")
+            error.axvline(ns, color=color, lw=0.5, ls=":")
+        error.axhline(BAND, color="k", lw=0.6, ls="--")
+        step.set_title(f"{edge}", fontsize=8)
+        error.set_xlabel(f"time after the {edge} edge (ns)", fontsize=8)
+        error.legend(fontsize=6)
+    axes[0][0].set_ylabel("V", fontsize=8)
+    axes[1][0].set_ylabel("|OUT - final| (V)", fontsize=8)
+    axes[0][0].legend(fontsize=6)
+    axes[1][0].text(60, BAND * 1.3, "0.1 %", fontsize=6)
+    fig.suptitle(title, fontsize=8)
+    save(fig, Path(out) / "settle.png", foot)
+
+
+def settle_from_run(run, out, corner="tt"):
+    """settle.png from the model bench's folder of a run; without it, raises."""
+    path = Path(run) / "spec" / "model" / corner
+    if not path.is_dir():
+        raise FileNotFoundError(f"{path}: no such folder: the model bench has not run in {run}, "
+                                f"so there is no model to plot against the transistors")
+    title = (f"0.15 V steps, settle bench deck, {corner}: {netlist(path)} transistors against the "
+             f"Verilog-A model (model bench)")
+    settle(path / "settle_transistors.raw", path / "settle_model.raw", out, title, made_by(run))
+
+
+SHARE = re.compile(r"INP ([\d.]+) V, share of the output noise power at 100 kHz: (.+) (\d+(?:\.\d+)?) %")
+
+
+def noise_shares(log, inp):
+    """[(device, percent)] at INP = inp V from the devices post's log, largest first."""
+    path = Path(log)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    shares = []
+    for line in path.read_text().splitlines():
+        if "share of the output noise power" not in line:
+            continue
+        match = SHARE.fullmatch(line)
+        if not match:
+            raise ValueError(f"{path}: share line not parsed: {line!r}")
+        if float(match[1]) == inp:
+            shares.append((match[2], float(match[3])))
+    if not shares:
+        raise ValueError(f"{path}: no noise shares at INP {inp} V")
+    if sum(share for _, share in shares) > 100.5:
+        raise ValueError(f"{path}: the shares at INP {inp} V add up to more than 100 %")
+    return sorted(shares, key=lambda item: -item[1])
+
+
+def noise(run, devices, out, point=POINT, shown=5):
+    path = folder(run, "noise", "tt")
+    shares_folder = folder(devices, "devices", "tt")
+    inp = POINTS[point - 1]
+    data = read(path / f"noise_{point}.raw")
+    freq, density = np.real(raw.vec(data, "frequency")), np.real(raw.vec(data, "inoise_spectrum"))
+    spot = figures.spot(freq, density, 1e5)
+    shares = noise_shares(shares_folder / "post.log", inp)
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.loglog(freq, density * 1e9, label=f"INP {inp} V, 1 kOhm source included")
+    ax.plot([1e5], [spot * 1e9], "o", ms=3, color="C0")
+    ax.annotate(f"{spot * 1e9:.1f} nV/rtHz at 100 kHz", (1e5, spot * 1e9), textcoords="offset points",
+                xytext=(5, 8), fontsize=7)
+    text = "\n".join(f"{device}: {share:.1f} %" for device, share in shares[:shown])
+    ax.text(0.98, 0.97, f"share of the noise power at 100 kHz\n(devices bench, tt, "
+            f"{netlist(shares_folder)}):\n{text}", transform=ax.transAxes, fontsize=6.5, va="top", ha="right",
+            bbox={"facecolor": "white", "edgecolor": "grey", "lw": 0.5})
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    ax.set_yticks([10, 20, 50, 100, 200])
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input noise (nV/rtHz)")
-    ax.set_title(f"Input-referred noise, 1 kOhm source included, noise bench, tt, {netlist(build, 'noise')}", fontsize=9)
-    ax.legend(fontsize=8)
-    save(fig, out / "noise.png")
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title(f"Input-referred noise, noise bench, tt, {netlist(path)}", fontsize=8)
+    save(fig, Path(out) / "noise.png", f"{made_by(run)}; shares: {made_by(devices, 'signoff sim')}")
 
 
-def wake(build, out):
-    data = raw.read(run(build, "wake") / "wake.raw")
+def relative_to_lowest(crossings):
+    """Each crossing as the percentage above the lowest: the largest is
+    figures.spread_pct of the same values, (max - min)/min."""
+    crossings = np.asarray(crossings, dtype=float)
+    figures.spread_pct(crossings)  # raises on values it cannot judge
+    return 100 * (crossings / crossings.min() - 1)
+
+
+def spread_crossings(path, point=POINT):
+    """The loop crossing (Hz) at each of the spread bench's temperatures."""
+    return [figures.crossing(*loop_gain(read(path / f"spread_v_{k}_{point}.raw"),
+                                        read(path / f"spread_i_{k}_{point}.raw")))[0]
+            for k in range(1, len(TEMPS) + 1)]
+
+
+def spread(run, out, limit=8.0, point=POINT):
+    bench = Path(run) / "spec" / "spread"
+    if not bench.is_dir():
+        raise FileNotFoundError(f"{bench}: no such folder")
+    corners = [c for c in ("tt", "ss_cold", "ss_hot", "ff_hot") if (bench / c).is_dir()]
+    if not corners:
+        raise FileNotFoundError(f"{bench}: no corner folder")
+    folders = [folder(run, "spread", corner) for corner in corners]
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.axhspan(0, limit, color="C2", alpha=0.12, lw=0)
+    ax.axhline(limit, color="C2", lw=0.8, ls="--", label=f"limit: spread {limit:g} %")
+    # Corners that differ only in temperature (ss_cold, ss_hot) give the same
+    # sweep: one curve, named by both.
+    curves = {}
+    for corner, path in zip(corners, folders):
+        crossings = tuple(spread_crossings(path, point))
+        curves.setdefault(crossings, []).append(corner)
+    for crossings, names in curves.items():
+        ax.plot(TEMPS, relative_to_lowest(crossings), "o-", ms=3,
+                label=f"{' = '.join(names)}: {min(crossings) / 1e6:.1f} MHz lowest, spread "
+                      f"{figures.spread_pct(crossings):.2f} %")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("crossing above its lowest (%)")
+    ax.set_ylim(-0.5, limit + 1.5)
+    ax.legend(fontsize=6.5, loc="upper left")
+    ax.set_title(f"Loop crossing over temperature, spread bench, INP {POINTS[point - 1]} V, "
+                 f"{', '.join(corners)}, {netlist(*folders)}", fontsize=8)
+    save(fig, Path(out) / "spread.png", made_by(run))
+
+
+def wake(run, out):
+    wake_folder, start_folder = folder(run, "wake", "tt"), folder(run, "startup", "tt")
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE)
+    data = read(wake_folder / "wake.raw")
     t = raw.vec(data, "time")
-    window = t >= 2.9e-6
-    fig, ax = plt.subplots(figsize=(6, 3))
-    ax.plot((t[window] - 3e-6) * 1e9, raw.vec(data, "v(enx)")[window] / 4, label="EN / 4")
-    ax.plot((t[window] - 3e-6) * 1e9, raw.vec(data, "v(out)")[window], label="OUT")
-    ax.plot((t[window] - 3e-6) * 1e9, raw.vec(data, "v(xdut.pb)")[window] / 4, label="PB / 4")
-    ax.set_xlabel("time after EN rises (ns)")
-    ax.set_ylabel("V")
-    ax.set_title(f"Wake from 2 us of sleep, INP = 0.3 V, wake bench, tt, {netlist(build, 'wake')}", fontsize=9)
-    ax.legend(fontsize=8)
-    save(fig, out / "wake.png")
+    en, inp, outv = (np.real(raw.vec(data, name)) for name in ("v(enx)", "v(inpx)", "v(out)"))
+    ns = started(t, outv, figures.final_value(t, inp, t[-1]), WAKE_AT) * 1e9
+    window = (t >= WAKE_AT - 100e-9) & (t <= WAKE_AT + max(2 * ns, 300) * 1e-9)
+    after = (t[window] - WAKE_AT) * 1e9
+    top.plot(after, en[window] / 5, label="EN / 5", lw=0.9)
+    top.plot(after, inp[window], label="INP source", lw=0.9, color="grey")
+    top.plot(after, outv[window], label="OUT", lw=0.9)
+    top.axvline(ns, color="k", lw=0.5, ls=":")
+    top.text(ns, 0.02, f" {ns:.0f} ns to 0.1 %", fontsize=6.5)
+    top.set_xlabel("time after EN rises, after 2 us of sleep (ns)", fontsize=8)
+    top.set_ylabel("V", fontsize=8)
+    top.legend(fontsize=6.5, loc="center right")
+    data = read(start_folder / "startup.raw")
+    t = raw.vec(data, "time")
+    vdd, inp, outv = (np.real(raw.vec(data, name)) for name in ("v(vdd)", "v(inpx)", "v(out)"))
+    ns = started(t, outv, figures.final_value(t, inp, t[-1]), 0.0) * 1e9
+    window = t <= max(2 * ns, 300) * 1e-9
+    bottom.plot(t[window] * 1e9, vdd[window], label="VDD (EN follows)", lw=0.9)
+    bottom.plot(t[window] * 1e9, outv[window], label="OUT", lw=0.9, color="C1")
+    bottom.axvline(ns, color="k", lw=0.5, ls=":")
+    bottom.text(ns, 0.6, f" {ns:.0f} ns to 0.1 %", fontsize=6.5)
+    bottom.set_xlabel("time from the start of the 100 ns supply ramp (ns)", fontsize=8)
+    bottom.set_ylabel("V", fontsize=8)
+    bottom.legend(fontsize=6.5, loc="center right")
+    top.set_title(f"Wake from EN (wake bench) and power-on (startup bench), INP 0.3 V, tt, "
+                  f"{netlist(wake_folder, start_folder)}", fontsize=8)
+    save(fig, Path(out) / "wake.png", made_by(run))
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 tools/plots.py BUILD OUT")
-    out = Path(argv[1])
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 tools/plots.py RUN DEVICES_RUN OUT")
+    run, devices, out = Path(argv[0]), Path(argv[1]), Path(argv[2])
+    for path in (run, devices):
+        if not path.is_dir():
+            raise SystemExit(f"plots: {path}: no such run folder")
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (loop, settle, noise, wake):
-        plot(argv[0], out)
+    failed = []
+    for name, draw in (("loop", lambda: loop(run, out)), ("settle", lambda: settle_from_run(run, out)),
+                       ("noise", lambda: noise(run, devices, out)), ("spread", lambda: spread(run, out)),
+                       ("wake", lambda: wake(run, out))):
+        try:
+            draw()
+            print(f"plots: wrote {out / name}.png")
+        except (OSError, ValueError, results.RunError) as error:
+            failed.append(f"{name}.png: {error}")
+    if failed:
+        raise SystemExit("plots: not drawn (the old file, if any, is left as it was):\n  " + "\n  ".join(failed))
 
 
 if __name__ == "__main__":

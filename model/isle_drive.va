@@ -1,0 +1,140 @@
+// isle_drive_va: the isle-drive buffer as a two-stage macromodel.
+// Ports as the transistor macro: VDD VSS EN INP FB OUT, so any bench takes
+// either. Continuous time only (no cross, timer, transition, idtmod or
+// absdelay: OpenVAF compiles them wrongly), so enable is a state s.
+//
+// Stage 1 (PMOS pair, NMOS mirror) is a transconductance gm1 into X with a
+// tanh slew limit at the tail current, and the mirror's pole-zero pair:
+// half the signal current reaches X directly, half through the mirror's
+// pole pm, so i_x = i1 (1 + s/2pm)/(1 + s/pm) (design review F9). Beside
+// it: the pair's excess phase (a pole fpe), the tail node's common-mode
+// current (pole fpt), and each input's gate-drain feed-through.
+// Stage 2 (NMOS common source, PMOS current source) is gm6 from X to OUT,
+// limited at the source current i7 upwards and i6max downwards.
+// The Miller branch is Rz in series with Cc from X to OUT, with Cxo, the
+// direct X-OUT capacitance (M6's Cgd), beside it.
+// X carries stage 1's output about VSS (0 at the fitted operating point,
+// not the transistor circuit's X level); R2 returns to vout0, OUT's level
+// at that point, while enabled.
+// Every parameter comes from transistor simulations at the same corner
+// (model/fit.py), which gives every one on the .model card; the defaults
+// below are round figures of the right order, not a corner's.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
+    inout VDD, VSS, EN, INP, FB, OUT;
+    electrical VDD, VSS, EN, INP, FB, OUT;
+    electrical s, t, d1, d2, m, x, c, n;
+
+    // stage 1
+    parameter real gm1 = 1.0e-3 from (0:inf);     // pair transconductance (S)
+    parameter real i1max = 40e-6 from (0:inf);    // slew current: the tail's (A)
+    parameter real fpm = 150e6 from (0:inf);      // mirror pole (Hz); its zero is at 2 fpm
+    parameter real fpt = 1e9 from (0:inf);        // tail node's pole: 2 gm1 over its capacitance (Hz)
+    parameter real fpe = 1e9 from (0:inf);        // the pair's excess-phase pole (Hz)
+    parameter real cgd1 = 0.1e-12 from [0:inf);   // INP side: gate to X (F)
+    parameter real cgd2 = 0.1e-12 from [0:inf);   // FB side: gate to the mirror (F)
+    parameter real r1 = 200e3 from (0:inf);       // X to VSS: stage 1's output resistance (ohm)
+    parameter real c1 = 0.2e-12 from [0:inf);     // X to VSS (F)
+    parameter real vos = 0 ;                      // systematic input offset (V)
+    parameter real cid = 0.3e-12 from [0:inf);    // INP to FB: the pair's Cgs in series (F)
+    parameter real cin = 50e-15 from [0:inf);     // INP to VSS (F)
+    parameter real cfb = 50e-15 from [0:inf);     // FB to VSS (F)
+    // compensation
+    parameter real rz = 1.1e3 from (0:inf);       // nulling resistor (ohm)
+    parameter real cc = 1.1e-12 from (0:inf);     // Miller capacitor (F)
+    parameter real cxo = 0.1e-12 from [0:inf);    // direct X to OUT (F)
+    // stage 2
+    parameter real gm6 = 3e-3 from (0:inf);       // M6 transconductance (S)
+    parameter real i7 = 150e-6 from (0:inf);      // largest current into OUT (A)
+    parameter real i6max = 1e-3 from (0:inf);     // largest current out of OUT (A)
+    parameter real r2 = 30e3 from (0:inf);        // stage 2's output resistance (ohm)
+    parameter real vout0 = 0.225;                 // OUT's level where R2 carries nothing (V)
+    parameter real co = 0.3e-12 from [0:inf);     // OUT to VSS, the macro's own (F)
+    // supply, sleep, enable
+    parameter real idd_on = 270e-6 from [0:inf);  // enabled supply current (A)
+    parameter real idd_off = 0.1e-6 from [0:inf); // asleep (A)
+    parameter real gx_off = 1e-3 from [0:inf);    // X clamp in sleep (S)
+    parameter real gout_off = 5e-3 from [0:inf);  // OUT pull-down in sleep (S)
+    parameter real tau_wake = 100e-9 from (0:inf);// enable state's time constant (s)
+    // input noise, at the inputs
+    parameter real sv_white = 1e-16 from [0:inf); // white density (V^2/Hz)
+    parameter real kf = 1e-12 from [0:inf);       // 1/f: density kf/f (V^2/Hz)
+
+    // The current nodes d1, d2 and m are scaled by rn: V(m) = rn i.
+    localparam real rn = 1e3;
+    // EN's logic threshold is half the supply; 20 mV of smoothing.
+    localparam real ven = 20e-3;
+
+    real en, vd, vc, id, ic, i2, isum;
+
+    analog begin
+        // Enable: en is EN's logic level, s follows it: s + tau_wake ds/dt = en.
+        en = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / ven));
+        I(s) <+ V(s) - en;
+        I(s) <+ ddt(tau_wake * V(s));
+
+        // Input noise on the differential input: V(n) has density sv_white + kf/f.
+        I(n) <+ V(n);
+        I(n) <+ white_noise(sv_white, "white");
+        I(n) <+ flicker_noise(kf, 1, "flicker");
+        vd = V(INP, FB) + V(n) + vos;
+
+        // Stage 1. The pair splits the differential current id, limited at
+        // the tail's and gated by s; both devices also carry the common-mode
+        // current ic, set by the tail node t, which follows the inputs' mean
+        // vc with the pole fpt (vc's change charges the tail's capacitance).
+        vc = (V(INP, VSS) + V(FB, VSS)) / 2;
+        I(t) <+ (V(t) - vc) / rn;
+        I(t) <+ ddt(V(t) / (rn * `M_TWO_PI * fpt));
+        id = V(s) * i1max * tanh(gm1 * vd / i1max);
+        ic = V(s) * gm1 * (V(t) - vc);
+        // Each device's drain current, delayed by the excess-phase pole fpe:
+        // V(d1) = rn iM1 (INP side), V(d2) = rn iM2 (FB side).
+        I(d1) <+ V(d1) / rn - (ic - id / 2);
+        I(d1) <+ ddt(V(d1) / (rn * `M_TWO_PI * fpe));
+        I(d2) <+ V(d2) / rn - (ic + id / 2);
+        I(d2) <+ ddt(V(d2) / (rn * `M_TWO_PI * fpe));
+        // The mirror: iM2, and what FB's gate-drain capacitance puts into
+        // the diode, reach X through the mirror's pole fpm: V(m) = rn iM4.
+        I(m) <+ V(m) / rn - V(d2) / rn - ddt(cgd2 * V(FB, VSS));
+        I(m) <+ ddt(V(m) / (rn * `M_TWO_PI * fpm));
+        // Out of X: M4's current less M1's and what INP's gate-drain
+        // capacitance puts in. For vd alone this is id (1 + s/2pm)/(1 + s/pm)
+        // (with fpe's lag): the mirror's pole-zero pair.
+        I(x, VSS) <+ V(m) / rn - V(d1) / rn - ddt(cgd1 * V(INP, VSS));
+        I(x, VSS) <+ V(x, VSS) / r1 + ddt(c1 * V(x, VSS));
+        // Input capacitance: mostly between the inputs, through the tail node.
+        I(INP, FB) <+ ddt(cid * V(INP, FB));
+        I(INP, VSS) <+ ddt(cin * V(INP, VSS));
+        I(FB, VSS) <+ ddt(cfb * V(FB, VSS));
+
+        // Miller branch and the direct X-OUT capacitance.
+        I(x, c) <+ V(x, c) / rz;
+        I(c, OUT) <+ ddt(cc * V(c, OUT));
+        I(x, OUT) <+ ddt(cxo * V(x, OUT));
+
+        // Stage 2: the current into OUT, gm6 from X, limited at i7 up and
+        // i6max down (tanh each side), gated by s. M7 gives i7 from VDD;
+        // M6 takes the rest to VSS.
+        isum = -gm6 * V(x, VSS);
+        if (isum > 0)
+            i2 = i7 * tanh(isum / i7);
+        else
+            i2 = i6max * tanh(isum / i6max);
+        I(VDD, OUT) <+ V(s) * i7;
+        I(OUT, VSS) <+ V(s) * (i7 - i2);
+        // R2 returns to the fitted operating point's OUT level, so stage 2
+        // carries no current there and works at its full gm6; asleep, to VSS.
+        I(OUT, VSS) <+ (V(OUT, VSS) - V(s) * vout0) / r2 + ddt(co * V(OUT, VSS));
+
+        // Supply: the enabled current less M7's (drawn above), or sleep's.
+        I(VDD, VSS) <+ V(s) * (idd_on - i7) + (1 - V(s)) * idd_off;
+
+        // Sleep clamps, turned on as s falls: X and OUT to VSS.
+        I(x, VSS) <+ (1 - V(s)) * gx_off * V(x, VSS);
+        I(OUT, VSS) <+ (1 - V(s)) * gout_off * V(OUT, VSS);
+    end
+endmodule

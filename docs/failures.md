@@ -126,3 +126,58 @@ probe only nets, which keep their schematic names; the device figures moved
 to the devices bench, run on the schematic (its C-only extraction has the
 same operating point); the startup bench became a command that finds its two
 devices in whichever netlist it is given, by the nets on their terminals.
+
+## The first model settled 30 % slower than the transistors
+The first fit of the model (stage 1 as gm1 with the mirror's pole-zero pair
+and one INP-to-X feed-through, R2 to VSS, the input capacitance to VSS)
+gave settle_err_pct 30.7 at tt (the model bench, extracted transistors
+14.0 / 15.2 ns, model 18.3 / 18.3 ns). Attempts, each at tt: (1) R2 was
+returned to VSS, so at OUT = 0.23 V stage 2 carried 66 uA of the model's own
+making and its tanh limit cut gm6 by 14 %; R2 returned to vout0, OUT's
+level at the fitted point: the loop's phase margin came from 74.5 to 71.3
+deg against the transistors' 64.6. (2) The input capacitance is mostly
+between INP and FB (the pair's Cgs in series through the tail node, 0.29 pF
+of 0.36 pF), which in the follower feeds OUT back to INP through the 1 kOhm
+source; modelled as cid between the inputs: 66.2 deg, settle_err_pct 21.9.
+(3) The macro's 4-port admittances, measured with X and OUT held, gave the
+transistors' closed loop when combined by hand, and swapping in one fitted
+element at a time showed stage 1's transconductances from INP and from FB
+as the whole remaining error: their phase at the crossing lagged the
+pole-zero pair's by 3 to 6 deg, and they differ from each other (a
+common-mode part). Fix: stage 1 modelled as the circuit is built, each pair
+device's current (the differential part with the tanh limit, and the
+common-mode part set by the tail node's pole) delayed by an excess-phase
+pole, M1's straight into X and M2's through the mirror's pole, with each
+gate-drain capacitance (INP to X, FB into the mirror) beside it; fitted to
+both drives at once (1.2 % rms residual). The model's loop then gave 54.1
+MHz and 65.1 deg against 53.9 and 64.6, and settle_err_pct 3.65 at tt.
+
+## OpenVAF compiled one form of the tail node wrongly
+With the tail node written as a 1 ohm node, `I(t) <+ V(t) - vc` and
+`I(t) <+ ddt(V(t) / (2 pi fpt))`, the compiled model lost its Miller
+capacitor in ac analysis (X's capacitance read 0.3 pF instead of 1.4 pF, the
+open loop crossed at several hundred MHz, and every transient stopped with
+'timestep too small'). Written with the same 1 kOhm scaling as the other
+current nodes, or with vc spelled out, or with the statements in another
+order, the same equations compiled right; no change to the equations was
+needed. Cause not found in the compiler; the form that works is kept, and
+the model bench now reads the parameters back from the compiled model
+(model/fit.py, check_model: OUT's current for 1 V at INP with X's load, from
+100 kHz to 300 MHz, within 1 % of what the parameters give) before it uses
+the model, so a model that compiles wrong fails the bench instead of
+passing through to the row. Run on the
+wrongly compiled form (a scratch copy of the model, 2026-12-25), the check
+stops the bench: its response is 58,600 % off the parameters' at the worst
+frequency; on the form kept it reads back within 0.001 %.
+
+## The model asleep held OUT at 11 mV
+The telemetry record through the model (Records through the model) found
+OUT at 10.9 mV in sleep where the transistors' sits at VSS: the model's R2
+returned OUT to vout0 whatever the enable state. Fix: R2 returns to
+s x vout0, so asleep it ties OUT to VSS (wake bench deck on the model at tt:
+OUT 1e-15 V at 2.9 us, asleep). The same record found the model's wake and
+supply current off the transistors' at input levels other than the fitted
+one; not mended, and stated in the datasheet (Using the model). Two tool
+slips of that record (ngspice's integral of one OSDI device's noise, and
+repeated time points in a long transient) are in its own failures section.
+

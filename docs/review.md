@@ -4,7 +4,7 @@ One row per finding of the plan's design review (F1 to F10), per case of its
 second review (R2-1 to R2-3), and per finding of the review of the first
 circuit (C1 to C5): the test or run that shows it handled, and what that run
 gives now. "signoff run" is `signoff run signoff/isle_drive.toml` of
-2026-12-25 06:27 UTC, as in the README's tables; every row there runs on the
+2026-12-25 09:03 UTC, as in the README's tables; every row there runs on the
 C-only extraction of the drawn core. A bench at a corner is `signoff sim
 signoff/isle_drive.toml BENCH --corner CORNER`, on the extraction too. Device
 figures (headroom, gm1/(2 pi Cc), noise shares) are from the devices bench on
@@ -22,11 +22,12 @@ are in docs/crossings.md.
 | F6 mirror noise share against the bottom headroom | noise at every corner; each device's share of the output noise power at 100 kHz from the devices bench (C4) | Met as a row: 19.0 to 22.1 nV/rtHz (limit 30, budget 20 at tt: 19.4). Shares at tt, INP = 0.15 V: pair 28.1 + 28.2 %, mirror 20.5 + 18.8 %, source resistor 4.4 %, every other device under 0.5 %; at ff_hot 28.8 + 28.8, 20.0 + 17.8 and 4.4 %. |
 | F7 tail headroom at the top of the input range | devices bench at ss_cold and ss_hot, INP = 0.3 V | Done: 195 mV (ss_cold), 189 mV (ss_hot), against the 50 mV rule. |
 | F8 steps kicking the beta multiplier's node | settle at every corner prints the PB excursion after each edge | Done (see C1). Tail and stage 2 sit on a PB diode outside the beta multiplier's loop; PB moves 0.72 to 0.94 mV over the four corners (worst ff_hot, rise), target under 1 mV. |
-| F9 the model lacked the mirror's pole-zero pair | the model bench | Not built yet (the model comes next); model_settling is pending. |
+| F9 the model lacked the mirror's pole-zero pair | the model bench at every corner (model_settling); at tt, twice more on scratch copies without the pair | Met: settle_err_pct 3.34 (tt), 5.45 (ss_cold), 5.24 (ss_hot), 3.66 (ff_hot), signoff run; the model's loop at tt 54.0 MHz, 65.1 deg against the transistors' 53.9 MHz, 64.6 deg. Without the pair (`signoff sim signoff/isle_drive.toml model --corner tt`, 2026-12-25): with the rest of the model refitted (the mirror made instantaneous in the .va and in the fit) the stage-1 fit's residual rose from 1.2 to 3.3 % rms and settle_err_pct from 3.34 to 7.61 (the tail and excess-phase poles moved to 16 and 184 MHz to stand in for it); with the signoff run's fitted card kept and only the pair taken out (fpm set to 1e15 Hz), the model's phase margin rose from 65.1 to 74.2 deg (the review's 9 deg) and it settled in 15.6 / 16.3 ns against the transistors' 14.0 / 15.2, settle_err_pct 11.5. The row holds at tt in both, so it depends on the pair less than the review expected; with the pair the error is two to three times smaller. |
 | F10 smaller corrections | Rz, wake budget, spread, slew, bench load | Rz: the zero near p2 needed 1.1 kOhm with M6 at 120u/0.2u (isle_comp's comments). Wake: 231 to 469 ns, inside the 600 ns budget. Spread: 3.1 to 6.4 % (limit 8; the 4 % target at tt is missed, 5.6 %: signoff/pending, spread-target). Bench load: a 2 pF cap_cmim in every bench. Slew was not measured separately. |
 | R2-1 bias mismatch can pull the crossing below 35 MHz | project row ugf_mismatch: the loop bench over 16 fixed-seed mismatch samples at tt, every input point, at least 44 MHz | Met: lowest 50.6 MHz (sample 9, extracted). |
 | R2-2 the extra layout rules only reported, and one worst space hiding a violation | layout/rules.py computes each rule's margin per layer and width class; rows of isle_drive_core (min 0) judge LU.b and the wide-line classes that have lines; tests/test_layout_rules.py with unequal violations in both orders; the layout fault | Done. LU.b margin 9.0 um; space beside wide lines: Metal1 +0.25 um, Metal2 +0.16, Metal3 +0.19; Metal4, Metal5 and TopMetal2 have no wide line with a neighbour within reach of the rule, and no line passes 10 um on Metal1 to Metal4 (printed as notes, no figure). The layout fault layout_missing_tie (MB2's well tie left out) is caught by the kit's DRC deck (LU.a) and by LVS. |
 | R2-3 the spread bench at 0.3 V alone misses the low-input headroom | spread at INP = 0.15, 0.225 and 0.3 V, each input's spread judged, the worst counts | Done: 3.1 to 6.4 % over the corners, worst at INP = 0.15 V, ff_hot (extracted). |
+| the model's circuit fault: Cc typed at half its width | [[fault]] cc_half_width (tests/faults/cc_half_width.patch: Cc w=13.5u for 27u, in ip/isle_comp.sp and the layout), caught by the phase margin row; the model bench run on the patched copy at tt | Caught: the patched core's loop at tt gives 84.3 to 86.6 MHz and 35.6 to 36.9 deg (ff_hot 32.0 to 34.4 deg), against the 55 deg limit (loop bench on the patched extraction). The fitted cc moves with it, from 1.099 pF to 0.551 pF (model bench at tt, unpatched and patched, 2026-12-25), with rz 1.106 and 1.109 kOhm; the model follows the slower patched transistors (settling 36.6 / 31.5 ns, model 33.1 / 31.9 ns, settle_err_pct 9.4). |
 | C1 PB kick sets the last 0.1 % of settling | settle at every corner: rise_ns, fall_ns and the PB excursion | Fixed at the cause (docs/failures.md): M7 cascoded on PC, a 6.5 pF MIM from PB to VDD, the PB diode and its feed doubled. PB 0.72 to 0.94 mV; rise 14.0 ns at tt (31.9 in the first circuit), worst 18.4 ns (fall, ss_hot), now set by the loop. |
 | C2 the spread has the least margin of any row | spread at every corner, schematic budget 6.5 % | Met after three recorded attempts and a fix (docs/failures.md): M6 120u/0.2u and Rz 1.1 kOhm gave 6.33 % at ff_hot on the schematic (before PB's MIM grew from 5.4 to 6.5 pF); on the extraction 6.41 % at ff_hot, 5.62 % at tt; the plan's 4 % target at tt stays unmet (signoff/pending). |
 | C3 low loop gain | loop bench stage gains; function row | Not a row. Stage 1 gives 19.9 to 29.3 and stage 2 8.7 to 15.8 at 10 kHz over the corners and inputs (loop bench, extracted); tracking error 0.54 to 2.89 mV (limit 10). The shorter M6 raised the systematic offset at tt (2.08 mV against 0.46 mV): noted in docs/failures.md, not mended. |
