@@ -8,22 +8,28 @@ range) and EN high:
 
   op      the closed buffer into 2 pF: X's and OUT's levels;
   blocks  the macro with X and OUT held at those levels by sources (X made a
-          port of a copy of the netlist): stage 1 alone (gm1 and the mirror's
-          pole and zero from INP to X's current; X's own admittance, so R1
-          and C1), stage 2 alone (gm6 from X to OUT's current; OUT's own
-          admittance, so R2 and the output capacitance), the Miller branch
+          port of a copy of the netlist): stage 1 alone (gm1, the mirror's
+          pole and zero, the tail node's pole, the pair's excess phase and
+          the gate-drain feed-throughs, from X's current for INP and for FB
+          driven; X's own admittance, so R1 and C1), stage 2 alone (gm6
+          from X to OUT's current; OUT's own admittance, so R2 and the
+          output capacitance), the Miller branch
           (Rz, Cc and the direct X-OUT capacitance, from OUT to X's current),
           the input capacitances, and dc sweeps for the slew currents (the
           tail's at X, M7's and M6's at OUT);
   sleep   EN low with X and OUT held at 0.1 V: the clamps' conductances;
   noise   the closed buffer fed with no source resistor: the input noise,
-          fitted as white plus 1/f from 1 kHz to 1 MHz;
+          fitted as white plus 1/f from 1 kHz to 1 MHz, and INP's
+          capacitance in the follower (FB at OUT) for the budgets' input
+          pole, printed beside the one with FB held (cin + cid);
   wake    bench/wake.sp: the supply currents awake and asleep, and the wake
           time that tau_wake is fitted to (the model's wake from the same
           deck is brought to the transistors' by a secant search).
 
 It writes the model card, isle_drive_model.spice (a subcircuit isle_drive
-with the transistor macro's ports around the OSDI device), runs the loop deck
+with the transistor macro's ports around the OSDI device), reads the card
+back from the compiled model (check_model: OUT's current for 1 V at INP,
+X loaded, must follow from the parameters within 1 %), runs the loop deck
 (bench/loop.sp) on both as a check, then the settle deck (bench/settle.sp) on
 both, and prints settle_err_pct: the larger over the two edges of
 |t_model - t_transistors| / t_transistors, in percent. Every fitted

@@ -8,8 +8,8 @@
 * and converts for 8 us with the buffer asleep. That is 100 kS/s in all,
 * 10 kS/s a channel, 20 % of the time awake; ten scans make 100 cycles.
 * The levels alternate large and small moves and take both ends of the
-* range. Sleep pulls OUT to VSS (the model holds it at about 11 mV), so
-* every wake starts from there whatever the previous level was.
+* range. Sleep pulls OUT to VSS, so every wake starts from there
+* whatever the previous level was.
 * Cycle k starts at k x period: EN's and INP's source edges run from there
 * for 1 ns (EN through 1 kOhm as in the wake bench); EN's falling edge
 * starts at ton. tools/records.py reads period, ton, tadc (the sample

@@ -4,7 +4,7 @@ One row per finding of the plan's design review (F1 to F10), per case of its
 second review (R2-1 to R2-3), and per finding of the review of the first
 circuit (C1 to C5): the test or run that shows it handled, and what that run
 gives now. "signoff run" is `signoff run signoff/isle_drive.toml` of
-2026-12-25 09:03 UTC, as in the README's tables; every row there runs on the
+2026-12-25 09:19 UTC, as in the README's tables; every row there runs on the
 C-only extraction of the drawn core. A bench at a corner is `signoff sim
 signoff/isle_drive.toml BENCH --corner CORNER`, on the extraction too. Device
 figures (headroom, gm1/(2 pi Cc), noise shares) are from the devices bench on
@@ -23,7 +23,7 @@ are in docs/crossings.md.
 | F7 tail headroom at the top of the input range | devices bench at ss_cold and ss_hot, INP = 0.3 V | Done: 195 mV (ss_cold), 189 mV (ss_hot), against the 50 mV rule. |
 | F8 steps kicking the beta multiplier's node | settle at every corner prints the PB excursion after each edge | Done (see C1). Tail and stage 2 sit on a PB diode outside the beta multiplier's loop; PB moves 0.72 to 0.94 mV over the four corners (worst ff_hot, rise), target under 1 mV. |
 | F9 the model lacked the mirror's pole-zero pair | the model bench at every corner (model_settling); at tt, twice more on scratch copies without the pair | Met: settle_err_pct 3.34 (tt), 5.45 (ss_cold), 5.24 (ss_hot), 3.66 (ff_hot), signoff run; the model's loop at tt 54.0 MHz, 65.1 deg against the transistors' 53.9 MHz, 64.6 deg. Without the pair (`signoff sim signoff/isle_drive.toml model --corner tt`, 2026-12-25): with the rest of the model refitted (the mirror made instantaneous in the .va and in the fit) the stage-1 fit's residual rose from 1.2 to 3.3 % rms and settle_err_pct from 3.34 to 7.61 (the tail and excess-phase poles moved to 16 and 184 MHz to stand in for it); with the signoff run's fitted card kept and only the pair taken out (fpm set to 1e15 Hz), the model's phase margin rose from 65.1 to 74.2 deg (the review's 9 deg) and it settled in 15.6 / 16.3 ns against the transistors' 14.0 / 15.2, settle_err_pct 11.5. The row holds at tt in both, so it depends on the pair less than the review expected; with the pair the error is two to three times smaller. |
-| F10 smaller corrections | Rz, wake budget, spread, slew, bench load | Rz: the zero near p2 needed 1.1 kOhm with M6 at 120u/0.2u (isle_comp's comments). Wake: 231 to 469 ns, inside the 600 ns budget. Spread: 3.1 to 6.4 % (limit 8; the 4 % target at tt is missed, 5.6 %: signoff/pending, spread-target). Bench load: a 2 pF cap_cmim in every bench. Slew was not measured separately. |
+| F10 smaller corrections | Rz, wake budget, spread, slew, bench load | Rz: the zero near p2 needed 1.1 kOhm with M6 at 120u/0.2u (isle_comp's comments). Wake: 231 to 469 ns, inside the 600 ns budget. Spread: 3.1 to 6.4 % (limit 8; the 4 % target at tt is missed, 5.6 %: signoff/pending, spread-target). Bench load: a 2 pF cap_cmim in every bench. Slew was not measured as a waveform of its own; the model bench measures the slew currents (tail 50.4 uA and M7 171 uA at tt), so stage 1 slews at i1max/Cc = 46 V/us at tt (signoff run). |
 | R2-1 bias mismatch can pull the crossing below 35 MHz | project row ugf_mismatch: the loop bench over 16 fixed-seed mismatch samples at tt, every input point, at least 44 MHz | Met: lowest 50.6 MHz (sample 9, extracted). |
 | R2-2 the extra layout rules only reported, and one worst space hiding a violation | layout/rules.py computes each rule's margin per layer and width class; rows of isle_drive_core (min 0) judge LU.b and the wide-line classes that have lines; tests/test_layout_rules.py with unequal violations in both orders; the layout fault | Done. LU.b margin 9.0 um; space beside wide lines: Metal1 +0.25 um, Metal2 +0.16, Metal3 +0.19; Metal4, Metal5 and TopMetal2 have no wide line with a neighbour within reach of the rule, and no line passes 10 um on Metal1 to Metal4 (printed as notes, no figure). The layout fault layout_missing_tie (MB2's well tie left out) is caught by the kit's DRC deck (LU.a) and by LVS. |
 | R2-3 the spread bench at 0.3 V alone misses the low-input headroom | spread at INP = 0.15, 0.225 and 0.3 V, each input's spread judged, the worst counts | Done: 3.1 to 6.4 % over the corners, worst at INP = 0.15 V, ff_hot (extracted). |
