@@ -89,7 +89,8 @@ plot names its run again.
 
 The drawn core, 162.7 x 75.5 um: tools/layout_png.py from the GDS that
 `make layout` builds from layout/isle_drive.py (the picture of 2026-12-25
-06:12 UTC, made with the build that the runs above checked).
+06:12 UTC; the layout script has not changed since, and the runs above
+checked the GDS it builds).
 
 ![loop gain](img/loop.png)
 
@@ -98,17 +99,16 @@ isle_drive run above.
 
 ![settling](img/settle.png)
 
-Settling at tt. The plot now shown is the settle bench alone on the
-extraction (`signoff sim signoff/isle_drive.toml settle --corner tt`,
-2026-12-25 06:35 UTC); once the model bench has run, `make plots` draws the
-settle deck on the extracted transistors against the Verilog-A model, as
-steps and as the settling error on a log scale with the 0.1 % band (150 uV).
+Settling at tt, the settle deck on the extracted transistors against the
+Verilog-A model fitted at tt, as steps and as the settling error
+|OUT - final| on a log scale with the 0.1 % band (150 uV): the model
+bench's two runs in the isle_drive run above.
 
 ![noise](img/noise.png)
 
 Input-referred noise at tt, INP = 0.225 V: the noise bench of the isle_drive
 run above; the device shares at 100 kHz from the devices bench on the
-schematic (`make devices` of 2026-12-25 06:13 UTC).
+schematic (`make devices` of 2026-12-25 09:25 UTC).
 
 ![crossing over temperature](img/spread.png)
 
