@@ -267,6 +267,30 @@ def v(net, layer, x, y0, y1, w=0.4):
     box(layer, x - w / 2, min(y0, y1) - w / 2, x + w / 2, max(y0, y1) + w / 2)
 
 
+def jog(net, x0, y0, y, x1, y1):
+    """A dog-leg between two Metal1 pads: up to Metal3 at (x0, y0), Metal3 to
+    y, Metal2 across to x1, Metal3 to y1, down to Metal1 at (x1, y1)."""
+    stack(net, x0, y0, 1, 3)
+    v(net, "m3", x0, y0, y)
+    via(2, x0, y)
+    h(net, "m2", y, x0, x1)
+    via(2, x1, y)
+    v(net, "m3", x1, y1, y)
+    stack(net, x1, y1, 1, 3)
+
+
+def jog(net, x0, y0, y, x1, y1):
+    """A dog-leg between two Metal1 pads: up to Metal3 at (x0, y0), Metal3 to
+    y, Metal2 across to x1, Metal3 to y1, down to Metal1 at (x1, y1)."""
+    stack(net, x0, y0, 1, 3)
+    v(net, "m3", x0, y0, y)
+    via(2, x0, y)
+    h(net, "m2", y, x0, x1)
+    via(2, x1, y)
+    v(net, "m3", x1, y1, y)
+    stack(net, x1, y1, 1, 3)
+
+
 def label(net, x, y, w=0.3):
     """A port: text and pin on Metal1, over drawn Metal1 of the top cell."""
     box("m1pin", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
@@ -353,13 +377,7 @@ box("tm1", 90.9, 34.5, 94.6, 36.5)
 
 # PC: the PC diode, the clamp xpc, xmn4's drain (its feed) and M7c's gate.
 box("m1", 54.3, 29.9, 56.81, 30.4)
-stack("PC", 55.3, 30.15, 1, 3)
-v("PC", "m3", 55.3, 30.15, 41.0)
-via(2, 55.3, 41.0)
-h("PC", "m2", 41.0, 5.0, 55.3)
-via(2, 5.0, 41.0)
-v("PC", "m3", 5.0, 39.92, 41.0)
-stack("PC", 5.0, 39.92, 1, 3)
+jog("PC", 55.3, 30.15, 41.0, 5.0, 39.92)
 via(2, 10.3, 41.0)
 v("PC", "m3", 10.3, 6.65, 41.0)
 stack("PC", 10.3, 6.65, 1, 3)
@@ -437,32 +455,14 @@ v("NB", "m3", 22.75, 7.52, 16.65)
 stack("NB", 22.75, 7.52, 1, 3)
 
 # VC: xmcb's drain down to the VC gate strap of N-B.
-stack("VC", 48.67, 32.15, 1, 3)
-v("VC", "m3", 48.67, 18.6, 32.15)
-via(2, 48.67, 18.6)
-h("VC", "m2", 18.6, 18.3, 48.67)
-via(2, 18.3, 18.6)
-v("VC", "m3", 18.3, 15.67, 18.6)
-stack("VC", 18.3, 15.67, 1, 3)
+jog("VC", 48.67, 32.15, 18.6, 18.3, 15.67)
 
 # VD, BX (the bias mirror's cascode node X) and X3: N-B source bars to N-A.
 stack("VD", 2.5, 12.25, 1, 3)
 v("VD", "m3", 2.5, 3.65, 12.25)
 stack("VD", 2.5, 3.65, 1, 3)
-stack("BX", 8.0, 12.25, 1, 3)
-v("BX", "m3", 8.0, 9.0, 12.25)
-via(2, 8.0, 9.0)
-h("BX", "m2", 9.0, 8.0, 27.5)
-via(2, 27.5, 9.0)
-v("BX", "m3", 27.5, 6.65, 9.0)
-stack("BX", 27.5, 6.65, 1, 3)
-stack("X3", 18.5, 12.25, 1, 3)
-v("X3", "m3", 18.5, 9.8, 12.25)
-via(2, 18.5, 9.8)
-h("X3", "m2", 9.8, 18.5, 36.5)
-via(2, 36.5, 9.8)
-v("X3", "m3", 36.5, 6.65, 9.8)
-stack("X3", 36.5, 6.65, 1, 3)
+jog("BX", 8.0, 12.25, 9.0, 27.5, 6.65)
+jog("X3", 18.5, 12.25, 9.8, 36.5, 6.65)
 
 # ST: xmsp's drain (far right of P-C) over to x 12, down to xmsh's drain and
 # xms's gate (N-B) and xmsn's drain (N-A).

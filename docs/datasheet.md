@@ -88,9 +88,9 @@ plot names its run again.
 ![layout](img/layout.png)
 
 The drawn core, 162.7 x 75.5 um: tools/layout_png.py from the GDS that
-`make layout` builds from layout/isle_drive.py (the picture of 2026-12-25
-06:12 UTC; the layout script has not changed since, and the runs above
-checked the GDS it builds).
+`make layout` builds from layout/isle_drive.py (drawn again on 2026-12-25
+at 09:47 UTC from that day's GDS, pixel for pixel the picture of 06:12 UTC;
+the runs above checked a GDS of the same shapes).
 
 ![loop gain](img/loop.png)
 
@@ -177,23 +177,27 @@ stage 2 171 uA (summary bench, schematic).
 area row of the table, from LVS of the isle_drive_core run).
 
 ## Known limits
-The loop gain at 10 kHz is 45 to 53 dB, so the settled error is a few tenths
-of a percent (above), with the systematic offset on top. M6 works at the
-edge of saturation at OUT = 0.15 V when hot (stage 2's gain 8.7 at ff_hot);
-at the crossing sf_hot the input pair keeps 7.6 mV beyond Vdsat (Crossings
-of the ranges and slow supply ramps, and the pending list). PB moves 0.72
-to 0.94 mV after a 0.15 V step. The crossing's spread over temperature is
-5.6 % at tt against the budget's 4 % target (the 8 % limit holds). INP's
-capacitance is mostly to FB (0.29 pF through the pair's tail node at tt):
-in the follower, with FB at OUT, INP shows about 63 fF at 1 MHz, and the
-source's 1 kOhm puts a pole about 40 x above the loop crossing (the budget
-asks 8 x); with FB held at a fixed level instead, not a use the pins allow,
-the pole would be 6.7 x the crossing at ff_hot (model bench, table under
-Using the model). On a wake, when the bias comes up, OUT rises past its
-level to 0.30 to 0.32 V about 235 ns after EN whatever the level, and
-comes back: the wake is the longer the lower the level (342 ns at 0.15 V
-against 321 ns at 0.3 V, tt; Records through the model, telemetry
-schedule, transistors' cross-check).
+Figures here are from the isle_drive run above, on the extraction, unless
+named otherwise. The loop gain at 10 kHz is 45 to 53 dB (loop bench), so
+the settled error is a few tenths of a percent (above), with the systematic
+offset on top. M6 works at the edge of saturation at OUT = 0.15 V when hot
+(stage 2's gain 8.7 at ff_hot, loop bench); at the crossing sf_hot the
+input pair keeps 7.6 mV beyond Vdsat (schematic, Crossings of the ranges
+and slow supply ramps, and the pending list). PB moves 0.72 to 0.94 mV
+after a 0.15 V step (settle bench). The crossing's spread over temperature
+is 5.6 % at tt against the budget's 4 % target (spread bench; the 8 % limit
+holds). INP's capacitance is mostly to FB (0.27 to 0.31 pF over the
+corners, through the pair's tail node; model bench, fitted cid): in the
+follower, with FB at OUT, INP shows 61 to 63 fF below 1 MHz, and the source's
+1 kOhm puts a pole 40 x (ff_hot) to 59 x (ss_hot) above the loop crossing
+(the budget asks 8 x); with FB held at a fixed level instead, not a use the
+pins allow, the pole would be 6.7 x the crossing at ff_hot (model bench;
+both ratios in the table under Using the model). On a wake, when the bias
+comes up, OUT rises past its level to 0.30 to 0.32 V about 235 ns after EN
+whatever the level, and comes back: the wake is the longer the lower the
+level (342 ns at 0.15 V against 321 ns at 0.3 V, tt; extracted, Records
+through the model, the telemetry schedule's cross-check on the
+transistors).
 
 ## What was not simulated
 - Periodic noise: ngspice has no periodic steady-state or periodic noise

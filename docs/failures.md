@@ -22,8 +22,11 @@ The budgets ask for 50 mV beyond Vdsat for M6 at OUT = 0.15 V at ff_hot.
 PSP's vdss for M6 did not fall below about 0.12 V at 27 C even at W = 240u
 (gm/Id 23), so the rule cannot be met at OUT = 0.15 V by any size of a plain
 common-source NMOS; the margin is 1.7 mV at ff_hot and 28 mV at tt. The rows
-that the rule guards are met (function, phase margin, spread). Open in
-signoff/pending (headroom-ff_hot), with the mirror's 31 mV at ff_hot.
+that the rule guards are met (function, phase margin, spread). It stood in
+the pending list (headroom-ff_hot), with the mirror's 31 mV at ff_hot,
+until design review C5 replaced the rule for M6 by each stage's gain, which
+the loop bench prints (stage 2's gain 8.7 at ff_hot, INP = 0.15 V,
+extracted); the mirror now keeps 93.7 mV there (devices bench, schematic).
 
 ## Crossing further below gm1/(2 pi Cc) than budgeted
 The plan put the crossing 5 to 10 % below gm1/(2 pi Cc); the loop bench
