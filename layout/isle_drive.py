@@ -279,18 +279,6 @@ def jog(net, x0, y0, y, x1, y1):
     stack(net, x1, y1, 1, 3)
 
 
-def jog(net, x0, y0, y, x1, y1):
-    """A dog-leg between two Metal1 pads: up to Metal3 at (x0, y0), Metal3 to
-    y, Metal2 across to x1, Metal3 to y1, down to Metal1 at (x1, y1)."""
-    stack(net, x0, y0, 1, 3)
-    v(net, "m3", x0, y0, y)
-    via(2, x0, y)
-    h(net, "m2", y, x0, x1)
-    via(2, x1, y)
-    v(net, "m3", x1, y1, y)
-    stack(net, x1, y1, 1, 3)
-
-
 def label(net, x, y, w=0.3):
     """A port: text and pin on Metal1, over drawn Metal1 of the top cell."""
     box("m1pin", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
