@@ -13,7 +13,7 @@
 * tt (a dc sweep of this block alone).
 xpi  ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xni  ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* PB clamp: pulls the PB line (about 3.8 pF of gates and its 6.5 pF MIM)
+* PB clamp: pulls the PB line (about 0.93 pF of gates and its 5.4 pF MIM)
 * to VDD in sleep; once EN falls it has 2 us of sleep at least to do so.
 xpb  PB  EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 * PC clamp: the cascode's gate line (its 140u/0.3u gate and the PC diode)

@@ -10,12 +10,13 @@
 * PB's recovery set the last 0.1 % of settling (31.9 ns); cascoded, PB moved
 * 2.4 mV and the rise settled in 20.9 ns (settle bench, tt, before PB's MIM).
 .subckt isle_stage2 VDD VSS PB PC X OUT
-* Current source: 7 x the PB diode (W = 40u ng = 8 at 25 uA), 171 uA; the
-* same 5 um finger and L = 1 um as the diode, so it mirrors it.  Worst
-* margin beyond Vdsat 121 mV (ss_cold, devices bench).
-xm7  D7 PB VDD VDD sg13_lv_pmos w=280u l=1u ng=56
-* Cascode: half M7's width at L = 0.3 um, 0.37 uA/sq; its Cgd takes OUT's
-* steps onto PC, which moves M7's drain, not its gate.  Worst margin 271 mV
+* Current source: 35/4 x the PB diode (W = 20u ng = 4 at 20 uA), 171 uA;
+* the same 5 um finger and L = 0.5 um as the diode, so it mirrors it; the
+* short L keeps its gate (about 0.55 pF) off PB.  Worst margin beyond Vdsat
+* 126 mV (ss_cold, devices bench).
+xm7  D7 PB VDD VDD sg13_lv_pmos w=175u l=0.5u ng=35
+* Cascode: 140u at L = 0.3 um, 0.37 uA/sq; its Cgd takes OUT's
+* steps onto PC, which moves M7's drain, not its gate.  Worst margin 270 mV
 * (ss_hot, OUT = 0.3 V, devices bench).
 xm7c OUT PC D7 VDD sg13_lv_pmos w=140u l=0.3u ng=14
 * M6: 171 uA at a low current density (0.29 uA/sq at L = 0.2 um), gm6
@@ -25,7 +26,7 @@ xm7c OUT PC D7 VDD sg13_lv_pmos w=140u l=0.3u ng=14
 * over 0 to 85 C at ff_hot fell from 7.0 % (180u/0.3u) to 6.3 % (120u/0.2u),
 * while 300u/0.5u gave 9.0 % and 90u/0.15u cost loop gain (3.7 mV tracking
 * error at ff_hot against 0.5 mV) (spread and function benches, schematic).
-* At OUT = 0.15 V, ff_hot, it sits at the edge of saturation (-0.1 mV by
+* At OUT = 0.15 V, ff_hot, it sits at the edge of saturation (-0.4 mV by
 * PSP's vdss, devices bench); what that costs is stage 2's gain, 8.7 there
 * against 10.8 at tt (loop bench, extracted; design review C5).
 xm6  OUT X   VSS VSS sg13_lv_nmos w=120u l=0.2u ng=12

@@ -8,11 +8,11 @@
 #   N-A  y  0..8   bias NMOS at L = 2u: the NB mirror and its copies
 #   N-B  y 10..24  cascodes, start-up, stage-1 mirror, M6, power-down NMOS
 #   P-C  y 25..40  M7's cascode, tail, PB diode, small bias and enable PMOS
-#   P-B  y 42..51  M7, two halves
-#   P-A  y 52..67  input pair (ABBA, own well on CS), MB1, MB2 x4 (well on SB)
+#   P-B  y 42..51  M7
+#   P-A  y 52..67  input pair (ABBA) and MB1 in one VDD well, MB2 x4 (well on SB)
 # Rz sits in N-B beside M6, Cc (x 59.5..87.7) right of N-A and N-B, Rb in a
-# column at x 89..91 and the PB capacitor (x 93.5..160.7) beside it: the core
-# is 162.7 x 75.5 um (x -2..160.7, y -3.3..72.2).
+# column at x 89..90 and the PB capacitor (x 93.5..154.7) beside it: the core
+# is 156.7 x 71.3 um (x -2..154.7, y -3.3..68.0).
 #
 # Each transistor: source strips run down to the row's tap rail (or to a
 # source bar 2 um above it), drain strips up to a drain bar 0.4 um above the
@@ -30,21 +30,22 @@ OUT = "build/gds/isle_drive.gds"
 DEVICES = {
     # N-A: tap rail y 0..1; the NB-gated devices top-aligned at y 6 so that
     # one gate strap runs along them; xmn2 and xmn1, the 1:1 mirror, side by
-    # side in the same orientation, xmn3 (10 fingers) and xmn4 beside them.
+    # side in the same orientation, xmn3 (8 fingers) and xmn4 beside them,
+    # all of the mirror's 2.5 um finger.
     "xmcd2": ("nmos", 1, 2, 1, 0.00, 2.0),
     "xmsn": ("nmos", 4, 2, 1, 3.88, 2.0),
     "xmn4": ("nmos", 2.5, 2, 1, 7.76, 3.5),
-    "xmn2": ("nmos", 10, 2, 4, 11.64, 3.5),
-    "xmn1": ("nmos", 10, 2, 4, 22.66, 3.5),
-    "xmn3": ("nmos", 25, 2, 10, 33.68, 3.5),
+    "xmn2": ("nmos", 5, 2, 2, 11.64, 3.5),
+    "xmn1": ("nmos", 5, 2, 2, 22.66, 3.5),
+    "xmn3": ("nmos", 20, 2, 8, 33.68, 3.5),
     # N-B: tap rail y 10..11, source bar y 12..12.5 for the sources off VSS
     # (xms/xmcd1 on VD, xmc1 on X of the bias, xmc3 on X3); the VC-gated
     # devices top-aligned at y 14.15 and the ENB-gated ones at y 16, each
     # group on one gate strap.
     "xms": ("nmos", 4, 0.5, 1, 0.00, 12.9),
     "xmcd1": ("nmos", 0.5, 0.5, 1, 2.38, 13.65),
-    "xmc1": ("nmos", 5, 0.5, 4, 4.76, 12.9),
-    "xmc3": ("nmos", 12.5, 0.5, 10, 9.78, 12.9),
+    "xmc1": ("nmos", 2.5, 0.5, 2, 4.76, 12.9),
+    "xmc3": ("nmos", 10, 0.5, 8, 9.78, 12.9),
     "xmsh": ("nmos", 0.5, 0.13, 1, 20.08, 15.5),
     "xmcn": ("nmos", 1, 0.13, 1, 22.09, 15.0),
     "xnx": ("nmos", 2, 0.13, 1, 24.10, 14.0),
@@ -59,8 +60,8 @@ DEVICES = {
     # The tail and the PB diode (same 5 um finger and L) side by side on one
     # gate strap; the enable clamps top-aligned at y 29.5 on one EN strap.
     "xm7c": ("pmos", 140, 0.3, 14, 0.00, 28.4),
-    "xmt": ("pmos", 80, 1, 16, 11.02, 27.5),
-    "xmpb": ("pmos", 40, 1, 8, 34.60, 27.5),
+    "xmt": ("pmos", 50, 0.5, 10, 11.02, 27.5),
+    "xmpb": ("pmos", 20, 0.5, 4, 21.34, 27.5),
     "xmcb": ("pmos", 4, 1, 1, 47.14, 27.5),
     "xmpc": ("pmos", 1, 4, 1, 50.02, 27.5),
     "xpc": ("pmos", 1, 0.13, 1, 55.90, 28.5),
@@ -68,13 +69,13 @@ DEVICES = {
     "xpi": ("pmos", 1, 0.13, 1, 59.92, 28.5),
     "xmcp": ("pmos", 1, 0.13, 1, 61.93, 28.5),
     "xmsp": ("pmos", 0.3, 20, 1, 63.94, 27.5),
-    # P-B: ntap rail y 42..43 (VDD); M7 (w=280u ng=56) as two halves of
-    # the PB diode's finger, 29 source strips each onto the rail (175 uA)
-    "xm7a": ("pmos", 140, 1, 28, 0.00, 44.0),
-    "xm7b": ("pmos", 140, 1, 28, 40.14, 44.0),
-    # P-A: ntap rails y 52.5..53.5 on CS, VDD and SB.  The pair ABBA, each
+    # P-B: ntap rail y 42..43 (VDD); M7 (w=175u ng=35) in the PB diode's
+    # finger, 18 source strips onto the rail (175 uA)
+    "xm7": ("pmos", 175, 0.5, 35, 0.00, 44.0),
+    # P-A: ntap rails y 52.5..53.5 on VDD and SB.  The pair ABBA, each
     # device as two halves of 5 fingers, all in one orientation, with a
-    # dummy finger at each end (all its terminals on CS).
+    # dummy finger at each end (all its terminals on the VDD rail: off).
+    # The pair's sources join on a bar between the rail and the row (CS).
     "xdum1": ("pmos", 10, 1, 1, 0.00, 54.5),
     "xm1a": ("pmos", 50, 1, 5, 2.88, 54.5),
     "xm2a": ("pmos", 50, 1, 5, 11.28, 54.5),
@@ -82,11 +83,11 @@ DEVICES = {
     "xm1b": ("pmos", 50, 1, 5, 28.08, 54.5),
     "xdum2": ("pmos", 10, 1, 1, 36.48, 54.5),
     # MB1 (VDD well) and the four MB2 units (SB well) in one orientation
-    "xmb1": ("pmos", 40, 1, 4, 42.50, 54.5),
-    "xmb2a": ("pmos", 40, 1, 4, 52.62, 54.5),
-    "xmb2b": ("pmos", 40, 1, 4, 59.64, 54.5),
-    "xmb2c": ("pmos", 40, 1, 4, 66.66, 54.5),
-    "xmb2d": ("pmos", 40, 1, 4, 73.68, 54.5),
+    "xmb1": ("pmos", 20, 1, 2, 42.50, 54.5),
+    "xmb2a": ("pmos", 20, 1, 2, 52.62, 54.5),
+    "xmb2b": ("pmos", 20, 1, 2, 59.64, 54.5),
+    "xmb2c": ("pmos", 20, 1, 2, 66.66, 54.5),
+    "xmb2d": ("pmos", 20, 1, 2, 73.68, 54.5),
 }
 
 # Tap rails: (kind, x0, x1, y) of the tap's active area, 1 um tall (l = 1u,
@@ -97,17 +98,15 @@ TAPS = {
     "sub_nb": ("ptap1", 0.00, 51.67, 10.0),   # VSS under N-B
     "well_pc": ("ntap1", 0.00, 84.62, 25.5),  # VDD under P-C
     "well_pb": ("ntap1", 0.00, 79.08, 42.0),  # VDD under P-B
-    "well_cs": ("ntap1", 0.00, 38.16, 52.5),  # the pair's well, on CS
-    "well_b1": ("ntap1", 42.50, 48.32, 52.5),  # MB1's well, on VDD
+    "well_pa": ("ntap1", 0.00, 48.32, 52.5),  # the pair's and MB1's well, VDD
     "well_sb": ("ntap1", 52.62, 79.50, 52.5),  # MB2's well, on SB
 }
-# N-wells (x0, y0, x1, y1): one for P-C and P-B on VDD, and three in P-A,
-# 3.3 um apart or more (NW.b1 1.8 um; the ties' buried layer, NBL.c/d,
+# N-wells (x0, y0, x1, y1): one for P-C and P-B on VDD, and two in P-A,
+# 3.5 um apart (NW.b1 1.8 um; the ties' buried layer, NBL.c/d,
 # 3.2/2.2 um).
 WELLS = {
     "VDD": (-0.50, 25.26, 85.00, 49.31),
-    "CS": (-0.60, 52.26, 38.80, 64.81),
-    "VDD_b1": (42.10, 52.26, 48.72, 64.81),
+    "VDD_pa": (-0.60, 52.26, 48.72, 64.81),
     "SB": (52.22, 52.26, 79.90, 64.81),
 }
 
@@ -191,9 +190,11 @@ for name, (kind, x0, x1, y) in TAPS.items():
 box("m1", -2.0, 0.03, -1.0, 10.97)   # VSS spine
 box("m1", -2.0, 25.53, -1.0, 42.97)  # VDD spine
 
-# Sources: to the rail below, or to a bar at y 12 (N-B) or 27.5 (P-C) for the
-# sources that are not on a supply.
-on_bar = {"xms": 12.0, "xmcd1": 12.0, "xmc1": 12.0, "xmc3": 12.0, "xm7c": 27.5}
+# Sources: to the rail below, or to a bar at y 12 (N-B), 27.5 (P-C) or 53.75
+# (the pair's CS, 0.28 um above P-A's rail) for the sources that are not on a
+# supply.
+on_bar = {"xms": 12.0, "xmcd1": 12.0, "xmc1": 12.0, "xmc3": 12.0, "xm7c": 27.5,
+          "xm1a": 53.75, "xm2a": 53.75, "xm2b": 53.75, "xm1b": 53.75}
 rail = {0.0: 0.9, 10.0: 10.9, 25.5: 26.4, 42.0: 42.9, 52.5: 53.4}  # tap y: strip end
 for name, d in dev.items():
     if name in on_bar:
@@ -202,15 +203,17 @@ for name, d in dev.items():
         y_rail = max(y for y in rail if y < d.y)
         d.source(rail[y_rail])
     if name.startswith("xdum"):
-        # dummies: drain strip to the CS rail as well, gate tied below
+        # dummies: drain strip to the VDD rail as well, gate tied below
         for x in d.d:
             box("m1", x - 0.08, d.y, x + 0.08, 53.4)
     else:
         d.drain()
     d.gate()
 box("m1", -0.1, 12.0, 2.78, 12.5)  # xms and xmcd1 share their source (VD)
+# The pair's four source bars joined into one CS bar under the row
+box("m1", dev["xm1a"].s[0] - 0.25, 53.75, dev["xm1b"].s[-1] + 0.25, 54.25)
 
-# Dummy gates to CS, on the outer side of each dummy
+# Dummy gates to the VDD rail, on the outer side of each dummy
 box("m1", -0.5, 52.53, -0.2, dev["xdum1"].gbar[3])
 box("m1", -0.5, dev["xdum1"].gbar[1], dev["xdum1"].gbar[2], dev["xdum1"].gbar[3])
 box("m1", 38.36, 52.53, 38.66, dev["xdum2"].gbar[3])
@@ -227,12 +230,12 @@ def strap(a, b):
 
 
 strap("xmsn", "xmn3")   # NB: xmsn, xmn4, xmn2, xmn1, xmn3
+box("m1", dev["xmn3"].gbar[2] - 0.1, dev["xmn3"].gbar[1], 53.5, dev["xmn3"].gbar[3])  # on to NB's riser
 strap("xmcd1", "xmc3")  # VC: xmcd1, xmc1, xmc3
 strap("xmsh", "xno")    # ENB: xmsh, xmcn, xnx, xno
 strap("xm3", "xm4")     # M
 strap("xmt", "xmpb")    # PB: tail and PB diode
 strap("xpc", "xmcp")    # EN: xpc, xpb, xpi, xmcp
-strap("xm7a", "xm7b")   # PB: M7's halves
 strap("xm2a", "xm2b")   # FB: the pair's inner (B) halves
 strap("xmb1", "xmb2d")  # PG: MB1 and the MB2 units
 
@@ -286,15 +289,15 @@ def label(net, x, y, w=0.3):
 
 
 # ---- Passives --------------------------------------------------------------
-# Rb: straight, 50 um, in the column at x 89..91; its upper head meets the SB
+# Rb: straight, 50 um, in the column at x 89..90; its upper head meets the SB
 # rail of MB2's well at y 53, the lower one VDD at y 2.5.
-pcell("rppd", {"w": "2u", "l": "50u", "b": "0"}, 89.0, 2.8)
+pcell("rppd", {"w": "1u", "l": "50u", "b": "0"}, 89.0, 2.8)
 # Rz: in N-B beside M6; the upper head takes X, the lower one C.
 pcell("rppd", {"w": "2u", "l": "8.25u", "b": "0"}, 54.0, 12.3)
 # Cc (27 um square) right of N-A and N-B, over empty substrate.
 pcell("cmim", {"w": "27u", "l": "27u"}, 60.1, -2.7)
-# The PB capacitor (66 um square), right of Rb; its bottom plate (Metal5) is VDD.
-pcell("cmim", {"w": "66u", "l": "66u"}, 94.1, 5.6)
+# The PB capacitor (60 um square), right of Rb; its bottom plate (Metal5) is VDD.
+pcell("cmim", {"w": "60u", "l": "60u"}, 94.1, 5.6)
 
 # ---- Nets ----------------------------------------------------------------
 # VDD: the spine joins the P-C and P-B rails; MB1's well rail drops to P-B's
@@ -315,16 +318,16 @@ label("VSS", -1.5, 5.5)
 # SB: MB2's source rail runs right to Rb's upper head.
 box("m1", 79.0, 52.53, 91.0, 53.47)
 
-# CS: the tail's drain bar up to the pair's well rail at the pair's centre
+# CS: the tail's drain bar up to the pair's source bar at the pair's centre
 # (x 19.08), so that both halves of each device see the same feed.
 stack("CS", 19.08, 33.15, 1, 3, cuts=2)
-v("CS", "m3", 19.08, 33.15, 53.0, w=0.6)
-stack("CS", 19.08, 53.0, 1, 3, cuts=2)
+v("CS", "m3", 19.08, 33.15, 54.0, w=0.6)
+stack("CS", 19.08, 54.0, 1, 3, cuts=2)
 
-# D7: M7's drain bars joined on Metal2 over them, down to M7c's source bar.
-for x in (2.0, 8.0, 14.0, 20.0, 26.0, 32.0, 37.0, 42.0, 48.0, 54.0, 60.0, 66.0, 72.0, 77.0):
+# D7: M7's drain bar joined on Metal2 over it, down to M7c's source bar.
+for x in dev["xm7"].d[::2]:
     via(1, x, 49.65)
-h("D7", "m2", 49.65, 2.0, 77.0, w=0.5)
+h("D7", "m2", 49.65, dev["xm7"].d[0], dev["xm7"].d[-1], w=0.5)
 for x in (3.0, 7.0):
     via(2, x, 49.65)
     v("D7", "m3", x, 27.75, 49.65, w=0.6)
@@ -347,17 +350,17 @@ label("OUT", 4.0, 39.05)
 
 # PB: the tail's and the PB diode's gate strap, M7's gate strap, xmc3's
 # drain (the PB feed), the clamp xpb and the PB capacitor's top plate.
-stack("PB", 40.0, 34.02, 1, 3)
-v("PB", "m3", 40.0, 34.02, 50.52)
-stack("PB", 40.0, 50.52, 1, 3)
+stack("PB", 23.0, 34.02, 1, 3)
+v("PB", "m3", 23.0, 34.02, 50.52)
+stack("PB", 23.0, 50.52, 1, 3)
 stack("PB", 14.3, 14.8, 1, 3)
 v("PB", "m3", 14.3, 14.8, 34.02)
 stack("PB", 14.3, 34.02, 1, 3)
 stack("PB", 58.57, 30.15, 1, 3)
 v("PB", "m3", 58.57, 30.15, 35.5)
 via(2, 58.57, 35.5)
-via(2, 40.0, 35.5)
-h("PB", "m2", 35.5, 40.0, 91.55)
+via(2, 23.0, 35.5)
+h("PB", "m2", 35.5, 23.0, 91.55)
 stack("PB", 91.55, 35.5, 2, 5)
 box("m5", 91.1, 35.05, 92.0, 35.95)
 box("tv1", 91.34, 35.29, 91.76, 35.71)
@@ -428,13 +431,13 @@ via(2, 1.35, 36.5)
 v("PG", "m3", 1.35, 14.8, 36.5)
 stack("PG", 1.35, 17.55, 1, 3)
 via(2, 1.35, 14.8)
-h("PG", "m2", 14.8, 1.35, 6.7)
-via(1, 6.7, 14.8)
+h("PG", "m2", 14.8, 1.35, dev["xmc1"].d[0])
+via(1, dev["xmc1"].d[0], 14.8)
 
 # NB: MB2's drain bars, down to the N-A gate strap; xmcn's drain.
-for x in (55.5, 62.5, 69.5, 76.5):
-    via(1, x, 65.15)
-h("NB", "m2", 65.15, 53.3, 76.5)
+for name in ("xmb2a", "xmb2b", "xmb2c", "xmb2d"):
+    via(1, dev[name].d[0], 65.15)
+h("NB", "m2", 65.15, 53.3, dev["xmb2d"].d[0])
 via(2, 53.3, 65.15)
 v("NB", "m3", 53.3, 7.52, 65.15)
 stack("NB", 53.3, 7.52, 1, 3)
@@ -443,14 +446,14 @@ v("NB", "m3", 22.75, 7.52, 16.65)
 stack("NB", 22.75, 7.52, 1, 3)
 
 # VC: xmcb's drain down to the VC gate strap of N-B.
-jog("VC", 48.67, 32.15, 18.6, 18.3, 15.67)
+jog("VC", 48.67, 32.15, 18.6, 16.3, 15.67)
 
 # VD, BX (the bias mirror's cascode node X) and X3: N-B source bars to N-A.
 stack("VD", 2.5, 12.25, 1, 3)
 v("VD", "m3", 2.5, 3.65, 12.25)
 stack("VD", 2.5, 3.65, 1, 3)
-jog("BX", 8.0, 12.25, 9.0, 27.5, 6.65)
-jog("X3", 18.5, 12.25, 9.8, 36.5, 6.65)
+jog("BX", 5.79, 12.25, 9.0, dev["xmn1"].d[0], 6.65)
+jog("X3", 17.0, 12.25, 9.8, 36.5, 6.65)
 
 # ST: xmsp's drain (far right of P-C) over to x 12, down to xmsh's drain and
 # xms's gate (N-B) and xmsn's drain (N-A).

@@ -7,16 +7,21 @@ judges ($SIGNOFF_NETLIST: the extraction of the drawn core) and a run folder
 range) and EN high:
 
   op      the closed buffer into 2 pF: X's and OUT's levels;
-  blocks  the macro with X and OUT held at those levels by sources (X made a
-          port of a copy of the netlist): stage 1 alone (gm1, the mirror's
+  blocks  the macro with X and OUT held at those levels by sources (X, PB
+          and PC made ports of a copy of the netlist): stage 1 alone (gm1, the mirror's
           pole and zero, the tail node's pole, the pair's excess phase and
           the gate-drain feed-throughs, from X's current for INP and for FB
           driven; X's own admittance, so R1 and C1), stage 2 alone (gm6
           from X to OUT's current; OUT's own admittance, so R2 and the
           output capacitance), the Miller branch
           (Rz, Cc and the direct X-OUT capacitance, from OUT to X's current),
-          the input capacitances, and dc sweeps for the slew currents (the
-          tail's at X, M7's and M6's at OUT);
+          the input capacitances, the PB line (its admittance, so gpb and
+          cpb, and M7's gm7 to OUT's current, for a current driven into
+          PB; the tail's coupling ckt into it, from PB's swing for INP
+          driven, and M7's cko from OUT's), the PC line likewise (gpc,
+          cpc, gmc from PC to OUT's current through M7's drain, and cqo,
+          the cascode's coupling from OUT), and dc sweeps for the slew
+          currents (the tail's at X, M7's and M6's at OUT);
   sleep   EN low with X and OUT held at 0.1 V: the clamps' conductances;
   noise   the closed buffer fed with no source resistor: the input noise,
           fitted as white plus 1/f from 1 kHz to 1 MHz, and INP's
@@ -184,6 +189,27 @@ def noise_fit(freq, density, f_low=1e3, f_high=1e6):
     return float(white), float(kf)
 
 
+def pb_coupling(freq, v_inp, v_out, gpb, cpb, fpt, f_low=1e6, f_high=1e8):
+    """ckt and cko (F), the couplings into the PB line from the tail node and
+    from OUT, from PB's swing for 1 V at INP (FB held: the model's tail node
+    moves 1/2 through its pole fpt) and for 1 V at OUT: PB = s c v/(gpb +
+    s cpb) for a coupling c from a node that moves v. Least squares over
+    f_low to f_high."""
+    freq = np.asarray(freq, dtype=float)
+    band = (freq >= f_low) & (freq <= f_high)
+    if np.count_nonzero(band) < 5:
+        raise FitError(f"fewer than 5 points in {f_low:g} to {f_high:g} Hz")
+    s = 2j * np.pi * freq[band]
+    out = []
+    for v_pb, drive in ((v_inp, 0.5 / (1 + s / (2 * np.pi * fpt))), (v_out, np.ones_like(s))):
+        x = s * drive / (gpb + s * cpb)
+        y = np.asarray(v_pb, dtype=complex)[band]
+        out.append(float((np.conj(x) @ y).real / (np.conj(x) @ x).real))
+    if min(out) < 0:
+        raise FitError(f"the PB line's couplings come out negative: {out[0]:.3g}, {out[1]:.3g} F")
+    return tuple(out)
+
+
 def settle_err_pct(transistors, model):
     """The larger over the edges of |t_model - t_transistors| / t_transistors, in %."""
     return max(100 * abs(model[e] - transistors[e]) / transistors[e] for e in transistors)
@@ -209,8 +235,9 @@ def ngspice(name, text, folder):
 
 
 def with_x_port(netlist):
-    """The netlist with a subcircuit isle_drive_probe: isle_drive with its net X
-    made a seventh port (the extraction and the schematic both call it X)."""
+    """The netlist with a subcircuit isle_drive_probe: isle_drive with its nets
+    X, PB and PC made a seventh, eighth and ninth port (the extraction and
+    the schematic both call them so)."""
     head = re.search(r"(?im)^\.subckt\s+isle_drive\s+([^\n]*(?:\n\+[^\n]*)*)", netlist)
     if not head:
         raise FitError("the netlist has no subcircuit isle_drive")
@@ -219,9 +246,10 @@ def with_x_port(netlist):
         raise FitError(f"isle_drive's ports are {ports}")
     end = netlist.index(".ends", head.end()) if ".ends" in netlist[head.end():] else None
     body = netlist[head.end():end]
-    if not re.search(r"(?im)(^|\s)x(\s|$)", body):
-        raise FitError("isle_drive has no net X")
-    return f"{netlist}\n.subckt isle_drive_probe VDD VSS EN INP FB OUT X\n{body}\n.ends isle_drive_probe\n"
+    for net in ("x", "pb", "pc"):
+        if not re.search(rf"(?im)(^|\s){net}(\s|$)", body):
+            raise FitError(f"isle_drive has no net {net.upper()}")
+    return f"{netlist}\n.subckt isle_drive_probe VDD VSS EN INP FB OUT X PB PC\n{body}\n.ends isle_drive_probe\n"
 
 
 def bench_deck(name, header, netlist, model=False, saves=(), rename=None):
@@ -244,7 +272,8 @@ def bench_deck(name, header, netlist, model=False, saves=(), rename=None):
 
 def probe_deck(header, netlist, vdd, vx, vout, body):
     """A deck of the macro with X and OUT held at vx and vout, INP and FB at
-    their levels, EN high, and the control lines `body`."""
+    their levels, EN high, current sources into PB and PC (ipb, ipc: 0
+    until an ac run turns one on), and the control lines `body`."""
     return f"""* isle_drive blocks with X and OUT held (model/fit.py)
 .include {header}
 .include {netlist}
@@ -254,7 +283,9 @@ vinp inp 0 dc {INP}
 vfb  fb 0 dc {vout}
 vout out 0 dc {vout}
 vx   x 0 dc {vx}
-xdut vdd 0 en inp fb out x isle_drive_probe
+ipb  0 pb dc 0
+ipc  0 pc dc 0
+xdut vdd 0 en inp fb out x pb pc isle_drive_probe
 .control
 {body}
 .endc
@@ -262,8 +293,8 @@ xdut vdd 0 en inp fb out x isle_drive_probe
 """
 
 
-AC_RUNS = (("inp", "vinp"), ("fb", "vfb"), ("x", "vx"), ("out", "vout"))
-CURRENTS = "i(vinp) i(vfb) i(vx) i(vout)"
+AC_RUNS = (("inp", "vinp"), ("fb", "vfb"), ("x", "vx"), ("out", "vout"), ("pb", "ipb"), ("pc", "ipc"))
+CURRENTS = "i(vinp) i(vfb) i(vx) i(vout) v(pb) v(pc)"
 
 
 def transistors(folder, header, netlist, vdd):
@@ -319,6 +350,19 @@ write fit_op.raw v(out) v(xdut.x)
     p["gm6"] = float(-cur("x", "vout")[0].real)
     g, p["co"] = conductance_capacitance(freq, -cur("out", "vout") - y_xo, 1e6, 1e8)
     p["r2"] = 1 / g
+    # The PB line: 1 A into PB gives PB's impedance, and M7's current
+    # (taken off what flows into OUT's source) per volt of PB; for INP and
+    # for OUT driven, PB's swing gives the tail's and M7's coupling into it.
+    vpb = lambda port: raw.vec(ac[port], "v(pb)")  # noqa: E731
+    y_pb = 1 / vpb("pb")
+    p["gpb"], p["cpb"] = conductance_capacitance(freq, y_pb, 1e5, 1e8)
+    p["gm7"] = float(-(cur("pb", "vout")[0] / vpb("pb")[0]).real)
+    p["ckt"], p["cko"] = pb_coupling(freq, vpb("inp"), vpb("out"), p["gpb"], p["cpb"], p["fpt"])
+    # The PC line, the same way: 1 A into PC, and PC's swing for OUT driven.
+    vpc = raw.vec(ac["pc"], "v(pc)")
+    p["gpc"], p["cpc"] = conductance_capacitance(freq, 1 / vpc, 1e5, 1e8)
+    p["gmc"] = float(-(cur("pc", "vout")[0] / vpc[0]).real)
+    p["cqo"] = pb_coupling(freq, vpb("inp"), raw.vec(ac["out"], "v(pc)"), p["gpc"], p["cpc"], p["fpt"])[1]
 
     # Slew currents: the tail's at X, M7's and M6's at OUT.
     dc = raw.read(folder / "fit_dc_inp.raw")
@@ -388,6 +432,8 @@ def wake_run(folder, header, netlist, model):
 
 UNITS = {"gm1": "S", "i1max": "A", "fpm": "Hz", "fpt": "Hz", "fpe": "Hz", "cgd1": "F", "cgd2": "F", "r1": "ohm", "c1": "F", "vos": "V", "cid": "F", "cin": "F", "cfb": "F",
          "rz": "ohm", "cc": "F", "cxo": "F", "gm6": "S", "i7": "A", "i6max": "A", "r2": "ohm", "vout0": "V", "co": "F",
+         "gpb": "S", "cpb": "F", "ckt": "F", "cko": "F", "gm7": "S",
+         "gpc": "S", "cpc": "F", "cqo": "F", "gmc": "S",
          "idd_on": "A", "idd_off": "A", "gx_off": "S", "gout_off": "S", "tau_wake": "s",
          "sv_white": "V^2/Hz", "kf": "V^2"}
 
@@ -428,6 +474,38 @@ def fit_wake(folder, header, p, corner, target):
     if abs(times[-1] - target) > 0.02 * target:
         raise FitError(f"tau_wake not found: the model wakes in {times[-1]:.1f} ns against {target:.1f} ns")
     return times[-1]
+
+
+def fit_fpe(folder, header, p, corner, target_pm, f_c):
+    """fpe such that the model's loop phase margin at INP = 0.225 V is the
+    transistors' (target_pm, deg, at their crossing f_c, Hz): the blocks,
+    with X held, see the pair's excess phase least well, and the loop pins
+    it. A first step puts the phase difference on the pole at f_c, then a
+    secant on log fpe; returns the model's (crossing, phase margin)."""
+    model = folder / "isle_drive_model.spice"
+
+    def pm_of(fpe):
+        p["fpe"] = fpe
+        model.write_text(card(p, corner))
+        return loop_run(folder, header, model, True)
+
+    fpes, runs = [p["fpe"]], [pm_of(p["fpe"])]
+    lag = math.atan(f_c / fpes[0]) + math.radians(runs[0][1] - target_pm)
+    if not 0 < lag < math.pi / 2:
+        raise FitError(f"the model's phase margin {runs[0][1]:.2f} deg cannot reach {target_pm:.2f} deg by fpe")
+    fpes.append(f_c / math.tan(lag))
+    runs.append(pm_of(fpes[-1]))
+    for _ in range(6):
+        if abs(runs[-1][1] - target_pm) < 0.05:
+            break
+        slope = (runs[-1][1] - runs[-2][1]) / (math.log(fpes[-1]) - math.log(fpes[-2]))
+        if not slope > 0:
+            raise FitError(f"the model's phase margin does not grow with fpe ({fpes}, {runs})")
+        fpes.append(fpes[-1] * math.exp((target_pm - runs[-1][1]) / slope))
+        runs.append(pm_of(fpes[-1]))
+    if abs(runs[-1][1] - target_pm) > 0.2:
+        raise FitError(f"fpe not found: the model's phase margin is {runs[-1][1]:.2f} deg against {target_pm:.2f} deg")
+    return runs[-1]
 
 
 def settle_run(folder, header, netlist, model):
@@ -476,7 +554,8 @@ write check_model.raw i(vout)
     a = stage1_response(f, p["gm1"], p["fpm"], p["fpt"], p["fpe"])[0] - s * p["cgd1"]
     miller = s * p["cc"] / (1 + s * p["rz"] * p["cc"]) + s * p["cxo"]
     vx = -a / (1 / p["r1"] + s * p["c1"] + miller)
-    want = (miller - p["gm6"]) * vx
+    vpb = s * p["ckt"] * 0.5 / (1 + s / (2 * np.pi * p["fpt"])) / (p["gpb"] + s * p["cpb"])
+    want = (miller - p["gm6"]) * vx - p["gm7"] * vpb
     worst = float(np.max(np.abs(got / want - 1)))
     print(f"model read back: worst deviation {100 * worst:.3f} % over 100 kHz to 300 MHz")
     if worst > 0.01:
@@ -493,23 +572,25 @@ def main():
     print(f"transistors wake_ns = {wake_tr:.2f}")
     wake_model = fit_wake(folder, header, p, corner, wake_tr)
     print(f"model wake_ns = {wake_model:.2f}")
+    f_c, pm = loop_run(folder, header, netlist, False)
+    print(f"transistors loop at INP {INP} V: crossing {f_c / 1e6:.2f} MHz, phase margin {pm:.2f} deg")
+    fpe_blocks = p["fpe"]
+    f_model, pm_model = fit_fpe(folder, header, p, corner, pm, f_c)
+    print(f"stage 1 fit: fpe {fpe_blocks / 1e6:.1f} MHz from the blocks, {p['fpe'] / 1e6:.1f} MHz "
+          f"from the loop's phase margin (kept)")
     for name, unit in UNITS.items():
         print(f"fit: {name} = {p[name]:.6g} {unit}")
     model = folder / "isle_drive_model.spice"
     check_model(folder, header, model, p)
-
-    for tag, net, is_model in (("transistors", netlist, False), ("model", model, True)):
-        f_c, pm = loop_run(folder, header, net, is_model)
-        print(f"{tag} loop at INP {INP} V: crossing {f_c / 1e6:.2f} MHz, phase margin {pm:.2f} deg")
-        if not is_model:
-            # The budgets' input pole: the source's 1 kOhm with INP's
-            # capacitance, with FB held (cin + cid), and in the follower.
-            pole = 1 / (2 * math.pi * 1e3 * (p["cin"] + p["cid"]))
-            print(f"input pole, 1 kOhm with cin + cid: {pole / 1e6:.1f} MHz, "
-                  f"{pole / f_c:.2f} x the transistors' crossing (budget: at least 8)")
-            pole = 1 / (2 * math.pi * 1e3 * p["c_follower"])
-            print(f"input pole in the follower, 1 kOhm with {p['c_follower'] * 1e15:.1f} fF: "
-                  f"{pole / 1e6:.1f} MHz, {pole / f_c:.2f} x the transistors' crossing")
+    # The budgets' input pole: the source's 1 kOhm with INP's capacitance,
+    # with FB held (cin + cid), and in the follower.
+    pole = 1 / (2 * math.pi * 1e3 * (p["cin"] + p["cid"]))
+    print(f"input pole, 1 kOhm with cin + cid: {pole / 1e6:.1f} MHz, "
+          f"{pole / f_c:.2f} x the transistors' crossing (budget: at least 8)")
+    pole = 1 / (2 * math.pi * 1e3 * p["c_follower"])
+    print(f"input pole in the follower, 1 kOhm with {p['c_follower'] * 1e15:.1f} fF: "
+          f"{pole / 1e6:.1f} MHz, {pole / f_c:.2f} x the transistors' crossing")
+    print(f"model loop at INP {INP} V: crossing {f_model / 1e6:.2f} MHz, phase margin {pm_model:.2f} deg")
     times = {}
     for tag, net, is_model in (("transistors", netlist, False), ("model", model, True)):
         times[tag] = settle_run(folder, header, net, is_model)

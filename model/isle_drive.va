@@ -11,6 +11,13 @@
 // current (pole fpt), and each input's gate-drain feed-through.
 // Stage 2 (NMOS common source, PMOS current source) is gm6 from X to OUT,
 // limited at the source current i7 upwards and i6max downwards.
+// The PB line (the gate of the tail and of M7, design review C1) is a node
+// p, PB's excursion: its diode's conductance gpb and capacitance cpb, kicked
+// by the tail node's steps through ckt (the tail's Cgd) and by OUT's through
+// cko; M7 turns it into a current gm7 V(p) out of OUT, which decays as PB
+// recovers. The PC line (the cascode's gate) is a node q likewise, kicked by
+// OUT through cqo (the cascode's Cgd); it moves M7's drain, so M7's current
+// by gmc V(q).
 // The Miller branch is Rz in series with Cc from X to OUT, with Cxo, the
 // direct X-OUT capacitance (M6's Cgd), beside it.
 // X carries stage 1's output about VSS (0 at the fitted operating point,
@@ -26,7 +33,7 @@
 module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
     inout VDD, VSS, EN, INP, FB, OUT;
     electrical VDD, VSS, EN, INP, FB, OUT;
-    electrical s, t, d1, d2, m, x, c, n;
+    electrical s, t, d1, d2, m, x, c, n, p, q;
 
     // stage 1
     parameter real gm1 = 1.0e-3 from (0:inf);     // pair transconductance (S)
@@ -53,6 +60,17 @@ module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
     parameter real r2 = 30e3 from (0:inf);        // stage 2's output resistance (ohm)
     parameter real vout0 = 0.225;                 // OUT's level where R2 carries nothing (V)
     parameter real co = 0.3e-12 from [0:inf);     // OUT to VSS, the macro's own (F)
+    // the PB line
+    parameter real gpb = 300e-6 from (0:inf);     // PB's conductance: the PB diode's gm (S)
+    parameter real cpb = 6e-12 from (0:inf);      // PB's capacitance: its MIM and gates (F)
+    parameter real ckt = 20e-15 from [0:inf);     // tail node to PB: the tail's Cgd (F)
+    parameter real cko = 20e-15 from [0:inf);     // OUT to PB, through M7's cascode and Cgd (F)
+    parameter real gm7 = 2.5e-3 from [0:inf);     // M7's transconductance from PB (S)
+    // the PC line
+    parameter real gpc = 10e-6 from (0:inf);      // PC's conductance: the PC diode's gm (S)
+    parameter real cpc = 0.3e-12 from (0:inf);    // PC's capacitance: the cascode's gate (F)
+    parameter real cqo = 50e-15 from [0:inf);     // OUT to PC: the cascode's Cgd (F)
+    parameter real gmc = 10e-6 from [0:inf);      // M7's current per volt of PC, through its drain (S)
     // supply, sleep, enable
     parameter real idd_on = 270e-6 from [0:inf);  // enabled supply current (A)
     parameter real idd_off = 0.1e-6 from [0:inf); // asleep (A)
@@ -126,6 +144,15 @@ module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
             i2 = i6max * tanh(isum / i6max);
         I(VDD, OUT) <+ V(s) * i7;
         I(OUT, VSS) <+ V(s) * (i7 - i2);
+        // The PB line: gpb V(p) + cpb dV(p)/dt = ckt dV(t)/dt + cko dV(OUT)/dt,
+        // V(t) standing for the tail node's swing; PB up takes gm7 V(p) off
+        // M7's current.
+        I(p) <+ gpb * V(p) + ddt(cpb * V(p)) - ddt(ckt * V(t)) - ddt(cko * V(OUT, VSS));
+        I(VDD, OUT) <+ -V(s) * gm7 * V(p);
+        // The PC line: gpc V(q) + cpc dV(q)/dt = cqo dV(OUT)/dt; PC up raises
+        // M7's drain and takes gmc V(q) off its current.
+        I(q) <+ gpc * V(q) + ddt(cpc * V(q)) - ddt(cqo * V(OUT, VSS));
+        I(VDD, OUT) <+ -V(s) * gmc * V(q);
         // R2 returns to the fitted operating point's OUT level, so stage 2
         // carries no current there and works at its full gm6; asleep, to VSS.
         I(OUT, VSS) <+ (V(OUT, VSS) - V(s) * vout0) / r2 + ddt(co * V(OUT, VSS));

@@ -68,6 +68,7 @@ NETLIST = """* extracted
 + FB OUT
 X0 x pb VDD VDD sg13_lv_pmos w=5u l=1u
 X1 OUT x VSS VSS sg13_lv_nmos w=10u l=0.2u
+X2 OUT pc x VDD sg13_lv_pmos w=5u l=0.3u
 .ends
 """
 
@@ -76,14 +77,15 @@ def test_with_x_port_adds_a_probe_subcircuit():
     text = fit.with_x_port(NETLIST)
     assert text.startswith(NETLIST)
     probe = text[len(NETLIST):]
-    assert ".subckt isle_drive_probe VDD VSS EN INP FB OUT X" in probe
+    assert ".subckt isle_drive_probe VDD VSS EN INP FB OUT X PB PC" in probe
     assert "X1 OUT x VSS VSS" in probe and probe.rstrip().endswith(".ends isle_drive_probe")
     assert "+ FB OUT" not in probe
 
 
 @pytest.mark.parametrize("broken", [NETLIST.replace("isle_drive", "other"),
                                     NETLIST.replace("+ FB OUT", "+ OUT FB"),
-                                    NETLIST.replace(" x ", " y ")])
+                                    NETLIST.replace(" x ", " y "),
+                                    NETLIST.replace(" pc ", " pd ")])
 def test_with_x_port_refuses_a_netlist_it_cannot_probe(broken):
     with pytest.raises(fit.FitError):
         fit.with_x_port(broken)
@@ -95,3 +97,21 @@ def test_bench_deck_on_the_model_drops_the_inner_probes():
     assert ".save v(inpx) v(out)" in deck
     assert "write settle_model.raw" in deck
     assert fit.bench_deck("settle", "h.spice", "n.spice").count("v(xdut.pb)") == 1
+
+
+def test_pb_coupling_recovers_both_couplings():
+    freq = np.logspace(5, 9, 81)
+    s = 2j * np.pi * freq
+    gpb, cpb, fpt, ckt, cko = 300e-6, 6e-12, 1.2e9, 17e-15, 14e-15
+    v_inp = s * ckt * 0.5 / (1 + s / (2 * np.pi * fpt)) / (gpb + s * cpb)
+    v_out = s * cko / (gpb + s * cpb)
+    got = fit.pb_coupling(freq, v_inp, v_out, gpb, cpb, fpt)
+    assert got == pytest.approx((ckt, cko), rel=1e-6)
+
+
+def test_pb_coupling_refuses_a_negative_coupling():
+    freq = np.logspace(5, 9, 81)
+    s = 2j * np.pi * freq
+    v = s * 1e-14 / (300e-6 + s * 6e-12)
+    with pytest.raises(fit.FitError):
+        fit.pb_coupling(freq, v, -v, 300e-6, 6e-12, 1.2e9)

@@ -275,9 +275,11 @@ MODEL_LINES = {
     "other": re.compile(r"(operating point|stage 1 fit|dc loop gain|model read back): .*|dc loop gain A0 = .*"),
 }
 # The fitted parameters the datasheet shows, with a unit to show them in.
-SHOWN = (("gm1", "uS", 1e6), ("i1max", "uA", 1e6), ("fpm", "MHz", 1e-6), ("r1", "kOhm", 1e-3),
-         ("cc", "pF", 1e12), ("rz", "kOhm", 1e-3), ("gm6", "mS", 1e3), ("r2", "kOhm", 1e-3),
-         ("i7", "uA", 1e6), ("tau_wake", "ns", 1e9), ("sv_white", "nV/rtHz, white", None),
+SHOWN = (("gm1", "uS", 1e6), ("i1max", "uA", 1e6), ("fpm", "MHz", 1e-6), ("fpe", "MHz", 1e-6),
+         ("r1", "kOhm", 1e-3), ("cc", "pF", 1e12), ("rz", "kOhm", 1e-3), ("gm6", "mS", 1e3),
+         ("r2", "kOhm", 1e-3), ("i7", "uA", 1e6), ("cpb", "pF", 1e12), ("gpb", "uS", 1e6),
+         ("gm7", "mS", 1e3), ("gmc", "uS", 1e6),
+         ("tau_wake", "ns", 1e9), ("sv_white", "nV/rtHz, white", None),
          ("kf", "uV/rtHz at 1 Hz (1/f)", None))
 
 

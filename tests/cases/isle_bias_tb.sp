@@ -12,8 +12,8 @@
 * tm = tr + 2 us; EN falls at tm + 1 us (1 ns edge, through 1 kOhm), rises
 * 2 us later, and the run ends 2 us after that.  ENB is made from EN by an
 * sg13_lv inverter.  PB carries a PMOS copy of the clamp that the consuming
-* block puts on it, and the tail (W=80u) and stage-2 source (W=280u) that
-* mirror it, with drains held at 0.5 V and 0.3 V.
+* block puts on it, and the tail (W=50u) and stage-2 source (W=175u) at
+* L=0.5u that mirror it, with drains held at 0.5 V and 0.3 V.
 *
 * Printed: ib (xmb1 current), gm_mb1, i_xms and xms_pct (start-up current,
 * % of ib), i_sense, idd (block supply current), i_pb (PB diode current),
@@ -45,8 +45,8 @@ x1 vddb 0 en enb pb pc isle_bias
 xclp  pb en vdd vdd sg13_lv_pmos w=2u l=0.13u
 * PC's clamp, as isle_pd puts it on PC
 xclpc pc en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xtail vt pb vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-xst2  vs pb vdd vdd sg13_lv_pmos w=280u l=1u ng=56
+xtail vt pb vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
+xst2  vs pb vdd vdd sg13_lv_pmos w=175u l=0.5u ng=35
 vt vt 0 0.5
 vs vs 0 0.3
 

@@ -98,7 +98,8 @@ PB moved 0.74 to 0.97 mV at the four corners on the schematic, wake 379 ns at
 ss_cold. On the extraction of the drawn core PB moved 1.04 mV at ff_hot
 (0.95 mV at tt), over the 1 mV target; the MIM went to 6.5 pF (66 um
 square): 0.72 to 0.94 mV, rise 14.0 to 17.7 ns, wake 231 to 469 ns (settle
-and wake benches, extracted). Cost: 5.7 uA more supply current at tt.
+and wake benches, extracted). Cost: 5.7 uA more supply current at tt, won
+back later with a shorter PB line ('Bias current over its budget', below).
 
 ## Crossing spread 7.0 % at ff_hot after the cascode (design review C2)
 With M7 cascoded the spread at ff_hot (INP = 0.15 V) was 7.0 % against the
@@ -184,3 +185,84 @@ one; not mended, and stated in the datasheet (Using the model). Two tool
 slips of that record (ngspice's integral of one OSDI device's noise, and
 repeated time points in a long transient) are in its own failures section.
 
+
+## The input pair near triode at the skewed crossing sf_hot
+At the crossing sf_hot (slow NMOS, fast PMOS, 85 C, 1.2 V), the X-side pair
+device kept 7.6 mV beyond Vdsat at INP = 0.15 V (devices bench, schematic,
+crossings record), against the budgets' 50 mV, and stage 1's gain fell to
+15.0 (22.7 at tt). Cause: slow NMOS raise X (the Vgs of M6), and fast PMOS
+lower the pair's |Vgs| and with it CS; with the pair's n-well on its own
+source, no body effect held CS up. Attempt (devices bench at sf_hot and the
+four locked corners, then loop, spread, psrr, settle, noise, function,
+wake, startup, supply and offset at the locked corners, all on a copy of ip/,
+schematic): the pair's n-well on VDD. The body effect raises the pair's
+|Vgs| by about 80 mV (0.404 to 0.486 V at tt, summary bench), so CS sits
+higher: the X-side device keeps 106 mV at sf_hot and 127 mV at ss_hot (52
+before), the tail at INP = 0.3 V on 1.08 V 148 mV at ss_cold (195 before,
+rule 50). The spread fell from 6.33 to 5.08 % at ff_hot and from 5.54 to
+4.63 % at tt, phase margin rose 1.1 deg; PSRR fell from 65.0 to 57.2 dB at
+ss_hot (limit 30, budget 35), as the wells now carry VDD. Fix: the well on
+VDD, drawn as one n-well with MB1's and the pair's sources on a CS bar of
+their own.
+
+## Bias current over its budget
+isle_bias drew 48.9 uA at tt (its test deck, schematic) against the
+budgets' 35 uA, since the PB feed was doubled to 25 uA for design review C1
+(PB kicked by every output step, above). Four attempts, each on a copy of
+ip/ with the pair's well on VDD, judged by the test deck and by wake,
+startup, supply, settle, loop, spread, noise, psrr and function at the four
+locked corners (schematic); budgets held: PB kick under 1 mV, wake
+<= 600 ns, power-on <= 700 ns, crossing >= 40 MHz, phase margin >= 57 deg.
+Baseline: PB 0.82 mV, wake 410 ns (ss_cold), power-on 509 ns, crossing
+43.9 MHz (ss_hot), spread 5.08 %.
+- I_B halved to 5 uA (MB1 and the MB2 units at half width, Rb at twice its
+  length, the NMOS mirror at half width) and the PB feed and diode halved
+  (12.5 uA, L = 1 um): 26.1 uA, but wake 642 ns and power-on 742 ns at
+  ss_cold, over their budgets: the 6.5 pF MIM charges from half the current.
+- I_B halved and the PB line at L = 0.5 um (tail 40u, M7 140u, diode 10u),
+  12.5 uA feed, 4.5 pF MIM: 26.1 uA, PB 0.76 mV, wake 472 ns, power-on
+  573 ns, crossing 44.1 MHz, spread 5.00 %. At L = 0.5 um the tail's Cgd,
+  which kicks PB, halves (31 to 16 fF) and the line's gates fall from 2.92
+  to 0.74 pF (an ac check of the line alone), so a smaller MIM and feed hold
+  PB as still.
+- As the last, with an 18.75 uA feed (15 NMOS fingers of 1.25 um) and a
+  5.4 pF MIM: 32.0 uA, PB 0.63 mV, wake 416 ns, power-on 526 ns, crossing
+  43.6 MHz, spread 4.88 %: every budget met, but the 15-finger feed at
+  L = 2 um would not fit the drawn N-A row beside Cc.
+- Kept: the mirror's 2.5 um finger (I_B/2) stays the unit, so the feed is
+  8 fingers, 20 uA, and the PB line's finger carries 5 uA (0.5 uA/sq): tail
+  50u/0.5u, M7 175u/0.5u, PB diode 20u/0.5u, 5.4 pF MIM. With the cascode
+  bias at 0.5 uA: 33.4 uA, PB 0.54 to 0.74 mV, wake 392 ns (ss_cold),
+  power-on 488 ns, crossing 44.1 MHz (ss_hot), phase margin 62.5 deg,
+  spread 4.94 %, PSRR 56.7 dB. Drawn, the cascode bias's 0.25 um diode
+  (xmcd1) broke Metal1 and gate-spacing rules in its row (DRC), so that
+  branch went back to 1 uA: 34.2 uA (test deck). Rb is one 1 um wide rppd
+  of 50 um (13 kOhm), which keeps the layout's column; two 2 um segments in
+  series gave I_B within 1 %.
+
+## The model missed the transistors' settling after the bias change
+With the pair's well on VDD and the shorter PB line, the model bench gave
+settle_err_pct 6.6 (tt), 28.0 (ss_cold), 26.8 (ss_hot) and 4.8 % (ff_hot)
+on the extraction (limit 15): the model fell inside the 0.1 % band at
+13.5 ns after the falling step at ss_cold, the transistors at 18.8 ns. The
+old model on the old circuit's schematic gave 24.6 % at ss_cold as well
+(model bench, schematic), so its 5.5 % on the old extraction had been a
+near thing. Cause: the transistors ring more (3.5 mV over after the rise at
+ss_cold, against the model's 1.1 mV) and then creep in over 20 to 40 ns;
+the model had no slow node, and the excess phase that the blocks give with
+X held (a pole at 720 MHz) left its loop 1.2 deg above the transistors'
+phase margin. Holding PB with an ideal source in a scratch copy (settle
+bench, ss_cold, schematic) took 40 % of the creep away; the rest comes from
+PC, the cascode's gate line, which OUT's steps kick through the cascode's
+Cgd and whose 2.5 uA diode recovers in about 15 ns, moving M7's drain.
+Attempts (model bench at the four corners, extraction): the PB line in the
+model (a node with the diode's conductance and the line's capacitance,
+kicked by the tail node and OUT, turned into M7's current), fitted from a
+current driven into PB: 28.1 % at ss_cold, no better alone; with the
+excess-phase pole then brought to the transistors' loop phase margin (a
+secant on the loop deck; 520 MHz): 5.8, 11.4, 13.6 and 17.3 % (ff_hot now
+over); with the PC line as well, fitted the same way: 3.2, 3.7, 6.2 and
+13.8 %, kept. At ff_hot the transistors' last ring after the fall peaks at
+0.127 mV, just inside the 0.15 mV band, and the model's at 0.196 mV, just
+outside, so the figure there is the band's edge, not the waveforms' gap
+(0.07 mV).
