@@ -109,8 +109,8 @@ Plots of the main curves are in the datasheet (docs/datasheet.md).
     make check    # the tests (pytest), the layout and the model (make layout, make model) and signoff run on every configuration in signoff/
 
 Both install the Python packages they use (requirements.txt) first.
-`make signoff`, both configurations with their planted faults, took 890 s
-on this machine's 8 cores (2026-12-25 09:08 to 09:23 UTC); the tests take
+`make signoff`, both configurations with their planted faults, took 873 s
+on this machine's 8 cores (2026-12-25 11:34 to 11:49 UTC); the tests take
 under a minute. One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's

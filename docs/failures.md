@@ -203,7 +203,14 @@ rule 50). The spread fell from 6.33 to 5.08 % at ff_hot and from 5.54 to
 4.63 % at tt, phase margin rose 1.1 deg; PSRR fell from 65.0 to 57.2 dB at
 ss_hot (limit 30, budget 35), as the wells now carry VDD. Fix: the well on
 VDD, drawn as one n-well with MB1's and the pair's sources on a CS bar of
-their own.
+their own. Costs found later: INP's capacitance in the follower rose from
+about 62 to 236 fF (the pair's gate-to-well capacitance is no longer
+bootstrapped by CS; model bench, extraction), which leaves the source's
+pole 10.5 to 15 x above the loop crossing (budget 8 x); and on a wake OUT
+now overshoots further before it settles, to 0.373 V at tt and 0.429 V at
+ss_cold at INP = 0.3 V against 0.317 and 0.375 V with the well on CS, with
+the wake time itself unchanged (284 against 286 ns at tt; wake bench,
+schematic, 2026-12-25 11:57 UTC).
 
 ## Bias current over its budget
 isle_bias drew 48.9 uA at tt (its test deck, schematic) against the
