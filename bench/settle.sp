@@ -4,7 +4,9 @@
 * through 1 kOhm), into 2 pF. `python3 -m measure settle` counts each edge
 * from the source edge's midpoint to the last exit of +-150 uV (0.1% of the
 * step) around the final value: rise_ns, fall_ns; it also prints the PB
-* excursion after each edge (design review F8: under 1 mV).
+* excursion after each edge (design review F8: under 1 mV), and both edges'
+* settling of a second copy of the buffer into a 10 % larger load (design
+* review C1: settling that follows the loop moves with the load).
 
 vdd  vdd 0 {vdd}
 ven  enx 0 pwl(0 0 50n 0 51n {vdd})
@@ -14,8 +16,13 @@ xrin inpx inp 0 rppd w=1u l=3.62u b=0
 * Unity gain: FB is tied to OUT at the load.
 xdut vdd 0 en inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
+* The same buffer and source into 2.2 pF (the MIM's area 10 % larger), for
+* the log only.
+xrin2 inpx inp2 0 rppd w=1u l=3.62u b=0
+xdut2 vdd 0 en inp2 out2 out2 isle_drive
+xcl2 out2 0 cap_cmim w=38.28u l=38.28u
 
-.save v(inpx) v(out) v(xdut.pb)
+.save v(inpx) v(out) v(xdut.pb) v(out2)
 .tran 0.1n 2.4u
 .control
 run

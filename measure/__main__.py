@@ -149,13 +149,17 @@ def transient(folder, name):
 def settle(folder):
     data, t, at = transient(folder, "settle")
     out, pb = raw.vec(data, "v(out)"), raw.vec(data, "v(xdut.pb)")
+    heavier = raw.vec(data, "v(out2)")
     band = 0.001 * 0.15  # 0.1 % of the 0.15 V step
     for edge, start, end in (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6)):
         mid = start + 0.5e-9  # the source edge's midpoint (1 ns edges)
-        say(f"{edge}_ns", figures.settling(t, out, mid, end, band) * 1e9)
+        ns = figures.settling(t, out, mid, end, band) * 1e9
+        say(f"{edge}_ns", ns)
         window = (t >= start) & (t <= end)
         kick = np.max(np.abs(pb[window] - at("v(xdut.pb)", start)))
         print(f"PB excursion after the {edge}: {kick * 1e3:.3f} mV")
+        ns2 = figures.settling(t, heavier, mid, end, band) * 1e9
+        print(f"{edge} into a 10 % larger load (2.2 pF): {ns2:.3f} ns, {ns2 / ns - 1:+.1%} on 2 pF's")
 
 
 def started(t, out, target, start):

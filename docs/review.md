@@ -28,7 +28,7 @@ are in docs/crossings.md.
 | R2-2 the extra layout rules only reported, and one worst space hiding a violation | layout/rules.py computes each rule's margin per layer and width class; rows of isle_drive_core (min 0) judge LU.b and the wide-line classes that have lines; tests/test_layout_rules.py with unequal violations in both orders; the layout fault | Done. LU.b margin 9.0 um; space beside wide lines: Metal1 +0.06 um (the CS via pad beside the pair's well rail), Metal2 +0.16, Metal3 +0.19; Metal4, Metal5 and TopMetal2 have no wide line with a neighbour within reach of the rule, and no line passes 10 um on Metal1 to Metal4 (printed as notes, no figure). The layout fault layout_missing_tie (MB2's well tie left out) is caught by the kit's DRC deck (LU.a) and by LVS. |
 | R2-3 the spread bench at 0.3 V alone misses the low-input headroom | spread at INP = 0.15, 0.225 and 0.3 V, each input's spread judged, the worst counts | Done: 2.1 to 5.1 % over the corners, worst at INP = 0.15 V, ff_hot (extracted). |
 | the model's circuit fault: Cc typed at half its width | [[fault]] cc_half_width (tests/faults/cc_half_width.patch: Cc w=13.5u for 27u, in ip/isle_comp.sp and the layout), caught by the phase margin row; the model bench run on the patched copy at tt | Caught: the patched core's loop gives 85.1 to 86.6 MHz and 37.6 to 38.4 deg at tt, 34.0 to 35.8 deg at ff_hot, against the 55 deg limit (the fault's loop runs in the signoff run, patched extraction). The fitted cc moves with it, from 1.099 pF to 0.551 pF (model bench at tt, unpatched in the signoff run, patched on a scratch copy, 2026-12-25 11:49 to 11:52 UTC), with rz 1.107 and 1.110 kOhm; the model follows the slower patched transistors (settling 32.6 / 27.7 ns, model 32.5 / 30.8 ns, settle_err_pct 11.2). |
-| C1 PB kick sets the last 0.1 % of settling | settle at every corner: rise_ns, fall_ns and the PB excursion | Fixed at the cause (Design failures): M7 cascoded on PC, a MIM from PB to VDD, and a PB line that charges it fast (first a 6.5 pF MIM on a 25 uA feed at L = 1 um; now 5.4 pF on a 20 uA feed at L = 0.5 um, with the bias at half its current). PB 0.52 to 0.72 mV; rise 14.7 ns at tt (31.9 in the first circuit), worst 19.1 ns (rise, ss_cold), set by the loop's ringing; PB's and PC's recovery leaves about 0.1 mV at 20 ns (ss_cold), inside the 0.15 mV band, and the model carries both lines. |
+| C1 PB kick sets the last 0.1 % of settling | settle at every corner: rise_ns, fall_ns and the PB excursion | Fixed at the cause (Design failures): M7 cascoded on PC, a MIM from PB to VDD, and a PB line that charges it fast (first a 6.5 pF MIM on a 25 uA feed at L = 1 um; now 5.4 pF on a 20 uA feed at L = 0.5 um, with the bias at half its current). PB 0.52 to 0.72 mV; rise 14.7 ns at tt (31.9 in the first circuit), worst 19.1 ns (rise, ss_cold), set by the loop's ringing; PB's and PC's recovery leaves about 0.1 mV at 20 ns (ss_cold), inside the 0.15 mV band, and the model carries both lines. The settle bench also prints both edges into a 10 % larger load (2.2 pF, a second copy of the buffer in the same deck): at ss_cold 18.99 / 19.04 ns against 19.10 / 18.81 ns into 2 pF, at tt 17.27 / 15.53 ns against 14.74 / 15.65 ns (`signoff sim signoff/isle_drive.toml settle --corner ss_cold,tt`, 2026-12-25 12:30 UTC, extraction). The times move with the load as the loop's ringing does, not with PB's recovery: at ss_cold by under 1.5 %, and at tt the rise by 17 %, where the larger load's last ring peaks just outside the band. |
 | C2 the spread has the least margin of any row | spread at every corner, schematic budget 6.5 % | Met after three recorded attempts and a fix (Design failures): M6 120u/0.2u and Rz 1.1 kOhm gave 6.33 % at ff_hot on the schematic; the pair's well on VDD then took it to 5.08 % (schematic); on the extraction 5.14 % at ff_hot, 4.50 % at tt; the plan's 4 % target at tt stays unmet (signoff/pending). |
 | C3 low loop gain | loop bench stage gains; function row | Not a row. Stage 1 gives 23.5 to 30.0 and stage 2 8.7 to 15.8 at 10 kHz over the corners and inputs (loop bench, extracted); tracking error 0.43 to 2.68 mV (limit 10). The shorter M6 raised the systematic offset at tt (1.9 mV against 0.46 mV in the first circuit): noted in docs/failures.md, not mended. |
 | C4 noise shares can be printed | devices bench: .noise with one point per summary, the output noise of the pair, mirror, tail, M6, M7, its cascode, the PB diode, Rz and the source resistor, as shares of the output noise power at 100 kHz | Done (see F6). The shares come from the schematic: the extraction renames devices. |
