@@ -111,7 +111,9 @@ Plots of the main curves are in the datasheet (docs/datasheet.md).
 Both install the Python packages they use (requirements.txt) first.
 `make signoff`, both configurations with their planted faults, took 873 s
 on this machine's 8 cores (2026-12-25 11:34 to 11:49 UTC); the tests take
-under a minute. One bench
+under a minute. The whole of CI, `.ci/run` on a clean clone with an empty
+HOME (packages, the tests, the layout, the model and both configurations),
+took 802 s (2026-12-25 12:33 to 12:47 UTC, commit 31d0233). One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's
 headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
