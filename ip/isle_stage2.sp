@@ -12,7 +12,8 @@
 .subckt isle_stage2 VDD VSS PB PC X OUT
 * Current source: 35/4 x the PB diode (W = 20u ng = 4 at 20 uA), 171 uA;
 * the same 5 um finger and L = 0.5 um as the diode, so it mirrors it; the
-* short L keeps its gate (about 0.55 pF) off PB.  Worst margin beyond Vdsat
+* short L keeps its gate (about 0.55 pF, scaled from an ac check of the PB
+* line at 140u) off PB.  Worst margin beyond Vdsat
 * 126 mV (ss_cold, devices bench).
 xm7  D7 PB VDD VDD sg13_lv_pmos w=175u l=0.5u ng=35
 * Cascode: 140u at L = 0.3 um, 0.37 uA/sq; its Cgd takes OUT's
@@ -25,7 +26,8 @@ xm7c OUT PC D7 VDD sg13_lv_pmos w=140u l=0.3u ng=14
 * does not rise as fast when OUT = 0.15 V and hot: the crossing's spread
 * over 0 to 85 C at ff_hot fell from 7.0 % (180u/0.3u) to 6.3 % (120u/0.2u),
 * while 300u/0.5u gave 9.0 % and 90u/0.15u cost loop gain (3.7 mV tracking
-* error at ff_hot against 0.5 mV) (spread and function benches, schematic).
+* error at ff_hot against 0.5 mV) (spread and function benches, schematic,
+* the pair's well then on CS; with it on VDD, 5.1 % on the extraction).
 * At OUT = 0.15 V, ff_hot, it sits at the edge of saturation (-0.4 mV by
 * PSP's vdss, devices bench); what that costs is stage 2's gain, 8.7 there
 * against 10.8 at tt (loop bench, extracted; design review C5).

@@ -54,7 +54,7 @@ DEVICES = {
     # stage 1's mirror: xm3 (diode) and xm4 side by side, same orientation
     "xm3": ("nmos", 21, 1.5, 3, 30.13, 12.0),
     "xm4": ("nmos", 21, 1.5, 3, 37.27, 12.0),
-    # M6: 175 uA from OUT, its seven source strips straight onto the rail
+    # M6: 171 uA from OUT, its seven source strips straight onto the rail
     "xm6": ("nmos", 120, 0.2, 12, 44.41, 12.0),
     # P-C: ntap rail y 25.5..26.5 (VDD); xm7c's source bar (D7) at y 27.5.
     # The tail and the PB diode (same 5 um finger and L) side by side on one
@@ -70,7 +70,7 @@ DEVICES = {
     "xmcp": ("pmos", 1, 0.13, 1, 61.93, 28.5),
     "xmsp": ("pmos", 0.3, 20, 1, 63.94, 27.5),
     # P-B: ntap rail y 42..43 (VDD); M7 (w=175u ng=35) in the PB diode's
-    # finger, 18 source strips onto the rail (175 uA)
+    # finger, 18 source strips onto the rail (171 uA)
     "xm7": ("pmos", 175, 0.5, 35, 0.00, 44.0),
     # P-A: ntap rails y 52.5..53.5 on VDD and SB.  The pair ABBA, each
     # device as two halves of 5 fingers, all in one orientation, with a

@@ -29,13 +29,17 @@ range) and EN high:
           pole, printed beside the one with FB held (cin + cid);
   wake    bench/wake.sp: the supply currents awake and asleep, and the wake
           time that tau_wake is fitted to (the model's wake from the same
-          deck is brought to the transistors' by a secant search).
+          deck is brought to the transistors' by a secant search);
+  loop    bench/loop.sp on the transistors: the phase margin at INP =
+          0.225 V, to which the pair's excess-phase pole fpe is brought (a
+          secant on the model's loop deck; the blocks' fpe is printed
+          beside it), before tau_wake is fitted once more.
 
 It writes the model card, isle_drive_model.spice (a subcircuit isle_drive
 with the transistor macro's ports around the OSDI device), reads the card
 back from the compiled model (check_model: OUT's current for 1 V at INP,
-X loaded, must follow from the parameters within 1 %), runs the loop deck
-(bench/loop.sp) on both as a check, then the settle deck (bench/settle.sp) on
+X loaded, must follow from the parameters within 1 %), prints both loops'
+crossing and phase margin, then runs the settle deck (bench/settle.sp) on
 both, and prints settle_err_pct: the larger over the two edges of
 |t_model - t_transistors| / t_transistors, in percent. Every fitted
 parameter is printed as `fit: NAME = VALUE UNIT`. Any simulation or fit that
@@ -189,25 +193,31 @@ def noise_fit(freq, density, f_low=1e3, f_high=1e6):
     return float(white), float(kf)
 
 
-def pb_coupling(freq, v_inp, v_out, gpb, cpb, fpt, f_low=1e6, f_high=1e8):
-    """ckt and cko (F), the couplings into the PB line from the tail node and
-    from OUT, from PB's swing for 1 V at INP (FB held: the model's tail node
-    moves 1/2 through its pole fpt) and for 1 V at OUT: PB = s c v/(gpb +
-    s cpb) for a coupling c from a node that moves v. Least squares over
-    f_low to f_high."""
+def line_coupling(freq, v_line, drive, g, c, f_low=1e6, f_high=1e8):
+    """The coupling capacitance (F) into a bias line of conductance g and
+    capacitance c from a node that moves drive(s) volts, from the line's
+    swing v_line: v_line = s k drive/(g + s c). Least squares over f_low to
+    f_high; a negative coupling is refused."""
     freq = np.asarray(freq, dtype=float)
     band = (freq >= f_low) & (freq <= f_high)
     if np.count_nonzero(band) < 5:
         raise FitError(f"fewer than 5 points in {f_low:g} to {f_high:g} Hz")
     s = 2j * np.pi * freq[band]
-    out = []
-    for v_pb, drive in ((v_inp, 0.5 / (1 + s / (2 * np.pi * fpt))), (v_out, np.ones_like(s))):
-        x = s * drive / (gpb + s * cpb)
-        y = np.asarray(v_pb, dtype=complex)[band]
-        out.append(float((np.conj(x) @ y).real / (np.conj(x) @ x).real))
-    if min(out) < 0:
-        raise FitError(f"the PB line's couplings come out negative: {out[0]:.3g}, {out[1]:.3g} F")
-    return tuple(out)
+    x = s * drive(s) / (g + s * c)
+    y = np.asarray(v_line, dtype=complex)[band]
+    k = float((np.conj(x) @ y).real / (np.conj(x) @ x).real)
+    if k < 0:
+        raise FitError(f"a coupling into a bias line comes out negative: {k:.3g} F")
+    return k
+
+
+def pb_coupling(freq, v_inp, v_out, gpb, cpb, fpt):
+    """ckt and cko (F), the couplings into the PB line from the tail node and
+    from OUT, from PB's swing for 1 V at INP (FB held: the model's tail node
+    moves 1/2 through its pole fpt) and for 1 V at OUT."""
+    tail = lambda s: 0.5 / (1 + s / (2 * np.pi * fpt))  # noqa: E731
+    return (line_coupling(freq, v_inp, tail, gpb, cpb),
+            line_coupling(freq, v_out, np.ones_like, gpb, cpb))
 
 
 def settle_err_pct(transistors, model):
@@ -362,7 +372,7 @@ write fit_op.raw v(out) v(xdut.x)
     vpc = raw.vec(ac["pc"], "v(pc)")
     p["gpc"], p["cpc"] = conductance_capacitance(freq, 1 / vpc, 1e5, 1e8)
     p["gmc"] = float(-(cur("pc", "vout")[0] / vpc[0]).real)
-    p["cqo"] = pb_coupling(freq, vpb("inp"), raw.vec(ac["out"], "v(pc)"), p["gpc"], p["cpc"], p["fpt"])[1]
+    p["cqo"] = line_coupling(freq, raw.vec(ac["out"], "v(pc)"), np.ones_like, p["gpc"], p["cpc"])
 
     # Slew currents: the tail's at X, M7's and M6's at OUT.
     dc = raw.read(folder / "fit_dc_inp.raw")
@@ -570,14 +580,18 @@ def main():
     p = transistors(folder, header, netlist, vdd)
     wake_tr, p["idd_on"], p["idd_off"] = wake_run(folder, header, netlist, False)
     print(f"transistors wake_ns = {wake_tr:.2f}")
-    wake_model = fit_wake(folder, header, p, corner, wake_tr)
-    print(f"model wake_ns = {wake_model:.2f}")
+    # tau_wake with the blocks' fpe (the card needs one for the loop runs,
+    # whose operating point does not depend on it), then fpe from the loop,
+    # then tau_wake again, so the card's wake is the final model's.
+    fit_wake(folder, header, p, corner, wake_tr)
     f_c, pm = loop_run(folder, header, netlist, False)
     print(f"transistors loop at INP {INP} V: crossing {f_c / 1e6:.2f} MHz, phase margin {pm:.2f} deg")
     fpe_blocks = p["fpe"]
     f_model, pm_model = fit_fpe(folder, header, p, corner, pm, f_c)
     print(f"stage 1 fit: fpe {fpe_blocks / 1e6:.1f} MHz from the blocks, {p['fpe'] / 1e6:.1f} MHz "
           f"from the loop's phase margin (kept)")
+    wake_model = fit_wake(folder, header, p, corner, wake_tr)
+    print(f"model wake_ns = {wake_model:.2f}")
     for name, unit in UNITS.items():
         print(f"fit: {name} = {p[name]:.6g} {unit}")
     model = folder / "isle_drive_model.spice"

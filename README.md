@@ -101,6 +101,15 @@ From `signoff run signoff/isle_drive_core.toml` of 2026-12-25 11:48 UTC (signoff
 | space_metal3_wide | >= 0 um | 0.19 | 0.19 | tt | drawn GDS | met |
 <!-- results: end -->
 
+The isle_drive run was made at commit a6b0007. Two changes came after it:
+the settle bench's second copy of the buffer into a 10 % larger load (for
+its log) and the model fit's order (tau_wake fitted again after the
+excess-phase pole). Re-run on the extraction, the settle bench (ss_cold
+and tt, 12:30 UTC) and the model bench (four corners, 13:04 to 13:07 UTC)
+differed from the tables at most in the last digit shown: settle_rise
+19.1011 against 19.1014 ns at ss_cold, model_settling 3.182 against
+3.179 % at tt and 13.76 against 13.77 % at ff_hot.
+
 Plots of the main curves are in the datasheet (docs/datasheet.md).
 
 ## Commands

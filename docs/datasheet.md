@@ -257,7 +257,7 @@ To use it:
 
 1. `make model` compiles it with OpenVAF into build/model/isle_drive.osdi.
 2. `signoff sim signoff/isle_drive.toml model --corner CORNER --out build/fit`
-   fits it at a corner (about 2.5 minutes) and writes the model card,
+   fits it at a corner (about 3 minutes) and writes the model card,
    build/fit/spec/model/CORNER/isle_drive_model.spice: a subcircuit
    isle_drive around the compiled device, with every fitted parameter.
 3. In the system deck, load the .osdi (a line `osdi build/model/isle_drive.osdi`

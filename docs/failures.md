@@ -195,7 +195,8 @@ lower the pair's |Vgs| and with it CS; with the pair's n-well on its own
 source, no body effect held CS up. Attempt (devices bench at sf_hot and the
 four locked corners, then loop, spread, psrr, settle, noise, function,
 wake, startup, supply and offset at the locked corners, all on a copy of ip/,
-schematic): the pair's n-well on VDD. The body effect raises the pair's
+schematic, 2026-12-25 10:25 to 10:40 UTC, against the same runs on the
+unchanged ip/): the pair's n-well on VDD. The body effect raises the pair's
 |Vgs| by about 80 mV (0.404 to 0.486 V at tt, summary bench), so CS sits
 higher: the X-side device keeps 106 mV at sf_hot and 127 mV at ss_hot (52
 before), the tail at INP = 0.3 V on 1.08 V 148 mV at ss_cold (195 before,
@@ -218,7 +219,7 @@ budgets' 35 uA, since the PB feed was doubled to 25 uA for design review C1
 (PB kicked by every output step, above). Four attempts, each on a copy of
 ip/ with the pair's well on VDD, judged by the test deck and by wake,
 startup, supply, settle, loop, spread, noise, psrr and function at the four
-locked corners (schematic); budgets held: PB kick under 1 mV, wake
+locked corners (schematic, 2026-12-25 10:30 to 11:00 UTC); budgets held: PB kick under 1 mV, wake
 <= 600 ns, power-on <= 700 ns, crossing >= 40 MHz, phase margin >= 57 deg.
 Baseline: PB 0.82 mV, wake 410 ns (ss_cold), power-on 509 ns, crossing
 43.9 MHz (ss_hot), spread 5.08 %.
@@ -250,11 +251,12 @@ Baseline: PB 0.82 mV, wake 410 ns (ss_cold), power-on 509 ns, crossing
 ## The model missed the transistors' settling after the bias change
 With the pair's well on VDD and the shorter PB line, the model bench gave
 settle_err_pct 6.6 (tt), 28.0 (ss_cold), 26.8 (ss_hot) and 4.8 % (ff_hot)
-on the extraction (limit 15): the model fell inside the 0.1 % band at
+on the extraction (limit 15; `make signoff`, 2026-12-25 11:05 to 11:20
+UTC, SIGNOFF FAIL on that row): the model fell inside the 0.1 % band at
 13.5 ns after the falling step at ss_cold, the transistors at 18.8 ns. The
 old model on the old circuit's schematic gave 24.6 % at ss_cold as well
-(model bench, schematic), so its 5.5 % on the old extraction had been a
-near thing. Cause: the transistors ring more (3.5 mV over after the rise at
+(model bench, schematic, on a copy at commit 9bd6dc1, 11:18 UTC), so its
+5.5 % on the old extraction had been a near thing. Cause: the transistors ring more (3.5 mV over after the rise at
 ss_cold, against the model's 1.1 mV) and then creep in over 20 to 40 ns;
 the model had no slow node, and the excess phase that the blocks give with
 X held (a pole at 720 MHz) left its loop 1.2 deg above the transistors'
@@ -262,7 +264,8 @@ phase margin. Holding PB with an ideal source in a scratch copy (settle
 bench, ss_cold, schematic) took 40 % of the creep away; the rest comes from
 PC, the cascode's gate line, which OUT's steps kick through the cascode's
 Cgd and whose 2.5 uA diode recovers in about 15 ns, moving M7's drain.
-Attempts (model bench at the four corners, extraction): the PB line in the
+Attempts (model bench at the four corners, extraction, 2026-12-25 11:20
+to 11:45 UTC): the PB line in the
 model (a node with the diode's conductance and the line's capacitance,
 kicked by the tail node and OUT, turned into M7's current), fitted from a
 current driven into PB: 28.1 % at ss_cold, no better alone; with the

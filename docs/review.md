@@ -10,7 +10,7 @@ signoff/isle_drive.toml BENCH --corner CORNER`, on the extraction too. Device
 figures (headroom, gm1/(2 pi Cc), noise shares) are from the devices bench on
 the schematic (`make devices`, 2026-12-25 11:51 UTC), whose operating point the C-only
 extraction shares; Vdsat is the PSP model's vdss. The crossings of the ranges
-are in docs/crossings.md.
+are in the record Crossings of the ranges and slow supply ramps.
 
 | finding | test or run | result now |
 |---|---|---|
@@ -18,7 +18,7 @@ are in docs/crossings.md.
 | F2 loop and noise benches at one input | loop, noise and psrr step INP through 0.15, 0.225 and 0.3 V (psrr: 0.15 and 0.3) and print every point; every printed value is judged | Done. signoff run judges 12 crossing and 12 noise values over the four corners; the lowest crossing is at INP = 0.15 V, ss_hot (43.2 MHz, extracted). |
 | F3 bandwidth budgeted as gm1/(2 pi Cc) | devices bench prints gm1/(2 pi Cc) at each input point beside the loop bench's crossing; ss_hot corner | Done. gm1/(2 pi Cc) at INP = 0.15 V: 67.1 MHz at tt against a 53.2 MHz crossing (21 % below), 54.5 MHz at ss_hot against 43.2 MHz. The crossing meets its budget at ss_hot (43.2 MHz, budget 40, limit 35). The F3 print moved from the loop bench to the devices bench, since the extraction renames the pair's devices. |
 | F4 holding Cc at its working charge | isle_pd clamps X (so Cc's X-side plate, through Rz) and OUT to VSS, no switch in the Miller branch; wake at every corner; idd_off at ff_hot | Done. wake 198 to 419 ns over the corners (limit 1000); idd_off 0.19 uA at ff_hot (stretch limit 1). |
-| F5 the start-up bench tested almost nothing | startup: 100 ns ramp counted from its start, kick_pct at 2 us, as a command bench that finds the start-up pull-down and MB1 in the netlist it runs; two planted faults, each drawn in the layout as in the schematic | Done. startup 254 to 536 ns, startup_release at most 1.5e-4 % (extracted). Fault startup_never_fires is caught by the wake row, startup_never_lets_go by startup_release; both pass signoff run's faults check on the rebuilt layout. Slow ramps (20 us, 1 ms): docs/crossings.md. |
+| F5 the start-up bench tested almost nothing | startup: 100 ns ramp counted from its start, kick_pct at 2 us, as a command bench that finds the start-up pull-down and MB1 in the netlist it runs; two planted faults, each drawn in the layout as in the schematic | Done. startup 254 to 536 ns, startup_release at most 1.5e-4 % (extracted). Fault startup_never_fires is caught by the wake row, startup_never_lets_go by startup_release; both pass signoff run's faults check on the rebuilt layout. Slow ramps (20 us, 1 ms): Crossings of the ranges and slow supply ramps. |
 | F6 mirror noise share against the bottom headroom | noise at every corner; each device's share of the output noise power at 100 kHz from the devices bench (C4) | Met as a row: 19.0 to 21.9 nV/rtHz (limit 30, budget 20 at tt: 19.3). Shares at tt, INP = 0.15 V: pair 27.9 + 28.0 %, mirror 20.5 + 18.9 %, source resistor 4.4 %, every other device under 0.5 %; at ff_hot 28.5 + 28.5, 20.1 + 18.1 and 4.4 %. |
 | F7 tail headroom at the top of the input range | devices bench at ss_cold and ss_hot, INP = 0.3 V | Done: 152 mV (ss_cold), 138 mV (ss_hot), against the 50 mV rule (195 and 189 mV before the pair's well moved to VDD, which lifts CS). |
 | F8 steps kicking the beta multiplier's node | settle at every corner prints the PB excursion after each edge | Done (see C1). Tail and stage 2 sit on a PB diode outside the beta multiplier's loop; PB moves 0.52 to 0.72 mV over the four corners (worst ff_hot, rise), target under 1 mV. |
@@ -30,6 +30,6 @@ are in docs/crossings.md.
 | the model's circuit fault: Cc typed at half its width | [[fault]] cc_half_width (tests/faults/cc_half_width.patch: Cc w=13.5u for 27u, in ip/isle_comp.sp and the layout), caught by the phase margin row; the model bench run on the patched copy at tt | Caught: the patched core's loop gives 85.1 to 86.6 MHz and 37.6 to 38.4 deg at tt, 34.0 to 35.8 deg at ff_hot, against the 55 deg limit (the fault's loop runs in the signoff run, patched extraction). The fitted cc moves with it, from 1.099 pF to 0.551 pF (model bench at tt, unpatched in the signoff run, patched on a scratch copy, 2026-12-25 11:49 to 11:52 UTC), with rz 1.107 and 1.110 kOhm; the model follows the slower patched transistors (settling 32.6 / 27.7 ns, model 32.5 / 30.8 ns, settle_err_pct 11.2). |
 | C1 PB kick sets the last 0.1 % of settling | settle at every corner: rise_ns, fall_ns and the PB excursion | Fixed at the cause (Design failures): M7 cascoded on PC, a MIM from PB to VDD, and a PB line that charges it fast (first a 6.5 pF MIM on a 25 uA feed at L = 1 um; now 5.4 pF on a 20 uA feed at L = 0.5 um, with the bias at half its current). PB 0.52 to 0.72 mV; rise 14.7 ns at tt (31.9 in the first circuit), worst 19.1 ns (rise, ss_cold), set by the loop's ringing; PB's and PC's recovery leaves about 0.1 mV at 20 ns (ss_cold), inside the 0.15 mV band, and the model carries both lines. The settle bench also prints both edges into a 10 % larger load (2.2 pF, a second copy of the buffer in the same deck): at ss_cold 18.99 / 19.04 ns against 19.10 / 18.81 ns into 2 pF, at tt 17.27 / 15.53 ns against 14.74 / 15.65 ns (`signoff sim signoff/isle_drive.toml settle --corner ss_cold,tt`, 2026-12-25 12:30 UTC, extraction). The times move with the load as the loop's ringing does, not with PB's recovery: at ss_cold by under 1.5 %, and at tt the rise by 17 %, where the larger load's last ring peaks just outside the band. |
 | C2 the spread has the least margin of any row | spread at every corner, schematic budget 6.5 % | Met after three recorded attempts and a fix (Design failures): M6 120u/0.2u and Rz 1.1 kOhm gave 6.33 % at ff_hot on the schematic; the pair's well on VDD then took it to 5.08 % (schematic); on the extraction 5.14 % at ff_hot, 4.50 % at tt; the plan's 4 % target at tt stays unmet (signoff/pending). |
-| C3 low loop gain | loop bench stage gains; function row | Not a row. Stage 1 gives 23.5 to 30.0 and stage 2 8.7 to 15.8 at 10 kHz over the corners and inputs (loop bench, extracted); tracking error 0.43 to 2.68 mV (limit 10). The shorter M6 raised the systematic offset at tt (1.9 mV against 0.46 mV in the first circuit): noted in docs/failures.md, not mended. |
+| C3 low loop gain | loop bench stage gains; function row | Not a row. Stage 1 gives 23.5 to 30.0 and stage 2 8.7 to 15.8 at 10 kHz over the corners and inputs (loop bench, extracted); tracking error 0.43 to 2.68 mV (limit 10). The shorter M6 raised the systematic offset at tt (1.9 mV against 0.46 mV in the first circuit): noted in Design failures, not mended. |
 | C4 noise shares can be printed | devices bench: .noise with one point per summary, the output noise of the pair, mirror, tail, M6, M7, its cascode, the PB diode, Rz and the source resistor, as shares of the output noise power at 100 kHz | Done (see F6). The shares come from the schematic: the extraction renames devices. |
 | C5 the 50 mV rule cannot be judged for M6 in weak inversion | loop bench: stage 1's gain from FB to X and stage 2's from X to OUT at 10 kHz, at each input point, every corner (nets only, so on the extraction) | Done. At INP = 0.15 V: stage 2's gain 10.8 (tt), 12.6 (ss_cold), 9.3 (ss_hot), 8.7 (ff_hot); stage 1's 25.6, 26.8, 24.7, 23.5; tracking error at ff_hot 0.43 mV. The gains are printed in the loop bench's log, not beside the function row, since the function bench is a transient. |
