@@ -14,12 +14,16 @@ vdd  vdd 0 {vdd}
 ven  enx 0 pwl(0 0 0.2u 0 0.201u {vdd} 2.4u {vdd} 2.401u 0 4.4u 0 4.401u {vdd}
 + 5.4u {vdd} 5.401u 0 6.0u 0 6.001u {vdd} 6.15u {vdd} 6.151u 0 7.0u 0 7.001u {vdd})
 xren enx en 0 rppd w=1u l=3.62u b=0
+* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+.param chop = 0
+vchop chopx 0 {chop*vdd}
+xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 pwl(0 0.15 1.2u 0.15 1.201u 0.3 1.6u 0.3 1.601u 0.2 2.0u 0.2 2.001u 0.25
 + 3.0u 0.25 3.001u 0.15 3.6u 0.15 3.601u 0.3 6.05u 0.3 6.051u 0.2 8.0u 0.2 8.001u 0
 + 8.4u 0 8.401u 0.5 8.8u 0.5 8.801u 0.225)
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
 * Unity gain: FB is tied to OUT at the load.
-xdut vdd 0 en inp out out isle_drive
+xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
 .save v(enx) v(inpx) v(out)

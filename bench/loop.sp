@@ -12,10 +12,14 @@ vdd  vdd 0 {vdd}
 * EN held high, through 1 kOhm (rppd, 1.00 kOhm typical).
 ven  enx 0 {vdd}
 xren enx en 0 rppd w=1u l=3.62u b=0
+* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+.param chop = 0
+vchop chopx 0 {chop*vdd}
+xrch chopx chop 0 rppd w=1u l=3.62u b=0
 * INP from the source, through 1 kOhm.
 vinp inpx 0 0.225
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
-xdut vdd 0 en inp fb out isle_drive
+xdut vdd 0 en chop inp fb out isle_drive
 * The ADC's 2 pF sampling capacitor, an on-chip MIM.
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 

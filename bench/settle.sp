@@ -11,15 +11,19 @@
 vdd  vdd 0 {vdd}
 ven  enx 0 pwl(0 0 50n 0 51n {vdd})
 xren enx en 0 rppd w=1u l=3.62u b=0
+* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+.param chop = 0
+vchop chopx 0 {chop*vdd}
+xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 pwl(0 0.15 1.2u 0.15 1.201u 0.3 1.8u 0.3 1.801u 0.15)
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
 * Unity gain: FB is tied to OUT at the load.
-xdut vdd 0 en inp out out isle_drive
+xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 * The same buffer and source into 2.2 pF (the MIM's area 10 % larger), for
 * the log only.
 xrin2 inpx inp2 0 rppd w=1u l=3.62u b=0
-xdut2 vdd 0 en inp2 out2 out2 isle_drive
+xdut2 vdd 0 en chop inp2 out2 out2 isle_drive
 xcl2 out2 0 cap_cmim w=38.28u l=38.28u
 
 .save v(inpx) v(out) v(xdut.pb) v(out2)

@@ -8,10 +8,14 @@
 vdd  vdd 0 {vdd}
 ven  enx 0 pwl(0 0 50n 0 51n {vdd})
 xren enx en 0 rppd w=1u l=3.62u b=0
+* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+.param chop = 0
+vchop chopx 0 {chop*vdd}
+xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 0.225
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
 * Unity gain: FB is tied to OUT at the load.
-xdut vdd 0 en inp out out isle_drive
+xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
 .save v(out) v(inpx)

@@ -1,13 +1,15 @@
 * isle_stage1: PMOS input pair with NMOS mirror load, the first gain stage.
-* Ports: VDD VSS PB INP FB X CS M
-*   PB   gate bias of the tail, from the PB diode in isle_bias
-*   INP  non-inverting input (drives the X side), FB inverting input
-*   X    high-impedance output to M6's gate and the Miller network
-*   CS, M  the tail node and the mirror node, brought out (ports added) as
-*        named nets of the top level, which the benches probe (v(xdut.cs))
-*        on the schematic and on the extraction alike
-* Polarity: the mirror's diode is on the FB side, so FB up gives X up, and
-* stage 2 inverts: FB is the inverting input of the buffer.
+* Ports: VDD VSS PB G1 G2 A B M CS
+*   PB     gate bias of the tail, from the PB diode in isle_bias
+*   G1, G2 the pair's gates, INP or FB through the input chopper
+*   A, B   drain nodes: A joins M1 to M4, B joins M2 to M3; the output
+*          chopper takes one to X and the other to M, the mirror's gate
+*   CS, M  the tail node and the mirror node, named nets of the top level,
+*          which the benches probe (v(xdut.cs)) on the schematic and on the
+*          extraction alike
+* Polarity, straight phase (G1 = INP, A = X, B = M): the mirror's diode is on
+* the FB side, so FB up gives X up, and stage 2 inverts.  Crossed, M4 is the
+* diode and INP drives M2: FB up still gives X up.
 * The pair's n-well is on VDD: the body effect raises the pair's |Vgs|, so
 * CS sits higher and the X-side device keeps its headroom where slow NMOS
 * raise X and fast PMOS lower CS (the crossing sf_hot: 7.6 mV beyond Vdsat
@@ -15,7 +17,7 @@
 * stays reverse-biased with the input present in sleep.
 * Units: PMOS fingers of 10 um at L = 1 um for the pair, 5 um at
 * L = 0.5 um for the tail (the finger of the PB diode, so the tail mirrors it).
-.subckt isle_stage1 VDD VSS PB INP FB X CS M
+.subckt isle_stage1 VDD VSS PB G1 G2 A B M CS
 * Tail: 10/4 x the PB diode (W = 20u ng = 4), 50 uA; low density (0.5 uA/sq)
 * for a small Vdsat: at INP = 0.3 V on 1.08 V it keeps 152 mV (ss_cold)
 * and 138 mV (ss_hot) beyond Vdsat (devices bench), the rule 50.
@@ -30,8 +32,8 @@ xmt  CS PB VDD VDD sg13_lv_pmos w=50u l=0.5u ng=10
 * .noise run at tt, its well then on its source). The
 * X-side device keeps 177 mV beyond Vdsat at INP = 0.15 V at ff_hot, 127 mV
 * at ss_hot and 106 mV at the crossing sf_hot (devices bench).
-xm1  X  INP CS VDD sg13_lv_pmos w=100u l=1u ng=10
-xm2  M  FB  CS VDD sg13_lv_pmos w=100u l=1u ng=10
+xm1  A  G1  CS VDD sg13_lv_pmos w=100u l=1u ng=10
+xm2  B  G2  CS VDD sg13_lv_pmos w=100u l=1u ng=10
 * Mirror: W/L = 14 at 25 uA, gm/Id 15.2 (gm3 = 0.82 gm1, its noise share);
 * L = 1.5 um for flicker, with a small area (31.5 um2) to keep the mirror's
 * pole-zero pair away from the crossing (the model bench fits the pole at
@@ -40,6 +42,6 @@ xm2  M  FB  CS VDD sg13_lv_pmos w=100u l=1u ng=10
 * at tt (loop bench, extracted). With M6 at 120u/0.2u X sits higher, so its
 * X-side device keeps 93.5 mV beyond Vdsat at INP = 0.15 V and 80.6 mV at
 * 0.3 V at ff_hot, its worst corner (devices bench).
-xm3  M  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
-xm4  X  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
+xm3  B  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
+xm4  A  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
 .ends isle_stage1

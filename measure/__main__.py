@@ -208,6 +208,12 @@ def function(folder):
         print(f"at {when * 1e6:.3f} us: INP {at('v(inpx)', when):.4f} V, OUT {at('v(out)', when):.4f} V")
     say("track_err_mv", max(errors) * 1e3)
     say("sleep_out_mv", max(abs(at("v(out)", when - 1e-9)) for when in ASLEEP) * 1e3)
+    # The systematic offset and gain error, settled, from the first wake's
+    # 0.15 V and 0.3 V levels (1.2 and 1.6 us): printed in each CHOP phase.
+    low, high = (at("v(out)", when - 1e-9) - at("v(inpx)", when - 1e-9) for when in TRACKED[:2])
+    say("offset_015_mv", low * 1e3)
+    say("offset_03_mv", high * 1e3)
+    say("gain_err_pct", (high - low) / 0.15 * 100)
 
 
 # The start-up pull-down (xms) and MB1, by their schematic names; a flat
@@ -277,8 +283,64 @@ def offset(folder):
     say("offset_mv", average(t, error, 1.4e-6, 1.5e-6) * 1e3)
 
 
+# The chop bench: CHOP's source edges (rising, falling) and the end of each
+# edge's window; the two buffers' inputs.
+CHOP_EDGES = (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6))
+CHOP_INPUTS = (0.15, 0.3)
+
+
+def crossing_time(t, v, level, start, end, rising):
+    """The first instant in [start, end] at which v crosses level upwards
+    (rising) or downwards, interpolated linearly between samples."""
+    t, v = np.asarray(t, dtype=float), np.real(np.asarray(v))
+    k = np.flatnonzero((t >= start) & (t <= end))
+    if k.size < 2:
+        raise figures.MeasureError(f"fewer than two samples in [{start:g}, {end:g}]")
+    above = v[k] > level
+    if above[0] == rising:
+        raise figures.MeasureError(f"already {'above' if rising else 'below'} {level:g} at {start:g}")
+    flips = np.flatnonzero(above[1:] != above[:-1])
+    if flips.size == 0:
+        raise figures.MeasureError(f"no crossing of {level:g} in [{start:g}, {end:g}]")
+    i = k[flips[0]]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def chop(folder):
+    data, t, at = transient(folder, "chop")
+    half = at("v(vdd)", t[-1]) / 2
+    ph, phb = raw.vec(data, "v(xdut1.ph)"), raw.vec(data, "v(xdut1.phb)")
+    # Break before make: at CHOP's rise PH falls first, at its fall PHB does.
+    for edge, start, end in CHOP_EDGES:
+        off, on = (ph, phb) if edge == "rise" else (phb, ph)
+        gap = crossing_time(t, on, half, start, end, True) - crossing_time(t, off, half, start, end, False)
+        print(f"CHOP {edge}:")
+        say("gap_ns", gap * 1e9)
+    for n, level in enumerate(CHOP_INPUTS, 1):
+        out, inp = np.real(raw.vec(data, f"v(out{n})")), np.real(raw.vec(data, f"v(inp{n})"))
+        print(f"INP = {level} V point {n}:")
+        for edge, start, end in CHOP_EDGES:
+            mid = start + 0.5e-9
+            before = at(f"v(out{n})", start)
+            band = 0.001 * abs(at(f"v(out{n})", end))
+            say("chop_settle_ns", figures.settling(t, out, mid, end, band) * 1e9)
+            window = (t >= start) & (t <= end)
+            print(f"CHOP {edge}: OUT kick {np.max(np.abs(out[window] - before)) * 1e3:.3f} mV, "
+                  f"INP kick {np.max(np.abs(inp[window] - at(f'v(inp{n})', start))) * 1e3:.3f} mV, "
+                  f"OUT step {(at(f'v(out{n})', end) - before) * 1e3:.4f} mV")
+
+
+def chop_offset(folder):
+    data, t, _ = transient(folder, "chop_offset")
+    error = raw.vec(data, "v(out)") - raw.vec(data, "v(inpx)")
+    straight, crossed = average(t, error, 1.4e-6, 1.5e-6), average(t, error, 2.9e-6, 3.0e-6)
+    say("offset0_mv", straight * 1e3)
+    say("offset1_mv", crossed * 1e3)
+    say("pair_mv", (straight + crossed) / 2 * 1e3)
+
+
 POSTS = {f.__name__: f for f in (loop, spread, noise, psrr, devices, settle, wake, supply, function, startup,
-                                 startup_slow, offset)}
+                                 startup_slow, offset, chop, chop_offset)}
 
 
 def main(argv):

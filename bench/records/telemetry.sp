@@ -24,6 +24,10 @@
 vdd  vdd 0 {vdd}
 ven  enx 0 pulse(0 {vdd} 0 1n 1n {ton-1n} {period})
 xren enx en 0 rppd w=1u l=3.62u b=0
+* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+.param chop = 0
+vchop chopx 0 {chop*vdd}
+xrch chopx chop 0 rppd w=1u l=3.62u b=0
 * One scan of the ten levels, repeated (r=0): the level of cycle k is set
 * over 1 ns from k x period; the point at 0 is the last channel's level.
 vinp inpx 0 pwl(0 0.21 1n 0.15 10u 0.15 10.001u 0.3 20u 0.3 20.001u 0.18
@@ -32,7 +36,7 @@ vinp inpx 0 pwl(0 0.21 1n 0.15 10u 0.15 10.001u 0.3 20u 0.3 20.001u 0.18
 + 90u 0.255 90.001u 0.21 100u 0.21) r=0
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
 * Unity gain: FB is tied to OUT at the load.
-xdut vdd 0 en inp out out isle_drive
+xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
 * Steps of at most 1 ns (the wake lasts about 300 ns at tt), ncycle periods.
