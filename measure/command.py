@@ -12,6 +12,15 @@ terminals, which keep the schematic's names there (xbias/pg becomes
 xbias_pg). A device drawn in pieces is every piece, and their currents add.
 Nothing found, a simulation that fails, or a raw file that is missing fails
 the bench.
+
+`python3 -m measure.command chop_noise` simulates bench/chop_noise.sp and
+prints the estimate of measure.chopnoise. It lists every noisy device of the
+deck and the netlist, flattened, with the names that ngspice gives their
+output noise and its 1/f part, and adds those to the deck's write line. The
+devices inside the choppers are the MOS whose gate is on isle_drive's g1, g2
+or m: xs1.xm1 to xm4 on the schematic, every finger of them in a flat
+extraction, where nets keep the schematic's names. A device of a kind it does
+not know, none inside, or a vector in a raw file that is no device's fails.
 """
 
 import os
@@ -20,8 +29,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import __main__ as posts
-from . import figures
+from . import chopnoise, figures, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -68,32 +79,46 @@ def probes(netlist):
     return result
 
 
-def compose(deck, header, netlist, extra_saves):
-    """The deck that is run: its title, the header and the netlist included, the
-    extra .save lines before its .tran. A .param that the header sets (a sweep's
-    --at tramp=...) takes the place of the deck's own default for it, since
-    ngspice keeps the last."""
+def included(deck, header, netlist):
+    """The deck's lines with its title first, then the header and the netlist
+    included. A .param that the header sets (a sweep's --at tramp=...) takes
+    the place of the deck's own default for it, since ngspice keeps the last."""
     given = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", Path(header).read_text()))
     lines = [deck[0], f".include {header}", f".include {netlist}"]
-    lines += [line for line in deck[1:] if not ((m := re.match(r"(?i)\.param\s+(\w+)\s*=", line)) and m[1] in given)]
+    return lines + [line for line in deck[1:] if not ((m := re.match(r"(?i)\.param\s+(\w+)\s*=", line))
+                                                      and m[1] in given)]
+
+
+def compose(deck, header, netlist, extra_saves):
+    """The deck that is run: the deck included as above, the extra .save lines
+    before its .tran."""
+    lines = included(deck, header, netlist)
     tran = next(k for k, line in enumerate(lines) if line.lower().startswith(".tran"))
     lines[tran:tran] = [f".save {vector}" for vector in extra_saves]
     return "\n".join(lines) + "\n"
 
 
+def run(text, folder):
+    """Run the deck `text` as run.sp in folder; raise on a failed simulation."""
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    with open(folder / "run.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    log = (folder / "run.log").read_text()
+    failed = r"(?im)^\s*(error|fatal)\b|simulation interrupted|aborted|timestep too small|no such command|" \
+             r"undefined parameter|unable to open|could not find a valid modelname|too many args"
+    if code != 0 or re.search(failed, log):
+        raise figures.MeasureError(f"ngspice failed on {deck} (exit {code}); see {folder / 'run.log'}")
+
+
+def bench(deck_name):
+    return (ROOT / "bench" / f"{deck_name}.sp").read_text().splitlines()
+
+
 def simulate(deck_name, extra_saves, folder):
     """Run bench/DECK_NAME.sp with the corner's header and netlist and the extra
     .save lines; raise on a failed simulation."""
-    deck = (ROOT / "bench" / f"{deck_name}.sp").read_text().splitlines()
-    run = folder / "run.sp"
-    run.write_text(compose(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], extra_saves))
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text()
-    failed = r"(?im)^\s*(error|fatal)\b|simulation interrupted|aborted|timestep too small|no such command|" \
-             r"undefined parameter|unable to open|could not find a valid modelname"
-    if code != 0 or re.search(failed, text):
-        raise figures.MeasureError(f"ngspice failed on {run} (exit {code}); see {folder / 'run.log'}")
+    run(compose(bench(deck_name), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], extra_saves), folder)
 
 
 def probed(deck_name, post, folder):
@@ -114,7 +139,199 @@ def startup_slow(folder):
     probed("startup_slow", posts.startup_slow, folder)
 
 
-COMMANDS = {"startup": startup, "startup_slow": startup_slow}
+# The kit's devices by model: kind, and the name of the instance inside the
+# model's subcircuit that makes the noise.
+KIT = {"sg13_lv_nmos": ("mos", "nsg13_lv_nmos"), "sg13_lv_pmos": ("mos", "nsg13_lv_pmos"),
+       "rppd": ("r3", "nr1"), "rsil": ("r3", "nr1"), "rhigh": ("r3", "nr1"), "cap_cmim": ("mim", "r1")}
+# Nets of isle_drive that the devices inside the choppers have on their gates.
+INSIDE_GATES = ("g1", "g2", "m")
+# The most vectors that one write line of ngspice 45 takes (1000 did not).
+MOST_VECTORS = 800
+
+
+def _statements(text):
+    """Lines of a netlist in lower case, continuations joined, comments, blank
+    lines and .control blocks dropped."""
+    out, control = [], False
+    for line in text.lower().splitlines():
+        line = re.split(r"\s[;$]", line)[0].rstrip()
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif control or not line.strip() or line.lstrip().startswith("*"):
+            continue
+        elif line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def _cells(text):
+    """{subcircuit: (ports, statements)} of a netlist, and its top-level statements."""
+    cells, top, current = {}, [], None
+    for line in _statements(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise figures.MeasureError(f"a .subckt inside .subckt {current}")
+            current = words[1]
+            cells[current] = ([w for w in words[2:] if "=" not in w and w != "params:"], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            cells[current][1].append(line)
+        else:
+            top.append(line)
+    return cells, top
+
+
+def devices(deck, netlist):
+    """Every noisy device of the deck (lines) and the netlist (text), flattened:
+    [(path, kind, noise instance, gate net)], paths and nets as ngspice names
+    them (xdut.xs1.xm1, xdut.g1); gate is None but for a MOS."""
+    cells, _ = _cells(netlist)
+    _, top = _cells("\n".join(deck))
+    found = []
+
+    def walk(statements, nets, prefix):
+        for line in statements:
+            words = line.split()
+            name, kind = words[0], words[0][0]
+            if kind == "x":
+                args = [w for w in words[1:] if "=" not in w and w != "params:"]
+                model, nodes = args[-1], [nets(n) for n in args[:-1]]
+                path = prefix + name
+                if model in cells:
+                    ports, body = cells[model]
+                    if len(ports) != len(nodes):
+                        raise figures.MeasureError(f"{path}: {len(nodes)} nodes for {model}'s {len(ports)} ports")
+                    local = dict(zip(ports, nodes))
+                    walk(body, lambda n, local=local, path=path: local.get(n, n if n == "0" else f"{path}.{n}"),
+                         path + ".")
+                elif model in KIT:
+                    kind_, inner = KIT[model]
+                    found.append((path, kind_, inner, nodes[1] if kind_ == "mos" else None))
+                else:
+                    raise figures.MeasureError(f"{path}: no noise is known for model {model}")
+            elif kind == "r":
+                found.append((prefix + name, "r", None, None))
+            elif kind in "cl" or (not prefix and kind in "vi"):
+                continue
+            elif not name.startswith("."):
+                raise figures.MeasureError(f"{prefix}{name}: no noise is known for this element")
+
+    walk(top, lambda n: n, "")
+    return found
+
+
+def noise_vectors(device):
+    """(total, flicker, let line) of a device as ngspice 45 writes its output
+    noise in the noise plot: the PSP MOS's `_flicker` (its channel's; the edge
+    transistor's shares the name and is off in the kit), r3_cmc's body 1/f
+    noise (a name with spaces, copied by a let), the MIM's series resistor's
+    1/f part; a plain resistor has none."""
+    path, kind, inner, _ = device
+    if kind == "r":
+        head, _, name = path.rpartition(".")
+        total = f"onoise_r.{head}.{name}" if head else f"onoise_{name}"
+        return total, None, None
+    if kind == "mos":
+        total = f"onoise_n.{path}.{inner}"
+        return total, total + "_flicker", None
+    if kind == "r3":
+        total = f"onoise_n.{path}.{inner}"
+        return total, total + "_flicker", f'let {total}_flicker = "{total}_body 1/f noise"'
+    total = f"onoise_r.{path}.{inner}"
+    return total, total + "_1overf", None
+
+
+def inside(deck, found):
+    """Paths of the MOS inside the choppers: their gates on g1, g2 or m of the
+    deck's isle_drive instance. Raises unless each of those nets gates one or more."""
+    _, top = _cells("\n".join(deck))
+    duts = [line.split()[0] for line in top if line.startswith("x")
+            and [w for w in line.split() if "=" not in w][-1] == "isle_drive"]
+    if len(duts) != 1:
+        raise figures.MeasureError(f"expected one isle_drive instance in the deck, found {duts}")
+    gates = {f"{duts[0]}.{net}" for net in INSIDE_GATES}
+    chosen = [path for path, kind, _, gate in found if kind == "mos" and gate in gates]
+    missing = gates - {gate for path, kind, _, gate in found if path in chosen}
+    if missing:
+        raise figures.MeasureError(f"no MOS has its gate on {', '.join(sorted(missing))}")
+    return chosen
+
+
+def compose_noise(deck, header, netlist, found):
+    """The chop_noise deck: the write line of chop_noise_N.raw gains every
+    device's output noise and its 1/f part, after the let lines that name them."""
+    lines = included(deck, header, netlist)
+    at = [k for k, line in enumerate(lines) if re.match(r"\s*write\s+chop_noise_", line)]
+    if len(at) != 1:
+        raise figures.MeasureError("the deck has no single write line of chop_noise_N.raw")
+    vectors = [noise_vectors(device) for device in found]
+    names = [name for total, flicker, _ in vectors for name in (total, flicker) if name]
+    if len(names) + 1 > MOST_VECTORS:
+        raise figures.MeasureError(f"{len(names) + 1} vectors, more than one write line takes ({MOST_VECTORS})")
+    indent = re.match(r"\s*", lines[at[0]])[0]
+    lets = [indent + let for _, _, let in vectors if let]
+    lines[at[0]:at[0] + 1] = lets + [lines[at[0]] + " " + " ".join(names)]
+    return "\n".join(lines) + "\n"
+
+
+def spectra(path, found):
+    """Read chop_noise_N.raw: the frequencies, the total output noise and
+    {device path: (total, flicker)}, flicker None for a device with no 1/f
+    part. Every vector must be one of a device's, and every device's there."""
+    data = raw.read(path)
+    owner = {}
+    for device in found:
+        total, flicker, _ = noise_vectors(device)
+        owner[total] = (device[0], 0)
+        if flicker:
+            owner[flicker] = (device[0], 1)
+    unknown = [name for name in data if name not in owner and name not in ("frequency", "onoise_spectrum")]
+    if unknown:
+        raise figures.MeasureError(f"{path}: {', '.join(unknown)}: no device's, inside or outside the choppers")
+    missing = [name for name in owner if name not in data]
+    if missing:
+        raise figures.MeasureError(f"{path}: no vector {', '.join(missing)}")
+    parts = {}
+    for device in found:
+        total, flicker, _ = noise_vectors(device)
+        parts[device[0]] = (np.real(data[total]), np.real(data[flicker]) if flicker else None)
+    return np.real(raw.vec(data, "frequency")), np.real(raw.vec(data, "onoise_spectrum")), parts
+
+
+def chop_noise(folder):
+    deck = bench("chop_noise")
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    found = devices(deck, Path(netlist).read_text())
+    chosen = inside(deck, found)
+    print("chop_noise: an estimate from .noise (ngspice has no periodic noise analysis): each device's output "
+          f"noise from 1 Hz weighted by the mean of {chopnoise.N} samples at {1e-6 / chopnoise.T:g} MS/s, the "
+          "devices inside the choppers by the alternating pattern when chopped; the patterns resolved up to "
+          f"{chopnoise.RESOLVED * 1e-6 / chopnoise.T:g} MHz, their mean 1/N above")
+    print(f"inside the choppers ({len(chosen)}): {', '.join(chosen)}")
+    print(f"outside ({len(found) - len(chosen)} noisy devices)")
+    run(compose_noise(deck, os.environ["SIGNOFF_HEADER"], netlist, found), folder)
+    report(folder, found, chosen)
+
+
+def report(folder, found, chosen):
+    """Print the estimate at each input point from chop_noise_N.raw."""
+    for n, inp in enumerate(posts.POINTS, 1):
+        freq, spectrum, parts = spectra(folder / f"chop_noise_{n}.raw", found)
+        figures_, tail = chopnoise.conversion(freq, spectrum, parts, set(chosen))
+        print(f"INP = {inp} V point {n}:")
+        for name in ("chopped_uv", "chopped_white_uv", "chop_ratio", "unchopped_uv", "unchopped_white_uv",
+                     "unchop_ratio"):
+            posts.say(name, figures_[name])
+        print(f"f S(f) of the output noise at {freq[-1]:.3g} Hz: {100 * tail:.2f} % of its power within the sweep")
+
+
+COMMANDS = {"startup": startup, "startup_slow": startup_slow, "chop_noise": chop_noise}
 
 
 def main(argv):

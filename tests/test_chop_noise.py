@@ -1,0 +1,345 @@
+"""The chop_noise estimate: its patterns against known sums, the devices inside
+found in both netlists, bad raw files refused, the command run in ngspice."""
+
+import os
+import re
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from measure import chopnoise, command, raw
+from measure.figures import MeasureError
+
+N, T = chopnoise.N, chopnoise.T
+SWEEP = np.logspace(0, 10, 201)  # the bench's: dec 20 from 1 Hz to 10 GHz
+
+
+def lorentzians(f, corners, variance=0.25):
+    """One-sided density of a sum of Lorentzians, each of this variance."""
+    return sum(4 * variance / (2 * np.pi * fc) / (1 + (f / fc) ** 2) for fc in corners)
+
+
+def brute(corners, sign, variance=0.25):
+    """Variance of the mean of N samples with signs sign**k, from the
+    autocovariance sum of the exponentials R(d T) = variance exp(-2 pi fc d T)."""
+    d = np.arange(1, N)
+    r = sum(variance * np.exp(-2 * np.pi * fc * d * T) for fc in corners)
+    return (N * variance * len(corners) + 2 * np.sum((N - d) * float(sign) ** d * r)) / N ** 2
+
+
+# ------------------------------------------------------------ the patterns
+
+
+@pytest.mark.parametrize("chopped", [False, True])
+def test_a_white_spectrum_gives_s_b_over_n_in_both_patterns(chopped):
+    freq = np.logspace(0, 8, 161)
+    s = 3e-16
+    band = freq[-1] - freq[0]
+    assert chopnoise.weights(freq, chopped) @ np.full(freq.size, s) == pytest.approx(s * band / N, rel=1e-3)
+
+
+def test_kernels_are_one_at_their_lobes_and_their_mean_is_one_over_n():
+    assert chopnoise.kernel(np.array([0.0, 1e6, 3e6]), False) == pytest.approx(1.0)
+    assert chopnoise.kernel(np.array([0.5e6, 1.5e6]), True) == pytest.approx(1.0)
+    f = np.linspace(0, 1 / T, 400001)[:-1]
+    for chopped in (False, True):
+        assert np.mean(chopnoise.kernel(f, chopped)) == pytest.approx(1 / N, rel=1e-6)
+
+
+@pytest.mark.parametrize("chopped, sign", [(False, 1), (True, -1)])
+def test_a_1_over_f_spectrum_against_the_autocovariance_sum(chopped, sign):
+    # 1/f between 10 Hz and 100 MHz, a Lorentzian a decade; swept from 1 mHz
+    # so that the band below the sweep is negligible
+    corners = [10.0 ** k for k in range(1, 9)]
+    freq = np.logspace(-3, 11, 281)
+    got = chopnoise.weights(freq, chopped) @ lorentzians(freq, corners)
+    assert got == pytest.approx(brute(corners, sign), rel=0.02)
+
+
+def test_the_alternating_pattern_takes_out_low_frequencies_and_the_sum_keeps_them():
+    corners = [10.0, 100.0]
+    assert brute(corners, -1) < 1e-4 * brute(corners, 1)
+    freq = np.logspace(-3, 11, 281)
+    s = lorentzians(freq, corners)
+    assert chopnoise.weights(freq, True) @ s < 1e-3 * (chopnoise.weights(freq, False) @ s)
+
+
+# ------------------------------------------------------------ the estimate
+
+def rolled(white_nv, corner=20e6):
+    """A white density (nV/rtHz) through one pole, in V/rtHz on SWEEP."""
+    return white_nv * 1e-9 / np.sqrt(1 + (SWEEP / corner) ** 2)
+
+
+def flicker(at_1hz_nv):
+    return at_1hz_nv * 1e-9 / np.sqrt(SWEEP)
+
+
+def devices(pair_flicker_nv, tail_flicker_nv):
+    """A pair device (inside) and a tail (outside), each white with a 1/f part."""
+    pair_white, tail_white = rolled(10), rolled(4)
+    pair_fl, tail_fl = flicker(pair_flicker_nv), flicker(tail_flicker_nv)
+    return {"pair": (np.sqrt(pair_white ** 2 + pair_fl ** 2), pair_fl),
+            "tail": (np.sqrt(tail_white ** 2 + tail_fl ** 2), tail_fl)}
+
+
+def spectrum(parts):
+    return np.sqrt(sum(total ** 2 for total, _ in parts.values()))
+
+
+def test_white_devices_give_ratio_one_and_the_same_rms_in_both_patterns():
+    parts = devices(0, 0)
+    got, tail = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair"})
+    assert got["chop_ratio"] == pytest.approx(1) and got["unchop_ratio"] == pytest.approx(1)
+    assert got["chopped_uv"] == pytest.approx(got["unchopped_uv"], rel=1e-3)
+    # one pole: noise bandwidth pi/2 fc
+    band = np.pi / 2 * 20e6
+    assert got["unchopped_uv"] == pytest.approx(1e6 * np.sqrt((10e-9 ** 2 + 4e-9 ** 2) * band / N), rel=0.01)
+    assert 0 < tail < chopnoise.TAIL
+
+
+def test_inside_1_over_f_is_removed_by_the_alternating_pattern_but_not_by_the_sum():
+    parts = devices(3000, 0)
+    got, _ = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair"})
+    chopped_fl = got["chopped_uv"] ** 2 - got["chopped_white_uv"] ** 2
+    unchopped_fl = got["unchopped_uv"] ** 2 - got["unchopped_white_uv"] ** 2
+    assert 0 < chopped_fl < 0.01 * unchopped_fl
+    assert got["chop_ratio"] < 1.05 and got["unchop_ratio"] > 3
+    assert got["chopped_white_uv"] == pytest.approx(got["unchopped_white_uv"], rel=1e-3)
+    # the sum's 1/f variance: K/f against |W_sum|^2 from 1 Hz, about K ln(1/(N T) / 1 Hz)
+    assert 1e12 * (3000e-9) ** 2 * 5 < unchopped_fl < 1e12 * (3000e-9) ** 2 * 9
+
+
+def test_outside_1_over_f_stays_in_the_chopped_figure():
+    parts = devices(0, 3000)
+    got, _ = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair"})
+    assert got["chop_ratio"] > 3
+    assert got["chop_ratio"] == pytest.approx(got["unchop_ratio"], rel=1e-3)
+
+
+def test_the_estimate_refuses_what_it_cannot_judge():
+    parts = devices(3000, 300)
+    total = spectrum(parts)
+    with pytest.raises(MeasureError, match="add up"):
+        chopnoise.conversion(SWEEP, total, {"pair": parts["pair"]}, {"pair"})
+    with pytest.raises(MeasureError, match="inside"):
+        chopnoise.conversion(SWEEP, total, parts, set())
+    with pytest.raises(MeasureError, match="1/f part"):
+        chopnoise.conversion(SWEEP, total, {**parts, "pair": (parts["pair"][0], 0 * SWEEP)}, {"pair"})
+    with pytest.raises(MeasureError, match="exceeds"):
+        chopnoise.conversion(SWEEP, total, {**parts, "pair": (parts["pair"][0], 2 * parts["pair"][0])}, {"pair"})
+    flat = {"pair": (np.full(SWEEP.size, 1e-8), None)}
+    with pytest.raises(MeasureError, match="rolled off"):
+        chopnoise.conversion(SWEEP, flat["pair"][0], flat, {"pair"})
+    short = SWEEP[SWEEP <= 1e7]
+    with pytest.raises(MeasureError, match="sweep ends"):
+        chopnoise.weights(short, True)
+
+
+# ------------------------------------------------------------ devices in netlists
+
+BENCH = command.bench("chop_noise")
+
+SCHEMATIC = """* isle_drive
+.subckt isle_stage1 VDD VSS PB G1 G2 A B M CS
+xmt  CS PB VDD VDD sg13_lv_pmos w=50u l=0.5u ng=10
+xm1  A  G1  CS VDD sg13_lv_pmos w=100u l=1u ng=10
+xm2  B  G2  CS VDD sg13_lv_pmos w=100u l=1u ng=10
+xm3  B  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
+xm4  A  M   VSS VSS sg13_lv_nmos w=21u l=1.5u ng=3
+.ends isle_stage1
+.subckt isle_chop G1 G2 A B X M INP FB PH PHB VSS
+xs1 INP PH  G1 VSS sg13_lv_nmos w=24u l=0.13u ng=8
+xs6 B   PH  M  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+.ends isle_chop
+.subckt isle_comp X OUT VSS
+xrz X C VSS rppd w=2u l=8.25u b=0
+xcc C OUT cap_cmim w=27u l=27u
+.ends isle_comp
+.subckt isle_drive VDD VSS EN CHOP INP FB OUT
+xchop  G1 G2 A B X M INP FB PH PHB VSS isle_chop
+xs1    VDD VSS PB G1 G2 A B M CS isle_stage1
+xcomp  X OUT VSS isle_comp
+.ends isle_drive
+"""
+
+
+def flat():
+    return (CASES / "chop_noise_flat.sp").read_text()
+
+
+def test_the_schematic_pair_and_mirror_are_inside_and_the_switches_outside():
+    found = command.devices(BENCH, SCHEMATIC)
+    assert command.inside(BENCH, found) == ["xdut.xs1.xm1", "xdut.xs1.xm2", "xdut.xs1.xm3", "xdut.xs1.xm4"]
+    paths = {device[0]: device for device in found}
+    assert {"xren", "xrch", "xrin", "xcl", "xdut.xchop.xs1", "xdut.xchop.xs6", "xdut.xs1.xmt",
+            "xdut.xcomp.xrz", "xdut.xcomp.xcc"} == set(paths) - set(command.inside(BENCH, found))
+    assert paths["xdut.xs1.xm1"][3] == "xdut.g1" and paths["xdut.xs1.xmt"][3] == "xdut.pb"
+    assert command.noise_vectors(paths["xdut.xs1.xm1"])[:2] == (
+        "onoise_n.xdut.xs1.xm1.nsg13_lv_pmos", "onoise_n.xdut.xs1.xm1.nsg13_lv_pmos_flicker")
+    assert command.noise_vectors(paths["xdut.xcomp.xrz"]) == (
+        "onoise_n.xdut.xcomp.xrz.nr1", "onoise_n.xdut.xcomp.xrz.nr1_flicker",
+        'let onoise_n.xdut.xcomp.xrz.nr1_flicker = "onoise_n.xdut.xcomp.xrz.nr1_body 1/f noise"')
+    assert command.noise_vectors(paths["xcl"])[:2] == ("onoise_r.xcl.r1", "onoise_r.xcl.r1_1overf")
+
+
+def test_the_fingers_of_a_flat_extraction_are_found_by_their_gates():
+    found = command.devices(BENCH, flat())
+    assert command.inside(BENCH, found) == ["xdut.x1", "xdut.x2", "xdut.x6", "xdut.x3", "xdut.x7"]
+    paths = {device[0]: device for device in found}
+    assert command.noise_vectors(paths["xdut.rfloat0"]) == ("onoise_r.xdut.rfloat0", None, None)
+    assert "xdut.c0" not in paths
+
+
+def test_no_device_inside_or_an_unknown_device_fails():
+    no_m = re.sub(r"(?m)^X[236] .*\n(\+.*\n)?", "", flat())
+    with pytest.raises(MeasureError, match="xdut.m"):
+        command.inside(BENCH, command.devices(BENCH, no_m))
+    with pytest.raises(MeasureError, match="d0"):
+        command.devices(BENCH, flat().replace("C1 g1 VSS 2f", "D0 VSS g1 dantenna l=1u w=1u"))
+    with pytest.raises(MeasureError, match="sg13_hv_nmos"):
+        command.devices(BENCH, flat().replace("X7 VSS g2 VSS VSS sg13_lv_nmos", "X7 VSS g2 VSS VSS sg13_hv_nmos"))
+
+
+def test_the_write_line_gains_every_devices_vectors(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param chop=1\n")
+    found = command.devices(BENCH, flat())
+    lines = command.compose_noise(BENCH, header, "cells.spice", found).splitlines()
+    write = [line for line in lines if line.strip().startswith("write chop_noise_")]
+    assert len(write) == 1
+    words = write[0].split()
+    assert words[2] == "onoise_spectrum"
+    assert "onoise_n.xdut.x1.nsg13_lv_nmos_flicker" in words and "onoise_r.xdut.rfloat0" in words
+    assert len(words) == 3 + sum(1 + bool(command.noise_vectors(d)[1]) for d in found)
+    let = lines.index('  let onoise_n.xdut.x4.nr1_flicker = "onoise_n.xdut.x4.nr1_body 1/f noise"')
+    assert let < lines.index(write[0])
+    assert not any(line.startswith(".param chop") for line in lines)
+
+
+# ------------------------------------------------------------ raw files
+
+def write_raw(path, names, columns):
+    """A binary raw file as ngspice writes a noise plot."""
+    head = ["Title: * chop_noise", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    head += [f"\t{k}\t{name}\t{'frequency' if k == 0 else 'voltage-density'}" for k, name in enumerate(names)]
+    data = np.column_stack(columns).astype("<f8")
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
+
+
+def one_device_raw(path, extra=()):
+    """A flat netlist's every device in a raw file: the tail of them white and
+    tiny, xdut.x1 (inside) with 1/f."""
+    found = command.devices(BENCH, flat())
+    names, columns = ["frequency", "onoise_spectrum"], [SWEEP, None]
+    power = 0
+    for device in found:
+        total, fl, _ = command.noise_vectors(device)
+        white = rolled(10 if device[0] == "xdut.x1" else 0.01)
+        part = flicker(1000) if device[0] == "xdut.x1" else 0 * SWEEP
+        names.append(total)
+        columns.append(np.sqrt(white ** 2 + part ** 2))
+        power = power + columns[-1] ** 2
+        if fl:
+            names.append(fl)
+            columns.append(part)
+    for name in extra:
+        names.append(name)
+        columns.append(rolled(0.01))
+    columns[1] = np.sqrt(power)
+    write_raw(path, names, columns)
+    return found
+
+
+def test_a_whole_raw_file_is_read_and_judged(tmp_path):
+    found = one_device_raw(tmp_path / "chop_noise_1.raw")
+    freq, total, parts = command.spectra(tmp_path / "chop_noise_1.raw", found)
+    got, _ = chopnoise.conversion(freq, total, parts, set(command.inside(BENCH, found)))
+    assert got["chop_ratio"] < 1.01 and got["unchop_ratio"] > 2
+
+
+def test_a_vector_of_no_device_fails(tmp_path):
+    found = one_device_raw(tmp_path / "chop_noise_1.raw", extra=["onoise_n.xdut.x99.nsg13_lv_nmos"])
+    with pytest.raises(MeasureError, match="x99"):
+        command.spectra(tmp_path / "chop_noise_1.raw", found)
+
+
+def test_a_missing_vector_fails(tmp_path):
+    found = one_device_raw(tmp_path / "chop_noise_1.raw")
+    extra = found + [("xdut.x42", "mos", "nsg13_lv_nmos", "xdut.vss")]
+    with pytest.raises(MeasureError, match="x42"):
+        command.spectra(tmp_path / "chop_noise_1.raw", extra)
+
+
+def test_missing_truncated_or_garbled_raw_files_fail(tmp_path):
+    path = tmp_path / "chop_noise_1.raw"
+    found = one_device_raw(path)
+    whole = path.read_bytes()
+    with pytest.raises(raw.RawError):
+        command.spectra(tmp_path / "chop_noise_2.raw", found)
+    path.write_bytes(whole[:-100])
+    with pytest.raises(raw.RawError, match="truncated"):
+        command.spectra(path, found)
+    path.write_bytes(whole.replace(b"No. Points: 201", b"No. Points: 2O1"))
+    with pytest.raises(raw.RawError):
+        command.spectra(path, found)
+    data = np.frombuffer(whole[whole.index(b"Binary:\n") + 8:], dtype="<f8").copy()
+    data[7] = np.nan
+    path.write_bytes(whole[:whole.index(b"Binary:\n") + 8] + data.tobytes())
+    with pytest.raises(raw.RawError, match="NaN"):
+        command.spectra(path, found)
+
+
+# ------------------------------------------------------------ in ngspice
+
+def kit(tmp_path):
+    """A tt header and a .spiceinit with the kit's OSDI models, in tmp_path."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice"
+    if not os.path.isdir(pdk):
+        pytest.fail(f"the IHP kit is not at {pdk}")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n" + "".join(f".lib {pdk}/models/{lib}\n" for lib in (
+        "cornerMOSlv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ"))
+        + ".option method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {pdk}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    return header
+
+
+def test_the_named_flicker_vectors_are_all_of_the_1_over_f_noise(tmp_path):
+    # PSP names its channel's and its edge transistor's 1/f noise both
+    # "flicker"; the one ngspice writes by that name, minus the rest, must
+    # leave the white parts alone. r3_cmc's body 1/f noise is copied by a let.
+    header = kit(tmp_path)
+    deck = (CASES / "chop_noise_parts.sp").read_text().splitlines()
+    command.run("\n".join(command.included(deck, header, os.devnull)) + "\n", tmp_path)
+    data = raw.read(tmp_path / "chop_noise_parts.raw")
+    mos = "onoise_n.xm.nsg13_lv_pmos"
+    white = sum(data[name] ** 2 for name in data if name.startswith(mos + "_") and name != mos + "_flicker")
+    assert data[mos + "_flicker"][0] > 10 * np.sqrt(white[0])
+    assert data[mos] ** 2 - data[mos + "_flicker"] ** 2 == pytest.approx(white, rel=1e-9)
+    res = sum(data[name] ** 2 for name in data if name.startswith("r_"))
+    assert data["r_flicker"][0] > 0
+    assert data["onoise_n.xr.nr1"] ** 2 == pytest.approx(res, rel=1e-9)
+
+
+def test_the_command_on_a_flat_netlist(tmp_path, monkeypatch, capsys):
+    header = kit(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "chop_noise_flat.sp"))
+    command.chop_noise(tmp_path)
+    out = capsys.readouterr().out
+    assert "an estimate from .noise" in out
+    assert "inside the choppers (5): xdut.x1, xdut.x2, xdut.x6, xdut.x3, xdut.x7" in out
+    points = re.findall(r"(?m)^INP = ([\d.]+) V point (\d):$", out)
+    assert points == [("0.15", "1"), ("0.225", "2"), ("0.3", "3")]
+    values = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", out):
+        values.setdefault(name, []).append(float(value))
+    for name in ("chopped_uv", "chopped_white_uv", "chop_ratio", "unchopped_uv", "unchopped_white_uv",
+                 "unchop_ratio"):
+        assert len(values[name]) == 3
+    assert all(1 <= r < 1.1 for r in values["chop_ratio"])
+    assert all(u > 1.1 * c for u, c in zip(values["unchop_ratio"], values["chop_ratio"]))
