@@ -12,8 +12,9 @@ C ?= tt
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The main job: the whole buffer through enable, steps and sleep at tt.
-sim: setup model
+# The main job: the whole buffer through enable, steps and sleep at tt, on the
+# extraction of the drawn core (so the GDS is built first).
+sim: setup layout model
 	signoff sim $(CONFIG) function --corner tt --out build/sim.function
 
 check: setup test signoff
@@ -31,7 +32,7 @@ signoff: layout model
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-bench: model
+bench: layout model
 	signoff sim $(CONFIG) $(B) --corner $(C) --out build/bench.$(B)
 
 # The transistor and bias summary at tt, from the settled end of a transient

@@ -50,7 +50,7 @@ foreach inp 0.15 0.225 0.3
 * the spectra plot of the n-th .noise is noise(2n-1)
   let spectra = 2*point - 1
   setplot noise{$&spectra}
-  write devices_noise_{$&point}.raw onoise_spectrum onoise_n.xrin.nr1 onoise_n.xdut.xs1.xm1.nsg13_lv_pmos onoise_n.xdut.xs1.xm2.nsg13_lv_pmos onoise_n.xdut.xs1.xm3.nsg13_lv_nmos onoise_n.xdut.xs1.xm4.nsg13_lv_nmos onoise_n.xdut.xs1.xmt.nsg13_lv_pmos onoise_n.xdut.xs2.xm6.nsg13_lv_nmos onoise_n.xdut.xs2.xm7.nsg13_lv_pmos onoise_n.xdut.xs2.xm7c.nsg13_lv_pmos onoise_n.xdut.xbias.xmpb.nsg13_lv_pmos onoise_n.xdut.xcomp.xrz.nr1
+  write devices_noise_{$&point}.raw onoise_spectrum onoise_n.xrin.nr1 onoise_n.xdut.xs1.xm1.nsg13_lv_pmos onoise_n.xdut.xs1.xm2.nsg13_lv_pmos onoise_n.xdut.xs1.xm3.nsg13_lv_nmos onoise_n.xdut.xs1.xm4.nsg13_lv_nmos onoise_n.xdut.xs1.xmt.nsg13_lv_pmos onoise_n.xdut.xs2.xm6.nsg13_lv_nmos onoise_n.xdut.xs2.xm7.nsg13_lv_pmos onoise_n.xdut.xs2.xm7c.nsg13_lv_pmos onoise_n.xdut.xbias.xmpb.nsg13_lv_pmos onoise_n.xdut.xcomp.xrz.nr1 onoise_n.xdut.xchop.xs1.nsg13_lv_nmos onoise_n.xdut.xchop.xs2.nsg13_lv_nmos onoise_n.xdut.xchop.xs5.nsg13_lv_nmos onoise_n.xdut.xchop.xs6.nsg13_lv_nmos
   setplot const
   let point = point + 1
 end

@@ -37,6 +37,10 @@ NOISE_SOURCES = {
     "onoise_n.xdut.xs2.xm7c.nsg13_lv_pmos": "M7's cascode",
     "onoise_n.xdut.xbias.xmpb.nsg13_lv_pmos": "PB diode",
     "onoise_n.xdut.xcomp.xrz.nr1": "Rz",
+    "onoise_n.xdut.xchop.xs1.nsg13_lv_nmos": "input chopper, INP to G1",
+    "onoise_n.xdut.xchop.xs2.nsg13_lv_nmos": "input chopper, FB to G2",
+    "onoise_n.xdut.xchop.xs5.nsg13_lv_nmos": "output chopper, A to X",
+    "onoise_n.xdut.xchop.xs6.nsg13_lv_nmos": "output chopper, B to M",
 }
 
 

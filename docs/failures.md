@@ -276,3 +276,31 @@ over); with the PC line as well, fitted the same way: 3.2, 3.7, 6.2 and
 0.127 mV, just inside the 0.15 mV band, and the model's at 0.196 mV, just
 outside, so the figure there is the band's edge, not the waveforms' gap
 (0.07 mV).
+
+## The choppers' first cut cost 5 to 6.5 deg at ss_cold
+With CH1 at 6u/0.13u and CH2 at 4u/0.13u (ng = 2 each), the loop on the
+schematic lost 4.8 to 6.5 deg of phase margin at ss_cold against the
+unchopped core (62.95 to 64.79 against 69.48 to 69.55 deg) and 3.7 deg at
+tt, against a budget of 3 deg for all choppers together (loop bench,
+schematic, 2026-12-25 14:20 to 14:30 UTC; the unchopped core's figures from
+the same bench on a copy at commit ac0850b). Cause: at 1.08 V and 0 C an
+NMOS switch at 0.3 V (CH1) or at X, which sits at M6's Vgs (CH2), has
+about 0.1 to 0.2 V of overdrive; with CH1 or CH2 replaced by wires in
+scratch copies, each cost 2 to 4 deg there. Attempts (loop bench at ss_cold,
+ff_hot and tt, schematic): CH1 12u with CH2 8u, 65.38 to 66.35 deg at
+ss_cold; CH1 24u with CH2 8u, 66.22 to 66.69; CH1 24u with CH2 16u, 66.01
+to 66.55 (wider CH2 lost: its capacitance on A and B); CH2 split by role,
+the switches to X at 12u and those to M, inside the mirror's diode loop, at
+4u: 66.46 to 66.97, kept. CH1 at 32u and 40u gained 0.19 and 0.26 deg at
+ss_cold while the edge's charge on the inputs grows with the width, so CH1
+stays at 24u. Kept: 2.6 to 3.1 deg lost at ss_cold, 1.8 to 2.1 at tt and
+ff_hot, the crossing 1.4 to 1.9 % lower (schematic); the figures on the
+extraction are in the design review table (P3).
+
+## The phases' gap was 3 to 4.6 ns
+The phase generator's delay pairs at L = 2 um gave a gap of 3.0 (ff_hot)
+to 4.6 ns (ss_hot) between PH and PHB, against 0.3 to 2 ns (chop bench,
+schematic). The gap is the delay pair's, which a long channel's current
+sets as 1/L^2. At L = 1 um it was 1.04 to 1.72 ns, at L = 0.5 um 0.47 to
+0.84 ns, kept: the middle of the window, so that the extraction's wires
+and the corners keep it inside.
