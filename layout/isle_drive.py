@@ -7,8 +7,13 @@
 # group a row, bottom to top:
 #   N-A  y  0..8   bias NMOS at L = 2u: the NB mirror and its copies
 #   N-B  y 10..24  cascodes, start-up, stage-1 mirror, M6, power-down NMOS
-#   P-C  y 25..40  M7's cascode, tail, PB diode, small bias and enable PMOS
-#   P-B  y 42..51  M7
+#   P-C  y 25..40  M7's cascode, tail, PB diode, small bias and enable PMOS;
+#                  CH2, the output chopper, in a gap of the well over the
+#                  mirror (x 30..43), on its own tie
+#   P-B  y 42..52  M7; beside it, out of the well, CH1, the input chopper,
+#                  below the pair's right end (x 32..52) on its own tie, and
+#                  the phase generator (x 54..79): PMOS on P-B's rail, their
+#                  NMOS above them face down under a tie of their own
 #   P-A  y 52..67  input pair (ABBA) and MB1 in one VDD well, MB2 x4 (well on SB)
 # Rz sits in N-B beside M6, Cc (x 59.5..87.7) right of N-A and N-B, Rb in a
 # column at x 89..90 and the PB capacitor (x 93.5..154.7) beside it: the core
@@ -16,7 +21,8 @@
 #
 # Each transistor: source strips run down to the row's tap rail (or to a
 # source bar 2 um above it), drain strips up to a drain bar 0.4 um above the
-# active area, gates up to a poly bar above that with a Metal1 strap.  Metal1
+# active area, gates up to a poly bar above that with a Metal1 strap (the
+# phase generator's NMOS the other way up).  Metal1
 # is the devices' layer, Metal2 runs horizontally and Metal3 vertically
 # between them; Metal5 and TopMetal1 are the capacitor plates.
 import os
@@ -88,11 +94,53 @@ DEVICES = {
     "xmb2b": ("pmos", 20, 1, 2, 59.64, 54.5),
     "xmb2c": ("pmos", 20, 1, 2, 66.66, 54.5),
     "xmb2d": ("pmos", 20, 1, 2, 73.68, 54.5),
+    # CH2 over the mirror, symmetric about its centre (x 36.67): xs6 xs5 |
+    # xs8 xs7, the reflection swapping A with B and PH with PHB, so the two
+    # phases see mirror images.  X on the inner bars, M on the outer.
+    "xs6": ("nmos", 4, 0.13, 2, 30.49, 29.5),
+    "xs5": ("nmos", 12, 0.13, 6, 32.81, 29.5),
+    "xs8": ("nmos", 12, 0.13, 6, 37.17, 29.5),
+    "xs7": ("nmos", 4, 0.13, 2, 41.53, 29.5),
+    # CH1 below the pair's right end: xs2 xs1 | xs3 xs4, the reflection
+    # swapping G1 with G2 and PH with PHB.  INP on the inner bars, FB on the
+    # outer; the pair's gates on the drain side, the smaller junction.
+    "xs2": ("nmos", 24, 0.13, 8, 32.20, 45.95),
+    "xs1": ("nmos", 24, 0.13, 8, 37.38, 45.95),
+    "xs3": ("nmos", 24, 0.13, 8, 42.56, 45.95),
+    "xs4": ("nmos", 24, 0.13, 8, 47.74, 45.95),
+    # Phase generator: eleven columns of a PMOS (tops at y 46.1) under an
+    # NMOS face down (bottoms at y 48.95) on one gate: NAND, inverter, PH's
+    # NOR and delay pair, PHB's NOR and delay pair.
+    "xna1": ("pmos", 0.5, 0.13, 1, 54.785, 45.6),
+    "xna2": ("pmos", 0.5, 0.13, 1, 56.595, 45.6),
+    "xic1": ("pmos", 0.5, 0.13, 1, 58.405, 45.6),
+    "xp1": ("pmos", 4, 0.13, 2, 60.215, 44.1),
+    "xp2": ("pmos", 4, 0.13, 2, 62.535, 44.1),
+    "xd1": ("pmos", 0.5, 0.5, 1, 65.035, 45.6),
+    "xd3": ("pmos", 0.5, 0.5, 1, 67.535, 45.6),
+    "xq1": ("pmos", 4, 0.13, 2, 70.035, 44.1),
+    "xq2": ("pmos", 4, 0.13, 2, 72.355, 44.1),
+    "xe1": ("pmos", 0.5, 0.5, 1, 74.855, 45.6),
+    "xe3": ("pmos", 0.5, 0.5, 1, 77.355, 45.6),
+    "xna3": ("nmos", 0.5, 0.13, 1, 54.785, 48.95),
+    "xna4": ("nmos", 0.5, 0.13, 1, 56.595, 48.95),
+    "xic2": ("nmos", 0.5, 0.13, 1, 58.405, 48.95),
+    "xp3": ("nmos", 1, 0.13, 1, 60.215, 48.95),
+    "xp4": ("nmos", 1, 0.13, 1, 62.535, 48.95),
+    "xd2": ("nmos", 0.3, 0.5, 1, 65.035, 48.95),
+    "xd4": ("nmos", 0.3, 0.5, 1, 67.535, 48.95),
+    "xq3": ("nmos", 1, 0.13, 1, 70.035, 48.95),
+    "xq4": ("nmos", 1, 0.13, 1, 72.355, 48.95),
+    "xe2": ("nmos", 0.3, 0.5, 1, 74.855, 48.95),
+    "xe4": ("nmos", 0.3, 0.5, 1, 77.355, 48.95),
 }
+# Face down: drain bar and gate below the active area, sources up.
+FLIPPED = ("xna3", "xna4", "xic2", "xp3", "xp4", "xd2", "xd4", "xq3", "xq4", "xe2", "xe4")
 
 # Tap rails: (kind, x0, x1, y) of the tap's active area, 1 um tall (l = 1u,
 # which keeps ntap1's buried layer over 1 um wide, NBL.a); a rail runs under
-# each row, so every device is within 12 um of its tie (LU.a, LU.b: 20 um).
+# each row (over the face-down NMOS), so every device is within 12 um of its
+# tie (LU.a, LU.b: 20 um).
 TAPS = {
     "sub_na": ("ptap1", 0.00, 57.78, 0.0),    # VSS under N-A
     "sub_nb": ("ptap1", 0.00, 51.67, 10.0),   # VSS under N-B
@@ -100,12 +148,19 @@ TAPS = {
     "well_pb": ("ntap1", 0.00, 79.08, 42.0),  # VDD under P-B
     "well_pa": ("ntap1", 0.00, 48.32, 52.5),  # the pair's and MB1's well, VDD
     "well_sb": ("ntap1", 52.62, 79.50, 52.5),  # MB2's well, on SB
+    "sub_ch2": ("ptap1", 29.20, 44.20, 27.35),  # VSS under CH2
+    "sub_ch1": ("ptap1", 31.90, 53.00, 43.8),   # VSS under CH1
+    "sub_ph": ("ptap1", 52.70, 79.20, 50.6),    # VSS over the phase NMOS
 }
-# N-wells (x0, y0, x1, y1): one for P-C and P-B on VDD, and two in P-A,
-# 3.5 um apart (NW.b1 1.8 um; the ties' buried layer, NBL.c/d,
-# 3.2/2.2 um).
+# N-wells (x0, y0, x1, y1): VDD for P-C and P-B, cut back round CH2, CH1
+# and the phase NMOS (their ties 0.5 um clear of the ntaps' buried layer,
+# NBL.f), and two in P-A, 3.5 um apart (NW.b1 1.8 um; the ties' buried
+# layer, NBL.c/d, 3.2/2.2 um).
 WELLS = {
-    "VDD": (-0.50, 25.26, 85.00, 49.31),
+    "VDD": (-0.50, 25.26, 25.50, 49.31),      # P-C left, M7
+    "VDD_m7": (-0.50, 41.76, 31.50, 49.31),   # M7's right end
+    "VDD_pc": (46.80, 25.26, 85.00, 43.24),   # P-C right, up to P-B's rail
+    "VDD_ph": (54.475, 41.76, 79.20, 47.30),  # the phase PMOS
     "VDD_pa": (-0.60, 52.26, 48.72, 64.81),
     "SB": (52.22, 52.26, 79.90, 64.81),
 }
@@ -146,6 +201,8 @@ class Mos:
         t = self.top
         self.dbar = (self.d[0] - 0.25, t + 0.4, self.d[-1] + 0.25, t + 0.9)  # drain bar
         self.gbar = (self.gc[0] - 0.25, t + 1.37, self.gc[-1] + 0.25, t + 1.67)  # gate strap
+        if name in FLIPPED:
+            self.dbar = (self.d[0] - 0.25, y - 0.9, self.d[-1] + 0.25, y - 0.4)
 
     def source(self, y_to, bar=False):
         """Source strips down to y_to (a rail), or to a 0.5 um bar at y_to."""
@@ -169,6 +226,17 @@ class Mos:
             box("cont", c - 0.08, t + 1.44, c + 0.08, t + 1.6)
         box("m1", *self.gbar)
 
+    def face_down(self, y_src, y_poly):
+        """Turned over: sources up to y_src, drains down to the drain bar,
+        gates down to the poly bar (top y_poly) of the device below."""
+        for x in self.s:
+            box("m1", x - 0.08, self.top, x + 0.08, y_src)
+        for x in self.d:
+            box("m1", x - 0.08, self.y - 0.5, x + 0.08, self.y)
+        box("m1", *self.dbar)
+        for a, b in self.gates:
+            box("poly", a, y_poly - 0.05, b, self.y - 0.1)
+
     def diode(self):
         """Drain to gate, for the mirror and bias diodes."""
         box("m1", min(self.dbar[0], self.gbar[0]), self.top + 0.4, max(self.dbar[2], self.gbar[2]), self.top + 1.67)
@@ -183,20 +251,25 @@ dev = {name: Mos(name) for name in DEVICES}
 
 # ---- Metal1 in the rows -------------------------------------------------
 # Rails: Metal1 over each tap, 0.94 um wide (250 uA needs far less); the VSS
-# rails of N-A and N-B and the VDD rails of P-C and P-B meet at x = -2..-1.
+# rails of N-A and N-B and the VDD rails of P-C, P-B and P-A meet at x = -2..-1.
 for name, (kind, x0, x1, y) in TAPS.items():
-    left = -2.0 if name in ("sub_na", "sub_nb", "well_pc", "well_pb") else x0 - 0.3
+    left = -2.0 if name in ("sub_na", "sub_nb", "well_pc", "well_pb", "well_pa") else x0 - 0.3
     box("m1", left, y + 0.03, x1 + 0.3, y + 0.97)
 box("m1", -2.0, 0.03, -1.0, 10.97)   # VSS spine
-box("m1", -2.0, 25.53, -1.0, 42.97)  # VDD spine
+box("m1", -2.0, 25.53, -1.0, 53.47)  # VDD spine
 
 # Sources: to the rail below, or to a bar at y 12 (N-B), 27.5 (P-C) or 53.75
 # (the pair's CS, 0.28 um above P-A's rail) for the sources that are not on a
-# supply.
+# supply, and the choppers' and the NOR stacks' bars.
 on_bar = {"xms": 12.0, "xmcd1": 12.0, "xmc1": 12.0, "xmc3": 12.0, "xm7c": 27.5,
-          "xm1a": 53.75, "xm2a": 53.75, "xm2b": 53.75, "xm1b": 53.75}
+          "xm1a": 53.75, "xm2a": 53.75, "xm2b": 53.75, "xm1b": 53.75,
+          "xs6": 28.6, "xs5": 28.6, "xs8": 28.6, "xs7": 28.6,
+          "xs2": 45.05, "xs1": 45.05, "xs3": 45.05, "xs4": 45.05, "xp2": 43.25, "xq2": 43.25}
 rail = {0.0: 0.9, 10.0: 10.9, 25.5: 26.4, 42.0: 42.9, 52.5: 53.4}  # tap y: strip end
 for name, d in dev.items():
+    if name in FLIPPED:
+        d.face_down(50.35 if name == "xna3" else 50.7, 47.84)
+        continue
     if name in on_bar:
         d.source(on_bar[name], bar=True)
     else:
@@ -219,8 +292,9 @@ box("m1", -0.5, dev["xdum1"].gbar[1], dev["xdum1"].gbar[2], dev["xdum1"].gbar[3]
 box("m1", 38.36, 52.53, 38.66, dev["xdum2"].gbar[3])
 box("m1", dev["xdum2"].gbar[0], dev["xdum2"].gbar[1], 38.66, dev["xdum2"].gbar[3])
 
-# Diodes: the NB mirror, VC, PB and PC bias diodes, stage 1's mirror, MB1
-for name in ("xmn2", "xmcd2", "xmcd1", "xm3", "xmpb", "xmpc", "xmb1"):
+# Diodes: the NB mirror, VC, PB and PC bias diodes, MB1 (stage 1's mirror
+# is a diode through CH2)
+for name in ("xmn2", "xmcd2", "xmcd1", "xmpb", "xmpc", "xmb1"):
     dev[name].diode()
 
 
@@ -236,8 +310,12 @@ strap("xmsh", "xno")    # ENB: xmsh, xmcn, xnx, xno
 strap("xm3", "xm4")     # M
 strap("xmt", "xmpb")    # PB: tail and PB diode
 strap("xpc", "xmcp")    # EN: xpc, xpb, xpi, xmcp
-strap("xm2a", "xm2b")   # FB: the pair's inner (B) halves
+strap("xm2a", "xm2b")   # G2: the pair's inner (B) halves
 strap("xmb1", "xmb2d")  # PG: MB1 and the MB2 units
+strap("xs6", "xs5")     # PH: CH2's left half
+strap("xs8", "xs7")     # PHB: CH2's right half
+strap("xs2", "xs1")     # PH: CH1's left half
+strap("xs3", "xs4")     # PHB: CH1's right half
 
 # ---- Wiring helpers ------------------------------------------------------
 # Metal2 runs horizontally and Metal3 vertically, 0.4 um wide for signals and
@@ -282,6 +360,22 @@ def jog(net, x0, y0, y, x1, y1):
     stack(net, x1, y1, 1, 3)
 
 
+def riser(net, x, y0=46.75, y1=48.3):
+    """A phase generator column's output: Metal3 from the PMOS's drain bar
+    (or source bar) to the NMOS's, across the shared gate bar."""
+    stack(net, x, y0, 1, 3)
+    v(net, "m3", x, y0, y1)
+    stack(net, x, y1, 1, 3)
+
+
+def hop(net, x0, name):
+    """From a riser at x0 to the next column's gate bar, on Metal2 at y 47.62."""
+    x1 = dev[name].gc[0]
+    via(2, x0, 47.62)
+    h(net, "m2", 47.62, x0, x1)
+    via(1, x1, 47.62)
+
+
 def label(net, x, y, w=0.3):
     """A port: text and pin on Metal1, over drawn Metal1 of the top cell."""
     box("m1pin", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
@@ -300,12 +394,8 @@ pcell("cmim", {"w": "27u", "l": "27u"}, 60.1, -2.7)
 pcell("cmim", {"w": "60u", "l": "60u"}, 94.1, 5.6)
 
 # ---- Nets ----------------------------------------------------------------
-# VDD: the spine joins the P-C and P-B rails; MB1's well rail drops to P-B's
-# on Metal3; P-B's rail runs on to the PB capacitor's bottom plate, which
-# also feeds Rb's lower head.
-stack("VDD", 45.4, 53.0, 1, 3)
-v("VDD", "m3", 45.4, 42.5, 53.0)
-stack("VDD", 45.4, 42.5, 1, 3)
+# VDD: the spine joins the P-C, P-B and P-A rails; P-B's rail runs on to the
+# PB capacitor's bottom plate, which also feeds Rb's lower head.
 box("m1", 79.0, 42.03, 92.9, 42.97)
 stack("VDD", 92.5, 42.5, 1, 5)
 box("m5", 91.9, 41.9, 93.6, 43.1)
@@ -373,40 +463,169 @@ via(2, 10.3, 41.0)
 v("PC", "m3", 10.3, 6.65, 41.0)
 stack("PC", 10.3, 6.65, 1, 3)
 
-# Pair: X on Metal2 above the gate straps (y 67), INP above it (y 67.8);
-# M and FB join the inner halves in Metal1.
-box("m1", 18.5, 64.9, 21.0, 65.4)  # M: xm2a to xm2b drain bars
-for x in (7.0, 31.16):  # X: xm1a, xm1b drains, symmetric about x 19.08
-    stack("X", x, 65.15, 1, 3)
-    v("X", "m3", x, 65.15, 67.0)
+# Pair: A on Metal2 above the gate straps (y 67), G1 above it (y 67.8);
+# B and G2 join the inner halves in Metal1.
+box("m1", 18.5, 64.9, 21.0, 65.4)  # B: xm2a to xm2b drain bars
+for x in (7.0, 31.16):  # A: xm1a, xm1b drains, symmetric about x 19.08
+    stack("A", x, 65.15, 1, 3)
+    v("A", "m3", x, 65.15, 67.0)
     via(2, x, 67.0)
-h("X", "m2", 67.0, 7.0, 31.16)
-for x in (5.0, 33.16):  # INP: xm1a, xm1b gates, symmetric about x 19.08
-    stack("INP", x, 66.02, 1, 3)
-    v("INP", "m3", x, 66.02, 67.8)
+h("A", "m2", 67.0, 7.0, 31.16)
+for x in (5.0, 33.16):  # G1: xm1a, xm1b gates, symmetric about x 19.08
+    stack("G1", x, 66.02, 1, 3)
+    v("G1", "m3", x, 66.02, 67.8)
     via(2, x, 67.8)
-h("INP", "m2", 67.8, 5.0, 33.16)
-label("INP", 6.5, 66.02)
-label("FB", 15.0, 66.02)
+h("G1", "m2", 67.8, 5.0, 38.38)
 
-# X down to N-B: xm4's drain, xnx's drain, M6's gate and Rz's upper head.
+# A and B down to N-B on Metal3, then on Metal2 (y 22.6, 23.4) to CH2.
 via(2, 17.8, 67.0)
-v("X", "m3", 17.8, 21.8, 67.0)
-via(2, 17.8, 21.8)
-h("X", "m2", 21.8, 17.8, 55.0)
-for x, y in ((42.0, 19.65), (46.0, 23.52), (24.76, 16.65)):
+v("A", "m3", 17.8, 22.6, 67.0)
+via(2, 17.8, 22.6)
+h("A", "m2", 22.6, 17.8, 40.2)
+stack("B", 20.3, 65.15, 1, 3)
+v("B", "m3", 20.3, 23.4, 65.15)
+via(2, 20.3, 23.4)
+h("B", "m2", 23.4, 20.3, 33.14)
+
+# X: CH2's inner bars, xnx's drain, M6's gate and Rz's upper head.
+h("X", "m2", 21.8, 24.76, 55.0)
+for x, y in ((46.0, 23.52), (24.76, 16.65)):
     stack("X", x, y, 1, 3)
     v("X", "m3", x, y, 21.8)
     via(2, x, 21.8)
 box("m1", 54.5, 20.7, 55.5, 22.0)
 via(1, 55.0, 21.8)
 
-# M down to stage 1's mirror (xm3's gate strap).
-stack("M", 20.3, 65.15, 1, 3)
-v("M", "m3", 20.3, 20.52, 65.15)
-via(2, 20.3, 20.52)
-h("M", "m2", 20.52, 20.3, 33.0)
-via(1, 33.0, 20.52)
+# CH2: B (xs6, xs8) and A (xs5, xs7) drain bars joined on Metal2 over the
+# quad (y 34.6, 33.8), each down to its mirror device's drain (B to xm3, A
+# to xm4) past the feeds; the outer drain bars reach in for their risers.
+box("m1", dev["xs6"].dbar[2], 31.9, 32.45, 32.4)
+box("m1", 40.89, 31.9, dev["xs7"].dbar[0], 32.4)
+box("m1", dev["xs5"].s[0] - 0.25, 28.6, dev["xs8"].s[-1] + 0.25, 29.1)  # X: inner bars
+for net, y, xs in (("B", 34.6, (32.2, 39.34)), ("A", 33.8, (34.0, 41.14))):
+    for x in xs:
+        stack(net, x, 32.15, 1, 3)
+        v(net, "m3", x, 32.15, y)
+        via(2, x, y)
+    h(net, "m2", y, *xs)
+for net, x, y, y_feed in (("B", 33.14, 34.6, 23.4), ("A", 40.2, 33.8, 22.6)):
+    via(2, x, y)
+    v(net, "m3", x, 19.65, y)
+    via(2, x, y_feed)
+    stack(net, x, 19.65, 1, 3)
+# M from the outer bars to the mirror's gate strap, X from the inner ones.
+for x in (31.1, 42.24):
+    stack("M", x, 28.85, 1, 3)
+    v("M", "m3", x, 20.52, 28.85)
+    stack("M", x, 20.52, 1, 3)
+stack("X", 36.67, 28.85, 1, 3)
+v("X", "m3", 36.67, 21.8, 28.85)
+via(2, 36.67, 21.8)
+
+# VSS for the choppers' and the phase generator's ties: from N-B's rail on
+# Metal3 (x 29.6) through CH2's tie to CH1's, on in Metal1 to the phase
+# NMOS's tie.
+stack("VSS", 29.6, 10.5, 1, 3)
+v("VSS", "m3", 29.6, 10.5, 44.3)
+stack("VSS", 29.6, 27.85, 1, 3)
+via(2, 29.6, 44.3)
+h("VSS", "m2", 44.3, 29.6, 32.2)
+via(1, 32.2, 44.3)
+box("m1", 52.7, 44.3, 53.0, 51.1)
+
+# CH1: INP on the inner bars, FB on the outer ones joined on Metal2 (y 45.3).
+box("m1", dev["xs1"].s[0] - 0.25, 45.05, dev["xs3"].s[-1] + 0.25, 45.55)  # INP
+for x in (33.0, 51.3):
+    via(1, x, 45.3)
+h("FB", "m2", 45.3, 33.0, 51.3)
+label("INP", 40.0, 45.3)
+label("FB", 34.0, 45.3)
+# G2 (xs2, xs3) on Metal2 at y 51.15 to x 15, up to the pair's inner halves;
+# G1 (xs1, xs4) at y 51.95, up at x 38.38 to its line over the pair.
+for net, y, xs in (("G2", 51.15, (33.2, 43.56)), ("G1", 51.95, (38.38, 48.74))):
+    for x in xs:
+        stack(net, x, 49.6, 1, 3)
+        v(net, "m3", x, 49.6, y)
+        via(2, x, y)
+h("G2", "m2", 51.15, 15.0, 43.56)
+via(2, 15.0, 51.15)
+v("G2", "m3", 15.0, 51.15, 66.02)
+stack("G2", 15.0, 66.02, 1, 3)
+h("G1", "m2", 51.95, 38.38, 48.74)
+v("G1", "m3", 38.38, 51.95, 67.8)
+via(2, 38.38, 67.8)
+
+# PH and PHB: one riser each (x 31.3, 42.04, mirror images about CH2's
+# centre) from CH2's gate strap to CH1's, which reaches out to it; the phase
+# generator's lines join them on Metal2 (y 43.5, 44.5).
+box("m1", 31.1, dev["xs2"].gbar[1], dev["xs2"].gbar[0], dev["xs2"].gbar[3])
+box("m1", 41.84, dev["xs3"].gbar[1], dev["xs3"].gbar[0], dev["xs3"].gbar[3])
+for net, x, y in (("PH", 31.3, 43.5), ("PHB", 42.04, 44.5)):
+    stack(net, x, 33.02, 1, 3)
+    v(net, "m3", x, 33.02, 50.47)
+    via(2, x, y)
+    stack(net, x, 50.47, 1, 3)
+
+# Phase generator, eleven columns.  A column's gate is its PMOS's poly bar
+# (y 47.62); its drains meet on a Metal3 riser from the PMOS's drain bar
+# (y 46.75) to the NMOS's (y 48.3).  An output reaches the next column's
+# gate on Metal2 at the gate bars' height, longer hops run above the tie
+# (y 52.1 to 53.6), PH and PHB leave below the PMOS (y 43.5, 44.5).
+for name in ("xd1", "xd3", "xe1", "xe3", "xd2", "xd4", "xe2", "xe4", "xp4", "xq4"):
+    d = dev[name]  # drain bars out to the column's riser
+    box("m1", d.dbar[0], d.dbar[1], d.x + 1.5, d.dbar[3])
+
+# NAND: CHOP and EN gates, CB from xna1 and xna2 (their drain bars joined)
+# and from xna3's top bar; xna3 and xna4 in series through NA.
+box("m1", dev["xna1"].dbar[2], 46.5, dev["xna2"].dbar[0], 47.0)  # CB
+box("m1", dev["xna3"].dbar[2], 48.05, dev["xna4"].dbar[0], 48.55)  # NA
+box("m1", dev["xna3"].s[0] - 0.25, 49.85, dev["xna1"].d[0] + 0.2, 50.35)  # CB
+x_cb = dev["xna1"].d[0]
+riser("CB", x_cb, 46.75, 50.1)
+label("CHOP", dev["xna1"].gc[0], 47.62)
+v("EN", "m3", 57.0, 38.5, 47.62)
+stack("EN", 57.0, 47.62, 1, 3)
+# Inverter: CB to its gate in Metal1 round xna2's drain bar; CR to the PH
+# NOR's first gate.
+box("m1", dev["xna2"].dbar[2], 46.5, 58.0, 47.0)
+box("m1", 57.8, 46.5, 58.0, 47.77)
+box("m1", 57.8, 47.47, dev["xic1"].gbar[0], 47.77)
+riser("CR", dev["xic1"].d[0])
+hop("CR", dev["xic1"].d[0], "xp1")
+# PH = nor(CR, PBD): the series PMOS through P1, PH from xp2's source bar
+# and the NMOS drains.
+box("m1", dev["xp1"].dbar[2], 46.5, dev["xp2"].dbar[0], 47.0)  # P1
+box("m1", dev["xp3"].dbar[2], 48.05, dev["xp4"].dbar[0], 48.55)  # PH
+x_ph = dev["xp2"].x + 1.3
+riser("PH", x_ph, 43.5)
+hop("PH", x_ph, "xd1")
+h("PH", "m2", 43.5, 31.3, x_ph)
+# PHB = nor(CB, PHD), drawn as PH's.
+box("m1", dev["xq1"].dbar[2], 46.5, dev["xq2"].dbar[0], 47.0)  # Q1
+box("m1", dev["xq3"].dbar[2], 48.05, dev["xq4"].dbar[0], 48.55)  # PHB
+x_phb = dev["xq2"].x + 1.3
+riser("PHB", x_phb, 43.5)
+hop("PHB", x_phb, "xe1")
+via(2, x_phb, 44.5)
+h("PHB", "m2", 44.5, 42.04, x_phb)
+# Delay pairs: D1 and E1 on to their second inverters.
+for net, a, b in (("D1", "xd1", "xd3"), ("E1", "xe1", "xe3")):
+    riser(net, dev[a].x + 1.3)
+    hop(net, dev[a].x + 1.3, b)
+# Over the tie: PHD to the PHB NOR (y 52.1), PBD to the PH NOR (y 52.85),
+# CB to the PHB NOR's first gate (y 53.6), down to the gate bars on Metal3.
+for net, a in (("PHD", "xd3"), ("PBD", "xe3")):
+    riser(net, dev[a].x + 1.3)
+for net, x0, b, y in (("PHD", dev["xd3"].x + 1.3, "xq2", 52.1),
+                      ("PBD", dev["xe3"].x + 1.3, "xp2", 52.85),
+                      ("CB", x_cb, "xq1", 53.6)):
+    x1 = dev[b].gc[0]
+    v(net, "m3", x0, 48.3, y)
+    via(2, x0, y)
+    stack(net, x1, 47.62, 1, 3)
+    v(net, "m3", x1, 47.62, y)
+    via(2, x1, y)
+    h(net, "m2", y, x0, x1)
 
 # C: Rz's lower head to Cc's top plate (TopMetal1) through a Metal5 island.
 box("m1", 54.0, 11.8, 57.55, 12.2)
