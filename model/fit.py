@@ -4,7 +4,7 @@ signoff runs `python3 model/fit.py` once a corner (a command bench, cell
 isle_drive), with the corner's header ($SIGNOFF_HEADER), the netlist it
 judges ($SIGNOFF_NETLIST: the extraction of the drawn core) and a run folder
 ($SIGNOFF_DIR). It simulates, at INP = 0.225 V (the middle of the input
-range) and EN high:
+range), EN high and CHOP low (straight):
 
   op      the closed buffer into 2 pF: X's and OUT's levels;
   blocks  the macro with X and OUT held at those levels by sources (X, PB
@@ -21,7 +21,9 @@ range) and EN high:
           driven, and M7's cko from OUT's), the PC line likewise (gpc,
           cpc, gmc from PC to OUT's current through M7's drain, and cqo,
           the cascode's coupling from OUT), and dc sweeps for the slew
-          currents (the tail's at X, M7's and M6's at OUT);
+          currents (the tail's at X, M7's and M6's at OUT) and for M6's
+          law (its EKV inversion coefficient ic6, from OUT's current
+          within 0.1 V of X's level);
   sleep   EN low with X and OUT held at 0.1 V: the clamps' conductances;
   noise   the closed buffer fed with no source resistor: the input noise,
           fitted as white plus 1/f from 1 kHz to 1 MHz, and INP's
@@ -33,17 +35,29 @@ range) and EN high:
   loop    bench/loop.sp on the transistors: the phase margin at INP =
           0.225 V, to which the pair's excess-phase pole fpe is brought (a
           secant on the model's loop deck; the blocks' fpe is printed
-          beside it), before tau_wake is fitted once more.
+          beside it), before tau_wake is fitted once more;
+  chop    bench/chop.sp (CHOP up and down, two buffers at INP = 0.15 and
+          0.3 V): on the transistors, the phase generator's delay (CHOP's
+          source to the incoming phase, each crossing half the supply, the
+          mean of both edges), which is tau_chop, and the OUT kicks on
+          CHOP's rising edge at both levels, to which the edge's charge
+          (qchop at vout0, dqchop per volt of INP) is brought by a secant
+          on the model's chop deck, once the rest is fitted. Stage 1's
+          random offset vos1 is 0 on the card.
 
 It writes the model card, isle_drive_model.spice (a subcircuit isle_drive
-with the transistor macro's ports around the OSDI device), reads the card
-back from the compiled model (check_model: OUT's current for 1 V at INP,
-X loaded, must follow from the parameters within 1 %), prints both loops'
+with the transistor macro's ports, VDD VSS EN CHOP INP FB OUT, around the
+OSDI device), reads the card back from the compiled model (check_model:
+OUT's current for 1 V at INP, X loaded, must follow from the parameters
+within 1 %; check_offset_flip: with vos1 = 1 mV, OUT must step by -2 vos1
+at CHOP's rise and +2 vos1 at its fall, within 2 %), prints both loops'
 crossing and phase margin, then runs the settle deck (bench/settle.sp) on
 both, and prints settle_err_pct: the larger over the two edges of
-|t_model - t_transistors| / t_transistors, in percent. Every fitted
-parameter is printed as `fit: NAME = VALUE UNIT`. Any simulation or fit that
-fails raises, so the bench exits non-zero. Nothing is kept between runs.
+|t_model - t_transistors| / t_transistors, in percent; last, both chop
+decks' figures side by side (settling, OUT and INP kicks, OUT's step, at
+each level and edge). Every fitted parameter is printed as
+`fit: NAME = VALUE UNIT`. Any simulation or fit that fails raises, so the
+bench exits non-zero. Nothing is kept between runs.
 """
 
 import math
@@ -58,9 +72,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import figures, raw  # noqa: E402
-from measure.__main__ import loop_gain, started  # noqa: E402
+from measure.__main__ import CHOP_EDGES, CHOP_INPUTS, crossing_time, loop_gain, started  # noqa: E402
 
 INP = 0.225
+# The chop deck's edge whose OUT kicks, one at each INP level, qchop and
+# dqchop are fitted to.
+KICK_EDGE = "rise"
 # The settle deck's edges: (name, source edge start, end of its window).
 EDGES = (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6))
 BAND = 0.001 * 0.15
@@ -167,6 +184,40 @@ def _golden(f, a, b, steps=60):
     return (a + b) / 2
 
 
+def stage2_current(x, ic6, gm6, i7):
+    """The model's stage-2 current into OUT (A) for X moved x (V) from the
+    fitted point, before the i6max limit: i7 less M6's EKV current
+    i7 (F(u6 + a x)/F(u6))^2, F(u) = ln(1 + e^u), F(u6)^2 = ic6 (its
+    inversion coefficient there), a such that the slope at x = 0 is gm6."""
+    root = math.sqrt(ic6)
+    u6 = math.log(math.expm1(root))
+    a = gm6 * root / (2 * i7 * -math.expm1(-root))
+    return i7 - i7 * (np.logaddexp(0, u6 + a * np.asarray(x, dtype=float)) / root) ** 2
+
+
+def stage2_fit(x, i, gm6, i7, span=0.1):
+    """ic6, M6's inversion coefficient, from stage 2's dc current into OUT,
+    i(x) (0 at x = 0), for X moved x from the fitted point: relative least
+    squares over |x| <= span (each point weighed by 1/(|i| + i7/10)),
+    searched on a log grid from 0.01 to 100, then refined. A best value at
+    the grid's edge or an rms misfit above 5 % is refused."""
+    x, i = figures._vectors(x, i)
+    band = np.abs(x) <= span
+    if np.count_nonzero(band) < 10 or x[band].min() > -span / 2 or x[band].max() < span / 2:
+        raise FitError(f"too few stage-2 points within {span:g} V of the fitted point")
+    x, i = x[band], i[band]
+    weight = 1 / (np.abs(i) + i7 / 10)
+    cost = lambda lg: float(np.mean(((stage2_current(x, 10 ** lg, gm6, i7) - i) * weight) ** 2))  # noqa: E731
+    grid = np.arange(-2, 2.01, 0.05)
+    k = int(np.argmin([cost(lg) for lg in grid]))
+    if k in (0, grid.size - 1):
+        raise FitError("M6's inversion coefficient lies outside 0.01 to 100")
+    lg = _golden(cost, grid[k - 1], grid[k + 1])
+    if math.sqrt(cost(lg)) > 0.05:
+        raise FitError(f"the EKV law misses stage 2's dc current by {100 * math.sqrt(cost(lg)):.1f} % rms")
+    return 10 ** lg
+
+
 def conductance_capacitance(freq, y, f_low, f_high):
     """G (the real part at the lowest frequency) and C (the slope of the
     imaginary part against w, least squares over f_low to f_high) of y."""
@@ -220,6 +271,88 @@ def pb_coupling(freq, v_inp, v_out, gpb, cpb, fpt):
             line_coupling(freq, v_out, np.ones_like, gpb, cpb))
 
 
+def kick(t, v, start, end):
+    """The largest excursion of v over [start, end] from its value at start,
+    with its sign."""
+    t, v = figures._vectors(t, v)
+    figures._increasing(t, "t")
+    if not t[0] <= start < end <= t[-1]:
+        raise FitError(f"window [{start:g}, {end:g}] not inside [{t[0]:g}, {t[-1]:g}]")
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"fewer than 10 samples in [{start:g}, {end:g}]")
+    dev = v[inside] - np.interp(start, t, v)
+    return float(dev[np.argmax(np.abs(dev))])
+
+
+def chop_figures(data):
+    """The chop deck's figures: {(INP level, edge): (settle_ns, OUT kick,
+    INP kick, OUT step)}, kicks and step in mV and signed. Settling as the
+    chop post counts it: from CHOP's source edge midpoint to the last exit
+    of 0.1 % of OUT's value at the window's end."""
+    t = np.real(raw.vec(data, "time"))
+    got = {}
+    for n, level in enumerate(CHOP_INPUTS, 1):
+        out, inp = (np.real(raw.vec(data, f"v({net}{n})")) for net in ("out", "inp"))
+        for edge, start, end in CHOP_EDGES:
+            final = figures.final_value(t, out, end)
+            got[level, edge] = (figures.settling(t, out, start + 0.5e-9, end, 0.001 * abs(final)) * 1e9,
+                                kick(t, out, start, end) * 1e3, kick(t, inp, start, end) * 1e3,
+                                (final - figures.final_value(t, out, start)) * 1e3)
+    return got
+
+
+def phase_delay(data):
+    """The phase generator's delay (s), the mean over CHOP's two edges from
+    CHOP's source crossing half the supply to the incoming phase's (PHB on
+    the rise, PH on the fall) crossing of it."""
+    t = np.real(raw.vec(data, "time"))
+    half = figures.final_value(t, np.real(raw.vec(data, "v(vdd)")), t[-1]) / 2
+    chop, ph, phb = (np.real(raw.vec(data, n)) for n in ("v(chopx)", "v(xdut1.ph)", "v(xdut1.phb)"))
+    delays = [crossing_time(t, incoming, half, start, end, True) -
+              crossing_time(t, chop, half, start, end, edge == "rise")
+              for (edge, start, end), incoming in zip(CHOP_EDGES, (phb, ph))]
+    if not all(0 < d < 20e-9 for d in delays):
+        raise FitError(f"the phases follow CHOP by {delays} s")
+    return float(np.mean(delays))
+
+
+def fit_kicks(kicks_of, targets, q0, tol=0.005):
+    """The charges (C), one for each INP level, whose kicks on the model,
+    kicks_of({level: charge}) -> {level: kick}, are the targets' ({level:
+    kick}): a secant on each level's own charge from q0 (each of the chop
+    deck's buffers sits at its own level, so their kicks are independent),
+    until every kick is within tol of its target."""
+    levels = sorted(targets)
+
+    def run(charges):
+        kicks = kicks_of(charges)
+        if sorted(kicks) != levels or not all(math.isfinite(kicks[v]) for v in levels):
+            raise FitError(f"the model's kicks came out as {kicks} for levels {levels}")
+        return kicks
+
+    qs = [{v: q0 for v in levels}]
+    ks = [run(qs[0])]
+    if any(ks[0][v] == 0 or targets[v] == 0 for v in levels):
+        raise FitError(f"a kick of zero: the model's {ks[0]}, the transistors' {targets}")
+    qs.append({v: q0 * targets[v] / ks[0][v] for v in levels})
+    ks.append(run(qs[-1]))
+    for _ in range(6):
+        if all(abs(ks[-1][v] - targets[v]) <= tol * abs(targets[v]) for v in levels):
+            return qs[-1]
+        step = {}
+        for v in levels:
+            slope = (ks[-1][v] - ks[-2][v]) / (qs[-1][v] - qs[-2][v]) if qs[-1][v] != qs[-2][v] else 0
+            if not (math.isfinite(slope) and slope != 0):
+                raise FitError(f"the model's kick at INP {v} V does not follow its charge")
+            step[v] = qs[-1][v] + (targets[v] - ks[-1][v]) / slope
+        qs.append(step)
+        ks.append(run(step))
+    if not all(abs(ks[-1][v] - targets[v]) <= tol * abs(targets[v]) for v in levels):
+        raise FitError(f"the chop charges not found: the model kicks {ks[-1]} against {targets}")
+    return qs[-1]
+
+
 def settle_err_pct(transistors, model):
     """The larger over the edges of |t_model - t_transistors| / t_transistors, in %."""
     return max(100 * abs(model[e] - transistors[e]) / transistors[e] for e in transistors)
@@ -230,6 +363,10 @@ def settle_err_pct(transistors, model):
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|aborted|timestep too small|"
                     r"no such command|undefined parameter|unable to open|could not find a valid modelname|"
                     r"unknown model type|no such vector|singular matrix")
+# A singular matrix at an operating point's first guess that gmin stepping
+# then solves is no failure.
+RECOVERED = re.compile(r"(?im)^warning: singular matrix:[^\n]*\n\s*note: starting dynamic gmin stepping\s*\n"
+                       r"note: dynamic gmin stepping completed[ \t]*$")
 
 
 def ngspice(name, text, folder):
@@ -240,26 +377,26 @@ def ngspice(name, text, folder):
     with open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT).returncode
-    if code != 0 or FAILED.search(log.read_text()):
+    if code != 0 or FAILED.search(RECOVERED.sub("", log.read_text())):
         raise FitError(f"ngspice failed on {deck} (exit {code}); see {log}")
 
 
 def with_x_port(netlist):
     """The netlist with a subcircuit isle_drive_probe: isle_drive with its nets
-    X, PB and PC made a seventh, eighth and ninth port (the extraction and
+    X, PB and PC made an eighth, ninth and tenth port (the extraction and
     the schematic both call them so)."""
     head = re.search(r"(?im)^\.subckt\s+isle_drive\s+([^\n]*(?:\n\+[^\n]*)*)", netlist)
     if not head:
         raise FitError("the netlist has no subcircuit isle_drive")
     ports = head[1].replace("\n+", " ").split()
-    if [p.lower() for p in ports] != ["vdd", "vss", "en", "inp", "fb", "out"]:
+    if [p.lower() for p in ports] != ["vdd", "vss", "en", "chop", "inp", "fb", "out"]:
         raise FitError(f"isle_drive's ports are {ports}")
     end = netlist.index(".ends", head.end()) if ".ends" in netlist[head.end():] else None
     body = netlist[head.end():end]
     for net in ("x", "pb", "pc"):
         if not re.search(rf"(?im)(^|\s){net}(\s|$)", body):
             raise FitError(f"isle_drive has no net {net.upper()}")
-    return f"{netlist}\n.subckt isle_drive_probe VDD VSS EN INP FB OUT X PB PC\n{body}\n.ends isle_drive_probe\n"
+    return f"{netlist}\n.subckt isle_drive_probe VDD VSS EN CHOP INP FB OUT X PB PC\n{body}\n.ends isle_drive_probe\n"
 
 
 def bench_deck(name, header, netlist, model=False, saves=(), rename=None):
@@ -269,7 +406,7 @@ def bench_deck(name, header, netlist, model=False, saves=(), rename=None):
     lines = [f".include {header}", f".include {netlist}"]
     for line in (ROOT / "bench" / f"{name}.sp").read_text().splitlines()[1:]:
         if model:
-            line = re.sub(r"\s+v\(xdut\.[^)]*\)", "", line, flags=re.I)
+            line = re.sub(r"\s+v\(xdut\d*\.[^)]*\)", "", line, flags=re.I)
             if re.fullmatch(r"(?i)\.save\s*", line):
                 continue
         for old, new in (rename or {}).items():
@@ -282,20 +419,21 @@ def bench_deck(name, header, netlist, model=False, saves=(), rename=None):
 
 def probe_deck(header, netlist, vdd, vx, vout, body):
     """A deck of the macro with X and OUT held at vx and vout, INP and FB at
-    their levels, EN high, current sources into PB and PC (ipb, ipc: 0
+    their levels, EN high, CHOP low, current sources into PB and PC (ipb, ipc: 0
     until an ac run turns one on), and the control lines `body`."""
     return f"""* isle_drive blocks with X and OUT held (model/fit.py)
 .include {header}
 .include {netlist}
 vdd  vdd 0 {vdd}
 ven  en 0 {vdd}
+vchop chop 0 0
 vinp inp 0 dc {INP}
 vfb  fb 0 dc {vout}
 vout out 0 dc {vout}
 vx   x 0 dc {vx}
 ipb  0 pb dc 0
 ipc  0 pc dc 0
-xdut vdd 0 en inp fb out x pb pc isle_drive_probe
+xdut vdd 0 en chop inp fb out x pb pc isle_drive_probe
 .control
 {body}
 .endc
@@ -315,8 +453,9 @@ def transistors(folder, header, netlist, vdd):
 .include {netlist}
 vdd  vdd 0 {vdd}
 ven  en 0 {vdd}
+vchop chop 0 0
 vinp inp 0 {INP}
-xdut vdd 0 en inp out out isle_drive
+xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 .control
 op
@@ -381,6 +520,9 @@ write fit_op.raw v(out) v(xdut.x)
     dc = raw.read(folder / "fit_dc_x.raw")
     iout = np.real(raw.vec(dc, "i(vout)"))
     p["i7"], p["i6max"] = float(iout[0]), float(-iout[-1])
+    # M6's law: its inversion coefficient, from OUT's current about the point.
+    sweep = np.real(raw.vec(dc, "v(v-sweep)")) - vx
+    p["ic6"] = stage2_fit(sweep, iout - np.interp(0, sweep, iout), p["gm6"], p["i7"])
 
     # R2 returns to OUT's level here, so the model's X is 0 at this point;
     # the model then gives OUT = (A0 (INP + vos) + vout0)/(1 + A0), which is
@@ -404,8 +546,9 @@ write fit_op.raw v(out) v(xdut.x)
 .include {netlist}
 vdd  vdd 0 {vdd}
 ven  en 0 {vdd}
+vchop chop 0 0
 vinp inp 0 dc {INP} ac 1
-xdut vdd 0 en inp out out isle_drive
+xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 .control
 noise v(out) vinp dec 20 1k 10meg
@@ -441,10 +584,11 @@ def wake_run(folder, header, netlist, model):
 
 
 UNITS = {"gm1": "S", "i1max": "A", "fpm": "Hz", "fpt": "Hz", "fpe": "Hz", "cgd1": "F", "cgd2": "F", "r1": "ohm", "c1": "F", "vos": "V", "cid": "F", "cin": "F", "cfb": "F",
-         "rz": "ohm", "cc": "F", "cxo": "F", "gm6": "S", "i7": "A", "i6max": "A", "r2": "ohm", "vout0": "V", "co": "F",
+         "rz": "ohm", "cc": "F", "cxo": "F", "gm6": "S", "i7": "A", "i6max": "A", "ic6": "1", "r2": "ohm", "vout0": "V", "co": "F",
          "gpb": "S", "cpb": "F", "ckt": "F", "cko": "F", "gm7": "S",
          "gpc": "S", "cpc": "F", "cqo": "F", "gmc": "S",
          "idd_on": "A", "idd_off": "A", "gx_off": "S", "gout_off": "S", "tau_wake": "s",
+         "vos1": "V", "tau_chop": "s", "qchop": "C", "dqchop": "C/V",
          "sv_white": "V^2/Hz", "kf": "V^2"}
 
 
@@ -453,8 +597,8 @@ def card(p, corner):
     values = " ".join(f"{k}={p[k]:.6g}" for k in UNITS)
     return (f"* isle_drive as its Verilog-A model (model/isle_drive.va), fitted by model/fit.py\n"
             f"* to the transistors at corner {corner}; load the .osdi (make model) first.\n"
-            f".subckt isle_drive VDD VSS EN INP FB OUT\n"
-            f"nmodel VDD VSS EN INP FB OUT isle_drive_fit\n"
+            f".subckt isle_drive VDD VSS EN CHOP INP FB OUT\n"
+            f"nmodel VDD VSS EN CHOP INP FB OUT isle_drive_fit\n"
             f".model isle_drive_fit isle_drive_va\n+ {values}\n"
             f".ends isle_drive\n")
 
@@ -527,6 +671,14 @@ def settle_run(folder, header, netlist, model):
     return {edge: figures.settling(t, out, start + 0.5e-9, end, BAND) * 1e9 for edge, start, end in EDGES}
 
 
+def chop_run(folder, header, netlist, model, tag=None):
+    """The chop deck on the transistors or the model: its raw data."""
+    tag = tag or ("model" if model else "transistors")
+    ngspice(f"chop_{tag}", bench_deck("chop", header, netlist, model, rename={"chop.raw": f"chop_{tag}.raw"}),
+            folder)
+    return raw.read(folder / f"chop_{tag}.raw")
+
+
 def loop_run(folder, header, netlist, model):
     """The loop deck's crossing and phase margin at INP = 0.225 V."""
     tag = "model" if model else "transistors"
@@ -547,10 +699,11 @@ def check_model(folder, header, model, p):
 .include {model}
 vdd  vdd 0 {os.environ["SIGNOFF_VDD"]}
 ven  en 0 {os.environ["SIGNOFF_VDD"]}
+vchop chop 0 0
 vinp inp 0 dc {INP} ac 1
 vfb  fb 0 dc {p["vout0"]}
 vout out 0 dc {p["vout0"]}
-xdut vdd 0 en inp fb out isle_drive
+xdut vdd 0 en chop inp fb out isle_drive
 .control
 ac dec 10 100k 300meg
 write check_model.raw i(vout)
@@ -572,6 +725,24 @@ write check_model.raw i(vout)
         raise FitError(f"the compiled model does not give its parameters' response ({100 * worst:.2f} % off)")
 
 
+def check_offset_flip(folder, header, p, corner, vos1=1e-3):
+    """Read the offset's flip back from the compiled model: with vos1 set,
+    OUT steps by -2 vos1 at CHOP's rise (straight to crossed) and by
+    +2 vos1 at its fall, less the loop's error 1/(1 + A0); within 2 % at
+    both levels."""
+    card_vos1 = folder / "isle_drive_vos1.spice"
+    card_vos1.write_text(card(dict(p, vos1=vos1), corner))
+    got = chop_figures(chop_run(folder, header, card_vos1, True, tag="vos1"))
+    a0 = p["gm1"] * p["r1"] * p["gm6"] * p["r2"]
+    for (level, edge), figs in got.items():
+        want = (-2 if edge == "rise" else 2) * vos1 * a0 / (1 + a0) * 1e3
+        if abs(figs[3] / want - 1) > 0.02:
+            raise FitError(f"with vos1 = {vos1 * 1e3:g} mV, OUT steps {figs[3]:.4f} mV at INP {level} V, "
+                           f"CHOP {edge}, not {want:.4f} mV")
+    steps = ", ".join(f"{figs[3]:+.4f} mV ({level} V {edge})" for (level, edge), figs in got.items())
+    print(f"model read back: CHOP flips vos1 = {vos1 * 1e3:g} mV, OUT steps {steps}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -580,6 +751,12 @@ def main():
     p = transistors(folder, header, netlist, vdd)
     wake_tr, p["idd_on"], p["idd_off"] = wake_run(folder, header, netlist, False)
     print(f"transistors wake_ns = {wake_tr:.2f}")
+    # The chopper: the phase state's time constant is the phase generator's
+    # delay; stage 1's random offset is 0 at the nominal fit; the kick's
+    # charge is fitted below, on the final card.
+    data = chop_run(folder, header, netlist, False)
+    p["tau_chop"], chop_tr = phase_delay(data), chop_figures(data)
+    p["vos1"], p["qchop"], p["dqchop"] = 0.0, 0.0, 0.0
     # tau_wake with the blocks' fpe (the card needs one for the loop runs,
     # whose operating point does not depend on it), then fpe from the loop,
     # then tau_wake again, so the card's wake is the final model's.
@@ -592,10 +769,27 @@ def main():
           f"from the loop's phase margin (kept)")
     wake_model = fit_wake(folder, header, p, corner, wake_tr)
     print(f"model wake_ns = {wake_model:.2f}")
+    model = folder / "isle_drive_model.spice"
+    chop_model = {}
+    low, high = CHOP_INPUTS
+
+    def kicks_of(charges):
+        # The charge is qchop + dqchop (INP - vout0): the line through both levels' charges.
+        p["dqchop"] = (charges[high] - charges[low]) / (high - low)
+        p["qchop"] = charges[low] + p["dqchop"] * (p["vout0"] - low)
+        model.write_text(card(p, corner))
+        chop_model.update(chop_figures(chop_run(folder, header, model, True)))
+        return {v: chop_model[v, KICK_EDGE][1] for v in CHOP_INPUTS}
+
+    fit_kicks(kicks_of, {v: chop_tr[v, KICK_EDGE][1] for v in CHOP_INPUTS}, 10e-15)
+    print(f"chop fit: tau_chop {p['tau_chop'] * 1e9:.3f} ns, the phases' delay after CHOP; qchop and dqchop "
+          f"to the OUT kicks on CHOP's {KICK_EDGE}: " + ", ".join(
+              f"INP {v} V transistors {chop_tr[v, KICK_EDGE][1]:.3f} mV, model {chop_model[v, KICK_EDGE][1]:.3f} mV"
+              for v in CHOP_INPUTS))
     for name, unit in UNITS.items():
         print(f"fit: {name} = {p[name]:.6g} {unit}")
-    model = folder / "isle_drive_model.spice"
     check_model(folder, header, model, p)
+    check_offset_flip(folder, header, p, corner)
     # The budgets' input pole: the source's 1 kOhm with INP's capacitance,
     # with FB held (cin + cid), and in the follower.
     pole = 1 / (2 * math.pi * 1e3 * (p["cin"] + p["cid"]))
@@ -614,6 +808,11 @@ def main():
     if not math.isfinite(err):
         raise FitError("settle_err_pct is not finite")
     print(f"settle_err_pct = {err:.4g}")
+    for (level, edge), tr in chop_tr.items():
+        mo = chop_model[level, edge]
+        print(f"chop INP {level} V {edge}, transistors / model: settle {tr[0]:.3f} / {mo[0]:.3f} ns, "
+              f"OUT kick {tr[1]:.3f} / {mo[1]:.3f} mV, INP kick {tr[2]:.3f} / {mo[2]:.3f} mV, "
+              f"OUT step {tr[3]:.4f} / {mo[3]:.4f} mV")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,25 @@
 // isle_drive_va: the isle-drive buffer as a two-stage macromodel.
-// Ports as the transistor macro: VDD VSS EN INP FB OUT, so any bench takes
-// either. Continuous time only (no cross, timer, transition, idtmod or
-// absdelay: OpenVAF compiles them wrongly), so enable is a state s.
+// Ports as the transistor macro: VDD VSS EN CHOP INP FB OUT, so any bench
+// takes either. Continuous time only (no cross, timer, transition, idtmod or
+// absdelay: OpenVAF compiles them wrongly), so enable and the chopper's
+// phase are states s and k.
 //
 // Stage 1 (PMOS pair, NMOS mirror) is a transconductance gm1 into X with a
 // tanh slew limit at the tail current, and the mirror's pole-zero pair:
 // half the signal current reaches X directly, half through the mirror's
-// pole pm, so i_x = i1 (1 + s/2pm)/(1 + s/pm) (design review F9). Beside
+// pole pm, so i_x = i1 (1 + s/2pm)/(1 + s/pm) (design review F9); the
+// pole moves with the mirror's current, as its diode's gm does. Beside
 // it: the pair's excess phase (a pole fpe), the tail node's common-mode
 // current (pole fpt), and each input's gate-drain feed-through.
-// Stage 2 (NMOS common source, PMOS current source) is gm6 from X to OUT,
-// limited at the source current i7 upwards and i6max downwards.
+// Its input offset is vos, systematic, plus vos1, stage 1's random offset,
+// which the choppers flip: +vos1 straight (CHOP low), -vos1 crossed.
+// Each CHOP edge takes a charge out of X (the choppers trade A's and B's
+// charge between X and M, and their switches' channels move with the
+// input level): qchop at INP = vout0, dqchop per volt of INP, at the rate
+// the phase state k moves.
+// Stage 2 (NMOS common source, PMOS current source): M6's current follows
+// X by the EKV law, i7 at the fitted point with slope gm6 and inversion
+// coefficient ic6 there; OUT gets i7 less M6's current, at most i6max out.
 // The PB line (the gate of the tail and of M7, design review C1) is a node
 // p, PB's excursion: its diode's conductance gpb and capacitance cpb, kicked
 // by the tail node's steps through ckt (the tail's Cgd) and by OUT's through
@@ -24,16 +33,17 @@
 // not the transistor circuit's X level); R2 returns to vout0, OUT's level
 // at that point, while enabled.
 // Every parameter comes from transistor simulations at the same corner
-// (model/fit.py), which gives every one on the .model card; the defaults
-// below are round figures of the right order, not a corner's.
+// (model/fit.py), which gives every one on the .model card; vos1 is 0 there,
+// set for a mismatch study. The defaults below are round figures of the
+// right order, not a corner's.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
-    inout VDD, VSS, EN, INP, FB, OUT;
-    electrical VDD, VSS, EN, INP, FB, OUT;
-    electrical s, t, d1, d2, m, x, c, n, p, q;
+module isle_drive_va(VDD, VSS, EN, CHOP, INP, FB, OUT);
+    inout VDD, VSS, EN, CHOP, INP, FB, OUT;
+    electrical VDD, VSS, EN, CHOP, INP, FB, OUT;
+    electrical s, k, t, d1, d2, m, x, c, n, p, q;
 
     // stage 1
     parameter real gm1 = 1.0e-3 from (0:inf);     // pair transconductance (S)
@@ -46,6 +56,7 @@ module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
     parameter real r1 = 200e3 from (0:inf);       // X to VSS: stage 1's output resistance (ohm)
     parameter real c1 = 0.2e-12 from [0:inf);     // X to VSS (F)
     parameter real vos = 0 ;                      // systematic input offset (V)
+    parameter real vos1 = 0;                      // random offset, flipped by CHOP (V)
     parameter real cid = 0.3e-12 from [0:inf);    // INP to FB: the pair's Cgs in series (F)
     parameter real cin = 50e-15 from [0:inf);     // INP to VSS (F)
     parameter real cfb = 50e-15 from [0:inf);     // FB to VSS (F)
@@ -57,6 +68,7 @@ module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
     parameter real gm6 = 3e-3 from (0:inf);       // M6 transconductance (S)
     parameter real i7 = 150e-6 from (0:inf);      // largest current into OUT (A)
     parameter real i6max = 1e-3 from (0:inf);     // largest current out of OUT (A)
+    parameter real ic6 = 1 from (0:inf);          // M6's inversion coefficient at the point
     parameter real r2 = 30e3 from (0:inf);        // stage 2's output resistance (ohm)
     parameter real vout0 = 0.225;                 // OUT's level where R2 carries nothing (V)
     parameter real co = 0.3e-12 from [0:inf);     // OUT to VSS, the macro's own (F)
@@ -77,28 +89,44 @@ module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
     parameter real gx_off = 1e-3 from [0:inf);    // X clamp in sleep (S)
     parameter real gout_off = 5e-3 from [0:inf);  // OUT pull-down in sleep (S)
     parameter real tau_wake = 100e-9 from (0:inf);// enable state's time constant (s)
+    // chopper
+    parameter real tau_chop = 1e-9 from (0:inf);  // phase state's time constant (s)
+    parameter real qchop = 10e-15;                // charge out of X at each CHOP edge, INP = vout0 (C)
+    parameter real dqchop = 0;                    // its change per volt of INP (C/V)
     // input noise, at the inputs
     parameter real sv_white = 1e-16 from [0:inf); // white density (V^2/Hz)
     parameter real kf = 1e-12 from [0:inf);       // 1/f: density kf/f (V^2/Hz)
 
     // The current nodes d1, d2 and m are scaled by rn: V(m) = rn i.
     localparam real rn = 1e3;
-    // EN's logic threshold is half the supply; 20 mV of smoothing.
+    // EN's and CHOP's logic threshold is half the supply; 20 mV of smoothing.
     localparam real ven = 20e-3;
 
-    real en, vd, vc, id, ic, i2, isum;
+    real en, ch, vd, vc, id, ic, im, i2, u6, a6;
+
+    // ln(1 + e^u) without overflow: EKV's interpolation.
+    analog function real lnexp;
+        input u;
+        real u;
+        lnexp = max(u, 0) + ln(1 + exp(-abs(u)));
+    endfunction
 
     analog begin
         // Enable: en is EN's logic level, s follows it: s + tau_wake ds/dt = en.
         en = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / ven));
         I(s) <+ V(s) - en;
         I(s) <+ ddt(tau_wake * V(s));
+        // Chopper phase: ch is CHOP's logic level, held straight asleep as
+        // the phase generator does; k follows it: k + tau_chop dk/dt = ch.
+        ch = en * 0.5 * (1 + tanh((V(CHOP, VSS) - 0.5 * V(VDD, VSS)) / ven));
+        I(k) <+ V(k) - ch;
+        I(k) <+ ddt(tau_chop * V(k));
 
         // Input noise on the differential input: V(n) has density sv_white + kf/f.
         I(n) <+ V(n);
         I(n) <+ white_noise(sv_white, "white");
         I(n) <+ flicker_noise(kf, 1, "flicker");
-        vd = V(INP, FB) + V(n) + vos;
+        vd = V(INP, FB) + V(n) + vos + vos1 * (1 - 2 * V(k));
 
         // Stage 1. The pair splits the differential current id, limited at
         // the tail's and gated by s; both devices also carry the common-mode
@@ -116,14 +144,21 @@ module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
         I(d2) <+ V(d2) / rn - (ic + id / 2);
         I(d2) <+ ddt(V(d2) / (rn * `M_TWO_PI * fpe));
         // The mirror: iM2, and what FB's gate-drain capacitance puts into
-        // the diode, reach X through the mirror's pole fpm: V(m) = rn iM4.
+        // the diode, reach X through the mirror's pole: V(m) = rn iM4, about
+        // its bias i1max/2. The diode's gm follows its current im, as in
+        // weak inversion, so the pole is fpm im/(i1max/2), fpm at the bias;
+        // im floored softly at 5 % of the bias.
+        im = i1max / 2 + V(m) / rn;
+        im = 0.5 * (im + sqrt(im * im + pow(0.05 * i1max / 2, 2)));
         I(m) <+ V(m) / rn - V(d2) / rn - ddt(cgd2 * V(FB, VSS));
-        I(m) <+ ddt(V(m) / (rn * `M_TWO_PI * fpm));
+        I(m) <+ ddt(i1max / 2 / (`M_TWO_PI * fpm) * ln(im / (i1max / 2)));
         // Out of X: M4's current less M1's and what INP's gate-drain
         // capacitance puts in. For vd alone this is id (1 + s/2pm)/(1 + s/pm)
         // (with fpe's lag): the mirror's pole-zero pair.
         I(x, VSS) <+ V(m) / rn - V(d1) / rn - ddt(cgd1 * V(INP, VSS));
         I(x, VSS) <+ V(x, VSS) / r1 + ddt(c1 * V(x, VSS));
+        // Each CHOP edge, either way, takes its charge out of X: q |dk/dt|.
+        I(x, VSS) <+ (qchop + dqchop * (V(INP, VSS) - vout0)) * abs(ch - V(k)) / tau_chop;
         // Input capacitance: mostly between the inputs, through the tail node.
         I(INP, FB) <+ ddt(cid * V(INP, FB));
         I(INP, VSS) <+ ddt(cin * V(INP, VSS));
@@ -134,14 +169,16 @@ module isle_drive_va(VDD, VSS, EN, INP, FB, OUT);
         I(c, OUT) <+ ddt(cc * V(c, OUT));
         I(x, OUT) <+ ddt(cxo * V(x, OUT));
 
-        // Stage 2: the current into OUT, gm6 from X, limited at i7 up and
-        // i6max down (tanh each side), gated by s. M7 gives i7 from VDD;
-        // M6 takes the rest to VSS.
-        isum = -gm6 * V(x, VSS);
-        if (isum > 0)
-            i2 = i7 * tanh(isum / i7);
-        else
-            i2 = i6max * tanh(isum / i6max);
+        // Stage 2: the current into OUT, i7 less M6's current
+        // i7 (F(u6 + a6 V(x))/F(u6))^2, F = lnexp, F(u6)^2 = ic6, with a6
+        // such that its slope at V(x) = 0 is gm6 (EKV's gm/Id); tanh-limited
+        // at i6max out; gated by s. M7 gives i7 from VDD; M6 takes the rest
+        // to VSS.
+        u6 = ln(exp(sqrt(ic6)) - 1);
+        a6 = gm6 * sqrt(ic6) / (2 * i7 * (1 - exp(-sqrt(ic6))));
+        i2 = i7 - i7 * pow(lnexp(u6 + a6 * V(x, VSS)) / sqrt(ic6), 2);
+        if (i2 < 0)
+            i2 = i6max * tanh(i2 / i6max);
         I(VDD, OUT) <+ V(s) * i7;
         I(OUT, VSS) <+ V(s) * (i7 - i2);
         // The PB line: gpb V(p) + cpb dV(p)/dt = ckt dV(t)/dt + cko dV(OUT)/dt,

@@ -151,11 +151,21 @@ def test_distinct_drops_repeated_times_and_refuses_jumps():
 # ------------------------------------------------------------ decks, logs, fits
 
 def test_deck_params_with_prefixes_and_refusals():
-    text = "* title\n.param period=10u ton=2u tadc=1.99u ncycle=100\n.PARAM f=100meg x=-1.5e-3\nv1 a 0 1\n"
+    text = ("* title\n.param period=10u ton=2u tadc=1.99u ncycle=100\n.PARAM f=100meg x=-1.5e-3\n"
+            ".param chop = 1\nv1 a 0 1\n")
     assert records.deck_params(text) == pytest.approx(
-        {"period": 10e-6, "ton": 2e-6, "tadc": 1.99e-6, "ncycle": 100, "f": 100e6, "x": -1.5e-3})
+        {"period": 10e-6, "ton": 2e-6, "tadc": 1.99e-6, "ncycle": 100, "f": 100e6, "x": -1.5e-3, "chop": 1})
     with pytest.raises(records.RecordError):
         records.deck_params(".param a={b*2}\n")
+    with pytest.raises(records.RecordError):
+        records.deck_params(".param chop =\n")
+    with pytest.raises(records.RecordError):
+        records.deck_params(".param chop\n")
+
+
+def test_deck_params_of_the_records_decks_hold_chop_straight():
+    for name in ("telemetry.sp", "noise.sp"):
+        assert records.deck_params((records.DECKS / name).read_text())["chop"] == 0
 
 
 def test_assemble_includes_after_the_title_and_sets_params():
@@ -165,6 +175,8 @@ def test_assemble_includes_after_the_title_and_sets_params():
                                  ".param period=10u ncycle=10", ".tran 1n {ncycle*period}", ".end"]
     with pytest.raises(records.RecordError):
         records.assemble(text, "h", "n", {"ton": 1})
+    deck = records.assemble(text + ".param chop = 0\n", "h", "n", {"chop": 1})
+    assert ".param chop=1" in deck.splitlines() and ".param period=10u ncycle=100" in deck.splitlines()
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: x1", "doAnalyses: TRAN:  Timestep too small",

@@ -7,7 +7,9 @@ corner's header.spice and the extraction it was fitted to, cells.spice.
 OSDI is the compiled model (build/model/isle_drive.osdi). Plain ngspice
 runs each deck of bench/records in a folder of its own under DIR (default
 build/records), with a .spiceinit that is the kit's plus the OSDI and one
-thread (PDK=ihp-sg13g2, SPICE_USERINIT_DIR).
+thread (PDK=ihp-sg13g2, SPICE_USERINIT_DIR). Each deck holds the macro's
+CHOP pin at its `.param chop = 0` (straight), on the model as on the
+transistors.
 
   noise      bench/records/noise.sp at every fitted corner, on the model and,
              as a cross-check, on the extracted transistors: the output
@@ -105,14 +107,15 @@ def noise_figures(spectra, totals, source="onoise_n.xrin.nr1"):
 
 
 def deck_params(text):
-    """The .param values of a deck as {name: float}. A value may carry an
-    SI prefix (10u, 1.99u); anything else stops the record."""
+    """The .param values of a deck as {name: float}, written name=value or
+    name = value (`.param chop = 0`). A value may carry an SI prefix (10u,
+    1.99u); anything else stops the record."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     params = {}
     for line in text.splitlines():
         if not line.lower().startswith(".param"):
             continue
-        for item in line.split()[1:]:
+        for item in re.sub(r"\s*=\s*", "=", line).split()[1:]:
             m = re.fullmatch(r"(?i)([a-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", item)
             if not m:
                 raise RecordError(f".param {item!r} is not name=number")
@@ -246,14 +249,15 @@ def spiceinit(folder, osdi):
 def assemble(text, header, netlist, params=None):
     """A deck of bench/records with the header and the macro included after
     its title line, and the .param values in `params` put in place of the
-    deck's own (each must stand on a .param line of the deck)."""
+    deck's own (each must stand on a .param line of the deck, as name=value
+    or name = value)."""
     lines = text.splitlines()
     for name, value in (params or {}).items():
-        hits = [k for k, line in enumerate(lines) if line.lower().startswith(".param")
-                and re.search(rf"(?i)(^|\s){name}=\S+", line)]
+        given = rf"(?i)(^|\s){name}\s*=\s*[^\s=]+"
+        hits = [k for k, line in enumerate(lines) if line.lower().startswith(".param") and re.search(given, line)]
         if len(hits) != 1:
             raise RecordError(f"the deck has {len(hits)} .param lines for {name}")
-        lines[hits[0]] = re.sub(rf"(?i)(^|\s){name}=\S+", rf"\g<1>{name}={value}", lines[hits[0]])
+        lines[hits[0]] = re.sub(given, rf"\g<1>{name}={value}", lines[hits[0]])
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
 
 

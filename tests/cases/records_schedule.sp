@@ -8,6 +8,8 @@
 
 .param period=2u ton=0.5u tadc=0.49u ncycle=3
 .param tau=10n offset=1m ion=100u ioff=1u vdd=1.2
+* CHOP's phase as the records' decks write it; the follower has no chopper.
+.param chop = 0
 
 vdd  vdd 0 {vdd}
 ven  enx 0 pulse(0 {vdd} 0 1n 1n {ton-1n} {period})
