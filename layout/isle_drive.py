@@ -387,7 +387,7 @@ def label(net, x, y, w=0.3):
 # rail of MB2's well at y 53, the lower one VDD at y 2.5.
 pcell("rppd", {"w": "1u", "l": "50u", "b": "0"}, 89.0, 2.8)
 # Rz: in N-B beside M6; the upper head takes X, the lower one C.
-pcell("rppd", {"w": "2u", "l": "8.25u", "b": "0"}, 54.0, 12.3)
+pcell("rppd", {"w": "2u", "l": "9.02u", "b": "0"}, 54.0, 12.3)
 # Cc (27 um square) right of N-A and N-B, over empty substrate.
 pcell("cmim", {"w": "27u", "l": "27u"}, 60.1, -2.7)
 # The PB capacitor (60 um square), right of Rb; its bottom plate (Metal5) is VDD.

@@ -122,6 +122,9 @@ def test_model_section_from_the_model_bench_logs(runs):
     assert "| 0.1 % settling, rise: transistors / model | 14.00 / 14.43 | 14.00 / 14.43 |" in text
     assert "| settle_err_pct (row model_settling, at most 15 %) | 3.65 % | 6.10 % |" in text
     assert "| loop crossing, MHz: transistors / model | 53.9 / 54.1 | 63.4 / 54.1 |" in text
+    assert ("| after a CHOP rise at INP = 0.3 V: 0.1 % settling, ns; OUT kick, mV (fitted): transistors / model "
+            "| 8.9 / 10.8; 9.21 / 9.21 | 8.9 / 10.8; 9.21 / 9.21 |") in text
+    assert "| qchop, fC | 18.8 | 18.8 |" in text
     assert "| sv_white, nV/rtHz, white | 12.6 | 12.6 |" in text
     assert "| kf, uV/rtHz at 1 Hz (1/f) | 2.00 | 2.00 |" in text
 

@@ -272,15 +272,23 @@ MODEL_LINES = {
     "pole": re.compile(r"input pole, 1 kOhm with cin \+ cid: (\S+) MHz, (\S+) x the transistors' crossing.*"),
     "follower": re.compile(r"input pole in the follower, 1 kOhm with \S+ fF: (\S+) MHz, (\S+) x the transistors' crossing"),
     "err": re.compile(r"settle_err_pct = (\S+)"),
+    "chop": re.compile(r"chop INP ([\d.]+) V (rise|fall), transistors / model: settle (\S+) / (\S+) ns, "
+                       r"OUT kick (\S+) / (\S+) mV, INP kick \S+ / \S+ mV, OUT step \S+ / \S+ mV"),
+    "chop fit": re.compile(r"chop fit: .*"),
     "other": re.compile(r"(operating point|stage 1 fit|dc loop gain|model read back): .*|dc loop gain A0 = .*"),
 }
 # The fitted parameters the datasheet shows, with a unit to show them in.
 SHOWN = (("gm1", "uS", 1e6), ("i1max", "uA", 1e6), ("fpm", "MHz", 1e-6), ("fpe", "MHz", 1e-6),
          ("r1", "kOhm", 1e-3), ("cc", "pF", 1e12), ("rz", "kOhm", 1e-3), ("gm6", "mS", 1e3),
          ("r2", "kOhm", 1e-3), ("i7", "uA", 1e6), ("cpb", "pF", 1e12), ("gpb", "uS", 1e6),
-         ("gm7", "mS", 1e3), ("gmc", "uS", 1e6),
+         ("gm7", "mS", 1e3), ("gmc", "uS", 1e6), ("ic6", "M6's inversion coefficient", 1),
+         ("tau_chop", "ns", 1e9), ("qchop", "fC", 1e15), ("dqchop", "fC/V", 1e15),
          ("tau_wake", "ns", 1e9), ("sv_white", "nV/rtHz, white", None),
          ("kf", "uV/rtHz at 1 Hz (1/f)", None))
+
+
+# The chop deck's input levels, as the model bench prints them.
+CHOP_LEVELS = (0.15, 0.3)
 
 
 def model_log(log):
@@ -307,8 +315,14 @@ def model_log(log):
             found["follower pole"], found["follower ratio"] = float(match[1]), float(match[2])
         elif kind == "err":
             found["err"] = float(match[1])
+        elif kind == "chop":
+            key = f"chop {float(match[1]):g} {match[2]}"
+            found[f"{key} settle"] = (float(match[3]), float(match[4]))
+            found[f"{key} kick"] = (float(match[5]), float(match[6]))
     needed = ["err", "pole ratio", "follower ratio"] + [f"{who} {what}" for who in ("transistors", "model")
                                       for what in ("rise", "fall", "wake", "crossing", "pm")]
+    needed += [f"chop {level:g} {edge} {what}" for level in CHOP_LEVELS for edge in ("rise", "fall")
+               for what in ("settle", "kick")]
     missing = [key for key in needed + [name for name, _, _ in SHOWN] if key not in found]
     if missing:
         raise RunError(f"{path}: no {', '.join(missing)}")
@@ -335,6 +349,11 @@ def model(run, signoff=results.SIGNOFF):
                      lambda f: f"{f['transistors pm']:.1f} / {f['model pm']:.1f}"))
     lines.append(row("wake from EN: transistors / model (tau_wake fitted to it)",
                      lambda f: f"{f['transistors wake']:.0f} / {f['model wake']:.0f}"))
+    for level in CHOP_LEVELS:
+        lines.append(row(f"after a CHOP rise at INP = {level:g} V: 0.1 % settling, ns; OUT kick, mV (fitted): "
+                         "transistors / model",
+                         lambda f, k=f"chop {level:g} rise": "{:.1f} / {:.1f}; {:.2f} / {:.2f}".format(
+                             *f[k + " settle"], *f[k + " kick"])))
     lines.append(row("input pole / loop crossing (budget 8): in the follower; FB held (cin + cid)",
                      lambda f: f"{f['follower ratio']:.1f}; {f['pole ratio']:.1f}"))
     lines += ["", "Main fitted parameters (every one is on the model card):", ""] + head

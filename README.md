@@ -19,27 +19,42 @@ transistors at each corner (model/fit.py, the model bench) and settles
 within 15 % of them, the model_settling row; the datasheet (docs/datasheet.md)
 says how to use it in a system deck.
 
+A chopped mode takes stage 1's offset and 1/f noise out of a conversion that
+averages many samples. Two choppers of four NMOS switches each swap the
+pair's inputs and the mirror's roles on the CHOP pin, which the ADC's
+sequencer flips between samples; the ADC takes its samples in pairs, one in
+each phase, and the pair's mean keeps what stage 1 cannot flip. Held at
+either level, CHOP leaves an ordinary buffer: the locked rows run with CHOP
+low, and the loop, settle, noise and function rows run again with CHOP high.
+
 ## Block diagram
 
 ```
- VDD ──────┬──────────────────┬───────────────────┬─────────────┐
-      ┌────┴──────┐      ┌────┴────────┐     ┌────┴────────┐    │
-      │isle_bias  │      │isle_stage1  │     │isle_stage2  │    │
-      │beta mult. ├─PB──►│PMOS tail    │ X   │PMOS source  │    │
-      │start-up   │      │PMOS pair    ├──┬─►│NMOS CS M6   ├─┬──┼──► OUT
-      │PB diode   │ INP─►│+            │  │  └─────────────┘ │  │
-      └────┬──────┘  FB─►│-            │  │  ┌────────────┐  │  │
-           │             │NMOS mirror  │  └──┤isle_comp   ├──┘  │
-           │             └─────────────┘     │Rz rppd, Cc │     │
-      ┌────┴──────────────────────────────────┴────────────┴────┴┐
- EN ─►│isle_pd: EN inverter, gate clamps, X and OUT to VSS        │
-      └───────────────────────────────────────────────────────────┘
+           ┌────────────┐
+ EN ──────►│isle_pd     │ EN inverter, gate clamps, X and OUT to VSS
+           └────────────┘
+           ┌────────────┐ PB, PC
+           │isle_bias   ├─────────────────┬───────────────────────────┐
+           └────────────┘                 │                           │
+           ┌────────────┐ PH, PHB         │                           │
+ CHOP ────►│isle_phase  ├─────┬───────────┼──────────────┐            │
+           └────────────┘     │           │              │            │
+                        ┌─────┴─────┐ ┌───┴──────────┐ ┌─┴─────────┐ ┌┴────────────┐
+ INP ──────────────────►│isle_chop  │ │isle_stage1   │ │isle_chop  │ │isle_stage2  │
+ FB ───────────────────►│CH1        ├►│tail, pair,   ├►│CH2        ├►│M6, M7       ├─┬──► OUT
+                        │INP, FB to │ │mirror (gates │A│A, B to    │X└─────────────┘ │
+                        │G1, G2     │ │on M)         │B│X, M       │  isle_comp ─────┘
+                        └───────────┘ └──────────────┘◄┤           │  (Rz, Cc: X to OUT)
+                                                      M└───────────┘
 ```
 
-Pins: `isle_drive VDD VSS EN INP FB OUT`. FB is tied to OUT at the load (a
-Kelvin sense); unity gain is that wire. EN high is on. In sleep every current
-path is cut, every internal gate sits at a rail, and OUT and both plates of Cc
-sit at VSS.
+Pins: `isle_drive VDD VSS EN CHOP INP FB OUT`. FB is tied to OUT at the load
+(a Kelvin sense); unity gain is that wire. EN high is on. CHOP low is the
+straight phase (INP on M1, M3 the mirror's diode), high the crossed one (INP
+on M2, M4 the diode); it changes only between acquisitions, and either level
+is a valid static state. In sleep every current path is cut, every internal
+gate sits at a rail, OUT and both plates of Cc sit at VSS, and the phase is
+held straight whatever CHOP does.
 
 | block (ip/) | what it is | at tt (summary bench, schematic) |
 |---|---|---|
@@ -48,6 +63,8 @@ sit at VSS.
 | isle_stage2 | NMOS common source M6 120u/0.2u, PMOS source 175u/0.5u on PB with a 140u/0.3u cascode on PC | 171 uA, gm6 3.7 mS |
 | isle_comp | Rz 1.1 kOhm rppd in series with Cc 1.10 pF MIM, X to OUT | |
 | isle_pd | EN inverter (ENB), PB and PC clamps to VDD, X and OUT to VSS | no static current |
+| isle_chop | CH1: four NMOS switches 24u/0.13u, INP and FB to the pair's gates G1 and G2, straight or crossed; CH2: four NMOS switches, the drain nodes A and B to X (12u/0.13u) and to the mirror's gate line M (4u/0.13u) | no DC current through any switch |
+| isle_phase | NAND of CHOP and EN, two cross-coupled NOR gates with delay pairs (L = 0.5 um): PH and PHB without overlap | no static current |
 
 The drawn core is 156.7 x 71.3 um (11,173 um2, signoff's lvs figure); its
 picture, made by tools/layout_png.py from the GDS that `make layout` builds,

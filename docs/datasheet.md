@@ -7,7 +7,11 @@ from a 0.15 to 0.3 V reference that arrives through 1 kOhm, sleeps between
 bursts with every current cut, and is back within 0.1 % in well under 1 us
 of enable. Its loop crossing is held over temperature by constant-gm
 biasing: a beta multiplier whose resistor-defined PMOS has the input pair's
-length and current density, so gm1 follows one rppd resistor.
+length and current density, so gm1 follows one rppd resistor. A chopped
+mode takes stage 1's offset and 1/f noise out of a conversion that averages
+samples in pairs: the CHOP pin swaps the pair's inputs and the mirror's
+roles between samples, and the mean of one sample in each phase keeps only
+what stage 1 cannot flip.
 
 Every figure below is from the C-only extraction of the drawn core
 (layout/isle_drive.py) unless its row says otherwise, measured by the bench
@@ -20,6 +24,7 @@ What is still unmet, budgets rather than rows, is on the pending list.
 |---|---|---|
 | VDD, VSS | supply | VSS is the substrate |
 | EN | input | enable; low = sleep: all currents cut, OUT and Cc at VSS |
+| CHOP | input | chopper phase, CMOS at VDD level: low = straight, high = crossed; change it only between acquisitions; either level is a valid static state; held straight in sleep |
 | INP | input | non-inverting input, gate only (sleep too) |
 | FB | input | inverting input; tie to OUT at the load (Kelvin sense) |
 | OUT | output | buffered INP into 2 pF; pulled to VSS in sleep |
@@ -32,6 +37,7 @@ What is still unmet, budgets rather than rows, is on the pending list.
 | INP (through the source's 1 kOhm) | 0.15 V | | 0.3 V |
 | load on OUT (on-chip MIM) | | 2 pF | |
 | EN | CMOS, VDD level, high = on | | |
+| CHOP | CMOS, VDD level, flipped only while the ADC's switch is open | | |
 
 Corners: tt (1.2 V, 27 C), ss_cold (slow, 1.08 V, 0 C, passives high),
 ss_hot (slow, 1.08 V, 85 C, passives high), ff_hot (fast, 1.32 V, 85 C,

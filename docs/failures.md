@@ -82,6 +82,14 @@ above its gate once the loop runs: 7.8e-5 % at ff_hot (startup_release row).
   fails unless it is the extraction of the same cell.
 - Device quantities saved in a transient come out typed as currents,
   i(@n...[ids]); the startup post first looked for the bare name and failed.
+- The chop_noise bench's first sweep ended at 1 GHz, where f S(f) still held
+  3.7 % of the output noise power; it now runs to 10 GHz and fails unless
+  that share at the sweep's end is under 1 %.
+- The rppd's (r3_cmc) noise parts are named with spaces ("nr1_body 1/f
+  noise"), which the raw reader cannot take; the chop_noise deck copies the
+  1/f part into a vector of its own with `let`. ngspice's `write` refused a
+  line of 1000 vectors and took 800, so the chop_noise command fails beyond
+  800.
 
 ## PB kicked by every output step (design review C1)
 In the first circuit the tail and M7 shared PB, and M7 (280u/1u, drain on
@@ -304,3 +312,30 @@ schematic). The gap is the delay pair's, which a long channel's current
 sets as 1/L^2. At L = 1 um it was 1.04 to 1.72 ns, at L = 0.5 um 0.47 to
 0.84 ns, kept: the middle of the window, so that the extraction's wires
 and the corners keep it inside.
+
+## The model missed the chopped transistors' settling at tt
+On the chopped schematic the model bench gave settle_err_pct 16.58 % at tt
+(limit 15): the transistors overshoot 8.65 mV after the rising step against
+the model's 5.78 mV, and their tail crosses the 0.1 % band once more,
+settling in 17.26 ns (model bench, schematic, 2026-12-25 15:00 UTC). Cause:
+the model's tanh limits of stage 2 missed the transistors' current by 15 to
+30 % at 30 to 50 mV on X, so the model's step was too well damped. Fix: M6
+by the EKV law with its inversion coefficient ic6 fitted from the bench's dc
+sweep (within 0.1 % over +-0.1 V at every corner), and the mirror's pole
+moving with its current, as in weak inversion: 7.6, 9.4, 7.8 and 3.7 % at
+tt, ss_cold, ss_hot and ff_hot on the schematic.
+
+## The choppers' phase cost on the extraction
+Drawn, the choppers cost more than on the schematic: against the unchopped
+core's extraction (loop bench of commit ac0850b at the four corners,
+2026-12-25 14:22 UTC) the loop lost 3.4 to 3.9 deg at ss_cold, 2.8 to 3.3
+at ss_hot, 2.5 to 2.7 at tt and 2.4 to 2.6 at ff_hot with CHOP low, and up
+to 0.25 deg more with CHOP high (loop bench, extraction, 15:10 to 15:25 UTC),
+against the 3 deg budget; the A and B lines from the pair down to CH2 and
+the gate lines G1 and G2 add their wires to the nodes the switches drive.
+Fix: Rz from 1.1 to 1.2 kOhm (rppd 9.02 um long for 8.25), which on the
+schematic gave 1.4 to 1.5 deg back at tt, ss_cold and ff_hot with the
+crossing 1 % higher and the spread at ff_hot 5.18 % (loop and spread
+benches, schematic, 15:27 UTC; 5.08 % for the unchopped core, Design review
+table, C2). The figures on the extraction are in
+the design review table (P3).
