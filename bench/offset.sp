@@ -1,7 +1,8 @@
 * isle-drive offset bench: input offset at INP = 0.225 V, one mismatch sample
 * a run (signoff draws the sample). The buffer wakes at 50 ns and settles;
 * `python3 -m measure offset` prints offset_mv = v(out) - v(source),
-* averaged over 1.4 to 1.5 us (no DC current flows in the 1 kOhm).
+* averaged over 1.4 to 1.5 us (no DC current flows in the 1 kOhm). Only a
+* settled level is read, so the time step is 1 ns.
 
 vdd  vdd 0 {vdd}
 ven  enx 0 pwl(0 0 50n 0 51n {vdd})
@@ -17,7 +18,7 @@ xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
 .save v(inpx) v(out)
-.tran 0.1n 1.5u
+.tran 1n 1.5u
 .control
 run
 write offset.raw

@@ -22,7 +22,7 @@ xcl  out 0 cap_cmim w=36.5u l=36.5u
 .tran 0.2n 2u
 .control
 run
-foreach dev xs1.xmt xs1.xm1 xs1.xm2 xs2.xm7 xs2.xm7c xbias.xmpc xpd.xpc xbias.xmb1 xbias.xmb2a xbias.xmb2b xbias.xmb2c xbias.xmb2d xbias.xmcb xbias.xmpb xbias.xmsp xbias.xmcp xpd.xpi xpd.xpb
+foreach dev xs1.xmt xs1.xm1 xs1.xm2 xs2.xm7 xs2.xm7c xbias.xmpc xpd.xpc xbias.xmb1 xbias.xmb2a xbias.xmb2b xbias.xmb2c xbias.xmb2d xbias.xmcb xbias.xmpb xbias.xmsp xbias.xmcp xpd.xpi xpd.xpb xphase.xna1 xphase.xna2 xphase.xic1 xphase.xp1 xphase.xp2 xphase.xq1 xphase.xq2 xphase.xd1 xphase.xd3 xphase.xe1 xphase.xe3
   print @n.xdut.{$dev}.nsg13_lv_pmos[ids]
   print @n.xdut.{$dev}.nsg13_lv_pmos[gm]
   print @n.xdut.{$dev}.nsg13_lv_pmos[gds]
@@ -30,7 +30,7 @@ foreach dev xs1.xmt xs1.xm1 xs1.xm2 xs2.xm7 xs2.xm7c xbias.xmpc xpd.xpc xbias.xm
   print @n.xdut.{$dev}.nsg13_lv_pmos[vds]
   print @n.xdut.{$dev}.nsg13_lv_pmos[vdss]
 end
-foreach dev xs1.xm3 xs1.xm4 xs2.xm6 xbias.xmc1 xbias.xmn1 xbias.xmn2 xbias.xmcd1 xbias.xmcd2 xbias.xmn3 xbias.xmn4 xbias.xmc3 xbias.xmsn xbias.xmsh xbias.xms xbias.xmcn xpd.xni xpd.xnx xpd.xno
+foreach dev xs1.xm3 xs1.xm4 xs2.xm6 xbias.xmc1 xbias.xmn1 xbias.xmn2 xbias.xmcd1 xbias.xmcd2 xbias.xmn3 xbias.xmn4 xbias.xmc3 xbias.xmsn xbias.xmsh xbias.xms xbias.xmcn xpd.xni xpd.xnx xpd.xno xchop.xs1 xchop.xs2 xchop.xs3 xchop.xs4 xchop.xs5 xchop.xs6 xchop.xs7 xchop.xs8 xphase.xna3 xphase.xna4 xphase.xic2 xphase.xp3 xphase.xp4 xphase.xq3 xphase.xq4 xphase.xd2 xphase.xd4 xphase.xe2 xphase.xe4
   print @n.xdut.{$dev}.nsg13_lv_nmos[ids]
   print @n.xdut.{$dev}.nsg13_lv_nmos[gm]
   print @n.xdut.{$dev}.nsg13_lv_nmos[gds]

@@ -337,7 +337,7 @@ def chop(folder):
 def chop_offset(folder):
     data, t, _ = transient(folder, "chop_offset")
     error = raw.vec(data, "v(out)") - raw.vec(data, "v(inpx)")
-    straight, crossed = average(t, error, 1.4e-6, 1.5e-6), average(t, error, 2.9e-6, 3.0e-6)
+    straight, crossed = average(t, error, 0.9e-6, 1.0e-6), average(t, error, 1.9e-6, 2.0e-6)
     say("offset0_mv", straight * 1e3)
     say("offset1_mv", crossed * 1e3)
     say("pair_mv", (straight + crossed) / 2 * 1e3)

@@ -363,3 +363,16 @@ def test_loop_plot_reads_the_middle_point(plot_run):
     with pytest.raises(FileNotFoundError, match="loop_v_2.raw"):
         plots.loop(run, out)
     assert raw.read(run / "spec" / "loop" / "tt" / "loop_v_1.raw")
+
+
+def test_a_row_with_two_bounds_shows_both_and_its_least_margin():
+    from tools import results
+
+    row = {"min": 0.3, "max": 2, "unit": "ns"}
+    assert results.limit_text(row) == "0.3 to 2 ns"
+    # 1.9 ns is 0.1 ns from the upper bound, 0.5 ns 0.2 ns from the lower:
+    # the worst value is 1.9, in either order; 2.5 ns misses.
+    assert min((0.5, 1.9), key=lambda v: results.margin(row, v)) == 1.9
+    assert min((1.9, 0.5), key=lambda v: results.margin(row, v)) == 1.9
+    assert results.margin(row, 2.5) < 0 and not results.met(row, 2.5)
+    assert results.margin({"min": 35}, 40) == 5 and results.margin({"max": 100}, 40) == 60

@@ -101,8 +101,7 @@ def spread_cells(row, entries, corners, fixed=False):
     low = min(at, key=lambda item: item[2])
     high = max(at, key=lambda item: item[2])
     bounded = "min" in row or "max" in row
-    worst = (low if "min" in row else high)[2] if bounded else None
-    missed = bounded and not results.met(row, worst)
+    missed = bounded and not all(results.met(row, value) for _, _, value in at)
     if row.get("statistic"):
         if len(at) != 1:
             raise RunError(f"row {row['name']}: {len(at)} values of a {row['statistic']} row, expected 1")

@@ -165,8 +165,18 @@ def met(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def margin(row, value):
+    """How far a value lies inside its row's bounds (negative outside): the
+    worst value of a row is the one with the least margin."""
+    inside = [value - row["min"]] if "min" in row else []
+    inside += [row["max"] - value] if "max" in row else []
+    return min(inside) if inside else 0.0
+
+
 def limit_text(row):
     unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
     if "min" in row:
         return f">= {row['min']:g} {unit}"
     if "max" in row:
@@ -192,12 +202,12 @@ def table(run, signoff=SIGNOFF):
             continue
         at_tt = [value for where, value, _, _ in entries if where.startswith("tt")]
         value, where = min(((value, where) for where, value, _, _ in entries),
-                           key=lambda pair: pair[0] if "min" in row else -pair[0])
+                           key=lambda pair: margin(row, pair[0]) if "min" in row or "max" in row else -pair[0])
         status = "measured" if "min" not in row and "max" not in row else ("met" if met(row, value) else "missed")
         status += " (stretch)" if row.get("stretch") else ""
         status += f"; pending: {reasons[name]}" if name in reasons else ""
         bounded = "min" in row or "max" in row
-        tt_text = f"{(min(at_tt) if 'min' in row else max(at_tt)):.4g}" if at_tt and bounded else (
+        tt_text = f"{min(at_tt, key=lambda v: margin(row, v)):.4g}" if at_tt and bounded else (
             f"{at_tt[0]:.4g}" if at_tt else "")
         lines.append(f"| {name} | {limit} | {tt_text} | {value:.4g} | {where} | "
                      f"{netlist_of(config, row, entries[0][3], signoff)} | {status} |")

@@ -1,9 +1,13 @@
 # Design review table
 
 One row per finding of the plan's design review (F1 to F10), per case of its
-second review (R2-1 to R2-3), and per finding of the review of the first
-circuit (C1 to C5): the test or run that shows it handled, and what that run
-gives now. "signoff run" is `signoff run signoff/isle_drive.toml` of
+second review (R2-1 to R2-3), per finding of the review of the first circuit
+(C1 to C5), of the review of the drawn core (N1, L1 to L4) and of the review
+of the plan's next steps (P1 to P8): the test or run that shows it handled,
+and what that run gives. The rows F1 to C5 give the figures of the
+unchopped core's run named below; the README's tables and the datasheet give
+the same rows from the run of the macro with its choppers, which are the
+current figures where they differ. "signoff run" is `signoff run signoff/isle_drive.toml` of
 2026-12-25 11:44 UTC, as in the README's tables; every row there runs on the
 C-only extraction of the drawn core. A bench at a corner is `signoff sim
 signoff/isle_drive.toml BENCH --corner CORNER`, on the extraction too. Device
@@ -33,3 +37,16 @@ are in the record Crossings of the ranges and slow supply ramps.
 | C3 low loop gain | loop bench stage gains; function row | Not a row. Stage 1 gives 23.5 to 30.0 and stage 2 8.7 to 15.8 at 10 kHz over the corners and inputs (loop bench, extracted); tracking error 0.43 to 2.68 mV (limit 10). The shorter M6 raised the systematic offset at tt (1.9 mV against 0.46 mV in the first circuit): noted in Design failures, not mended. |
 | C4 noise shares can be printed | devices bench: .noise with one point per summary, the output noise of the pair, mirror, tail, M6, M7, its cascode, the PB diode, Rz and the source resistor, as shares of the output noise power at 100 kHz | Done (see F6). The shares come from the schematic: the extraction renames devices. |
 | C5 the 50 mV rule cannot be judged for M6 in weak inversion | loop bench: stage 1's gain from FB to X and stage 2's from X to OUT at 10 kHz, at each input point, every corner (nets only, so on the extraction) | Done. At INP = 0.15 V: stage 2's gain 10.8 (tt), 12.6 (ss_cold), 9.3 (ss_hot), 8.7 (ff_hot); stage 1's 25.6, 26.8, 24.7, 23.5; tracking error at ff_hot 0.43 mV. The gains are printed in the loop bench's log, not beside the function row, since the function bench is a transient. |
+| N1 `make sim` fails on a fresh clone | `make sim` and `make bench` build the layout and the model first (Makefile); .ci/run runs `make sim` after `make check` | Done: `make sim` in a fresh clone (README, Commands, names the run). |
+| L1 the stage-1 mirror side by side, M6's return along its source rail | the compact core | Open (signoff/pending, layout-matching): the mirror is still side by side; CH2 now sits over it. |
+| L2 MB1 at the end of the beta multiplier's row | the compact core | Open (signoff/pending, layout-matching). |
+| L3 pins are Metal1 labels inside the core, no LEF | the integration views | Open (signoff/pending, views); CHOP is one more Metal1 label inside the core. |
+| L4 the MIMs beside the rows | the integration views | Open (signoff/pending, views): the core is still 11,173 um2, the choppers and the phase generator drawn in free space inside it. |
+| P1 the chopper's targets rested on a folded cascode; systematic offset printed, not targeted | the choppers on today's stage 1; the function bench prints OUT - INP settled at 0.15 and 0.3 V and the gain error, in both phases at every corner (function and function_crossed rows) | Done. OUT - INP at 0.15 V: 1.88 mV (tt), 2.68 (ss_cold), 1.91 (ss_hot), 0.43 (ff_hot); at 0.3 V 1.35, 2.15, 1.34, -0.09 mV; gain error -0.35 to -0.39 %; the same in both phases to the last digit printed, since without mismatch the two phases are the same circuit (`signoff sim signoff/isle_drive.toml function --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the extraction, 2026-12-25 15:52 UTC). |
+| P2 the pair average keeps what the chopper cannot flip; target 100 uV | chop_offset row: the chop_offset bench over 30 fixed-seed mismatch samples at tt, the sigma of the mean of one settled sample in each phase, at most 0.1 mV | Met: sigma 0.056 mV (extraction, signoff run of 2026-12-25 16:15 UTC; 0.045 mV on the schematic), against 1.07 mV for either phase alone over the same samples; the pair's mean, 1.58 mV, is the systematic offset, which the chopper does not remove (P1). |
+| P3 the input chopper's cost budgeted against 0.24 pF; CH1 <= 2 deg, CH2 <= 1 deg | the loop bench in both phases at every corner (ugf, phase_margin and the crossed-phase rows), against the unchopped core's extraction (loop bench at commit ac0850b, 2026-12-25 14:22 UTC); each chopper's share from scratch copies with it replaced by wires (schematic) | Against the unchopped core, the phase margin is 1.0 to 2.4 deg lower with CHOP low and up to 2.6 deg lower with CHOP high (worst ss_cold, INP = 0.3 V), the crossing 0.6 to 1.3 % lower (loop bench, extraction, 2026-12-25 15:52 UTC): within the 3 deg and 3 % of all choppers together, with Rz raised from 1.1 to 1.2 kOhm, which gave back 1.4 to 1.5 deg; with Rz at 1.1 kOhm the drawn choppers cost 3.4 to 3.9 deg at ss_cold (Design failures, 'The choppers' phase cost on the extraction'). Alone, on the schematic: CH1 0.76 to 1.37 deg (budget 2), CH2 1.03 to 1.80 deg (budget 1, missed: signoff/pending, chop-ch2-budget); CH2 is inside the mirror's diode loop and its switches to X sit at M6's Vgs, where an NMOS has least overdrive. The input chopper adds 0.05 to 0.09 nV/rtHz to the input noise (noise bench, schematic, against the same bench at commit ac0850b; budget 1). |
+| P4 the controller's bench could not fail on settling after a flip | the model's stage-1 offset vos1, flipped by CHOP, and each CHOP edge's kick fitted from the transistors' chop deck (model bench) | Done in the model: the model bench reads vos1 = 1 mV back as a step of -2.0 mV at CHOP's rise and +2.0 mV at its fall, and fits the edge's charge to the transistors' OUT kick at INP = 0.15 and 0.3 V (both within 0.5 %). The controller's bench itself comes with the controller (signoff/pending, isle_ctrl). |
+| P5 X cannot hold a sink and an NMOS cascode at 85 C | none yet: more loop gain waits for new stages | Open: a later step (Architecture, More loop gain); no folded cascode was built. |
+| P6 the PMOS mirror's diode side 0.3 to 0.6 V above X | as P5 | Open: a later step. |
+| P7 the sinks' noise | as P5 | Open: a later step. |
+| P8 the folding nodes' poles near 0.5 GHz | as P5 | Open: a later step. |
