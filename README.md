@@ -150,7 +150,8 @@ on this machine's 8 cores (2026-12-25 15:52 to 16:21 UTC, before the offset
 benches' longer time step, which saves about 48 CPU-minutes); the tests take
 under a minute. The whole of CI, `.ci/run` on a clean clone with an empty
 HOME (packages, the tests, the layout, the model, both configurations and
-`make sim`), took CI_TIME. One bench
+`make sim`), took 1336 s (2026-12-25 16:24 to 16:47 UTC, commit 855acc2,
+SIGNOFF PASS on both configurations). One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's
 headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
@@ -159,7 +160,9 @@ headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
 the last `make check`), `make datasheet` (the datasheet's generated tables,
 from the same runs), `make plots` (docs/img), and the records outside CI,
 `make crossings` and `make ramps` (docs/crossings.md) and `make records`
-(through the model: docs/records.md).
+(through the model: docs/records.md). Both records were made on the core before
+the chopped mode and have not been run again on the chopped core
+(signoff/pending, records-chop).
 
 ## What the project needs
 

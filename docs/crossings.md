@@ -1,5 +1,9 @@
 # Crossings of the ranges and slow supply ramps
 
+Made on the core before the chopped mode (commit ac0850b and earlier), with
+no CHOP pin; not yet run again on the chopped core (signoff/pending,
+records-chop).
+
 Records made outside CI, as the specification asks before the corners count
 as closed: the short benches at the crossings that the operating ranges
 allow, and power-on from slow supply ramps. Failures would be recorded here

@@ -1,5 +1,9 @@
 # Records through the Verilog-A model
 
+Made on the core before the chopped mode (commit ac0850b and earlier), with
+no CHOP pin; not yet run again on the chopped core (signoff/pending,
+records-chop).
+
 Two records that are too long for CI, run through the macro's Verilog-A
 model (model/isle_drive.va) with its parameters fitted to the transistors
 at each corner, each with a cross-check on the transistors themselves: the

@@ -37,7 +37,7 @@ are in the record Crossings of the ranges and slow supply ramps.
 | C3 low loop gain | loop bench stage gains; function row | Not a row. Stage 1 gives 23.5 to 30.0 and stage 2 8.7 to 15.8 at 10 kHz over the corners and inputs (loop bench, extracted); tracking error 0.43 to 2.68 mV (limit 10). The shorter M6 raised the systematic offset at tt (1.9 mV against 0.46 mV in the first circuit): noted in Design failures, not mended. |
 | C4 noise shares can be printed | devices bench: .noise with one point per summary, the output noise of the pair, mirror, tail, M6, M7, its cascode, the PB diode, Rz and the source resistor, as shares of the output noise power at 100 kHz | Done (see F6). The shares come from the schematic: the extraction renames devices. |
 | C5 the 50 mV rule cannot be judged for M6 in weak inversion | loop bench: stage 1's gain from FB to X and stage 2's from X to OUT at 10 kHz, at each input point, every corner (nets only, so on the extraction) | Done. At INP = 0.15 V: stage 2's gain 10.8 (tt), 12.6 (ss_cold), 9.3 (ss_hot), 8.7 (ff_hot); stage 1's 25.6, 26.8, 24.7, 23.5; tracking error at ff_hot 0.43 mV. The gains are printed in the loop bench's log, not beside the function row, since the function bench is a transient. |
-| N1 `make sim` fails on a fresh clone | `make sim` and `make bench` build the layout and the model first (Makefile); .ci/run runs `make sim` after `make check` | Done: `make sim` in a fresh clone (README, Commands, names the run). |
+| N1 `make sim` fails on a fresh clone | `make sim` and `make bench` build the layout and the model first (Makefile); .ci/run runs `make sim` after `make check` | Done: `.ci/run` on a clean clone with an empty HOME ran `make check` and then `make sim`, which built the layout and the model and met function_tt, function and function_crossed at tt (2026-12-25 16:24 to 16:47 UTC, commit 855acc2). |
 | L1 the stage-1 mirror side by side, M6's return along its source rail | the compact core | Open (signoff/pending, layout-matching): the mirror is still side by side; CH2 now sits over it. |
 | L2 MB1 at the end of the beta multiplier's row | the compact core | Open (signoff/pending, layout-matching). |
 | L3 pins are Metal1 labels inside the core, no LEF | the integration views | Open (signoff/pending, views); CHOP is one more Metal1 label inside the core. |
