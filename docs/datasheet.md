@@ -276,7 +276,10 @@ ADC's sample comes well after: the overshoot is a known limit, not a row.
 - Periodic noise: ngspice has no periodic steady-state or periodic noise
   analysis, so the noise of the sampled output (kT/C of the ADC's capacitor
   with the buffer's noise folded) is not simulated; the noise row is the
-  small-signal .noise at the operating point.
+  small-signal .noise at the operating point. The chopped conversion's
+  noise (chop_noise row) is likewise an estimate from .noise, each device's
+  spectrum weighted by the sampling pattern; the choppers' own switching
+  noise and the folding of the edges' kicks are not in it.
 - Noise in transients: the kit's devices are silent in ngspice's transient
   noise, so no settling or wake run includes noise.
 - Wire resistance and inductance: the extraction is C only (156 devices and
@@ -284,7 +287,9 @@ ADC's sample comes well after: the overshoot is a known limit, not a row.
 - The package, bond wires, pads and ESD: the benches drive the macro's pins
   directly from ideal sources through 1 kOhm rppd resistors.
 - Aging (hot carriers, NBTI) and the kit's reliability rules.
-- Mismatch at any corner but tt (offset_sigma, ugf_mismatch, wake_mismatch).
+- Mismatch at any corner but tt (offset_sigma, chop_offset, ugf_mismatch,
+  wake_mismatch), and the chop bench (settling after a CHOP edge) with
+  mismatch, where each edge also steps OUT by twice the offset.
 - The skewed processes (sf, fs) at 1.08 and 1.32 V, the split passives
   (resistors against capacitors) away from the typical corner, and the
   spread, supply, psrr and offset benches at the crossings of the ranges
