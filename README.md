@@ -150,7 +150,8 @@ on this machine's 8 cores (2026-12-25 15:52 to 16:21 UTC, before the offset
 benches' longer time step, which saves about 48 CPU-minutes); the tests take
 under a minute. The whole of CI, `.ci/run` on a clean clone with an empty
 HOME (packages, the tests, the layout, the model, both configurations and
-`make sim`), took 1336 s (2026-12-25 16:24 to 16:47 UTC, commit 855acc2,
+`make sim`), took 1288 s (2026-12-25 16:49 to 17:11 UTC, commit e96d8c7;
+1336 s at commit 855acc2),
 SIGNOFF PASS on both configurations). One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's
