@@ -1,16 +1,17 @@
 * isle-drive chop_noise bench: output noise device by device, from .noise
-* Run by python3 -m measure.command chop_noise, which adds the devices' vectors.
+* Run by python3 -m measure.command chop_noise, which adds the devices' vectors
 
 vdd  vdd 0 {vdd}
+* EN high, through 1 kOhm
 ven  enx 0 {vdd}
 xren enx en 0 rppd w=1u l=3.62u b=0
-* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+* CHOP at the phase chop (0 straight, 1 crossed), through 1 kOhm
 .param chop = 0
 vchop chopx 0 {chop*vdd}
 xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 dc 0.225 ac 1
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
-* Unity gain: FB is tied to OUT at the load.
+* unity gain: FB tied to OUT at the load
 xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 

@@ -1,33 +1,26 @@
-* isle-drive devices bench: headroom and noise shares, device by device
-* The closed unity-gain buffer into 2 pF at INP = 0.15, 0.225 and 0.3 V. At
-* each point an operating point writes devices_op_N.raw with Vds and Vdsat
-* (the PSP model's vdss) of the tail, both pair devices, the mirror's X-side
-* device, M6, M7 and its cascode, and gm1 and Cc; a .noise run with one
-* point per summary writes devices_noise_N.raw with the output noise of the
-* main devices and resistors.  `python3 -m measure devices` prints each
-* margin Vds - Vdsat, gm1/(2 pi Cc) and each share of the output noise power
-* at 100 kHz (design review F1, F3, F6, F7, C4).  It probes devices by their
-* schematic names, so it runs on the schematic (`make devices`: signoff sim
-* --schematic at every corner); no row judges it.  The C-only extraction
-* adds capacitance only, so its operating point is the schematic's.
+* isle-drive devices bench: headroom and noise shares by device, for no row
+* Schematic only, as it probes by device name; python3 -m measure devices
 
 vdd  vdd 0 {vdd}
+* EN high, through 1 kOhm
 ven  enx 0 {vdd}
 xren enx en 0 rppd w=1u l=3.62u b=0
-* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+* CHOP at the phase chop (0 straight, 1 crossed), through 1 kOhm
 .param chop = 0
 vchop chopx 0 {chop*vdd}
 xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 dc 0.225 ac 1
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
-* Unity gain: FB is tied to OUT at the load.
+* unity gain: FB tied to OUT at the load
 xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
+* the C-only extraction adds only capacitance: its operating point is this one
 .control
 let point = 1
 foreach inp 0.15 0.225 0.3
   alter vinp dc = $inp
+* Vds and Vdsat (the PSP model's vdss), gm1 and Cc
   op
   let vds_tail = v(vdd) - v(xdut.cs)
   let vds_m1 = v(xdut.cs) - v(xdut.x)
@@ -46,6 +39,7 @@ foreach inp 0.15 0.225 0.3
   let gm1 = @n.xdut.xs1.xm1.nsg13_lv_pmos[gm]
   let cc = @c.xdut.xcomp.xcc.c1[capacitance]
   write devices_op_{$&point}.raw vds_tail vds_m1 vds_m2 vds_m4 vds_m6 vds_m7 vds_m7c vdss_tail vdss_m1 vdss_m2 vdss_m4 vdss_m6 vdss_m7 vdss_m7c gm1 cc
+* output noise of the main devices, a point per summary; shares at 100 kHz
   noise v(out) vinp dec 10 10k 1meg 1
 * the spectra plot of the n-th .noise is noise(2n-1)
   let spectra = 2*point - 1

@@ -1,30 +1,23 @@
 * isle-drive loop bench: the unity-gain loop's return ratio into 2 pF
-* The loop is broken between OUT and FB by Middlebrook's double injection
-* (a series voltage and a shunt current, each in its own ac run), at
-* INP = 0.15, 0.225 and 0.3 V. Each point writes its two ac runs
-* (loop_v_N.raw, loop_i_N.raw); `python3 -m measure loop` prints ugf_mhz and
-* pm_deg for each point, and each stage's gain at 10 kHz from the voltage
-* injection run: stage 1 from FB to X (INP is quiet), stage 2 from X to OUT.
-* Only nets are probed, so the deck runs on the extracted layout as well;
-* the devices' headroom and gm1/(2 pi Cc) are in the headroom bench.
+* Probes nets only, so it runs on the extraction too; python3 -m measure loop
 
 vdd  vdd 0 {vdd}
-* EN held high, through 1 kOhm (rppd, 1.00 kOhm typical).
+* EN high, through 1 kOhm (rppd, 1.00 kOhm typical)
 ven  enx 0 {vdd}
 xren enx en 0 rppd w=1u l=3.62u b=0
-* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+* CHOP at the phase chop (0 straight, 1 crossed), through 1 kOhm
 .param chop = 0
 vchop chopx 0 {chop*vdd}
 xrch chopx chop 0 rppd w=1u l=3.62u b=0
-* INP from the source, through 1 kOhm.
+* INP from the source, through 1 kOhm
 vinp inpx 0 0.225
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
 xdut vdd 0 en chop inp fb out isle_drive
-* The ADC's 2 pF sampling capacitor, an on-chip MIM.
+* the ADC's 2 pF sampling capacitor, an on-chip MIM
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
-* Return-ratio probe: Tv = -v(pa)/v(pb) with vinj on, Ti = -i(vm1)/i(vm2)
-* with iinj on; T = (Tv Ti - 1)/(Tv + Ti + 2).
+* return ratio, Middlebrook's double injection: Tv = -v(pa)/v(pb) with vinj
+* on, Ti = -i(vm1)/i(vm2) with iinj on; T = (Tv Ti - 1)/(Tv + Ti + 2)
 vm1  out pa dc 0
 vinj pb pa dc 0 ac 0
 vm2  pb fb dc 0

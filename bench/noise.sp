@@ -1,20 +1,17 @@
 * isle-drive noise bench: input-referred noise density, from .noise
-* The closed unity-gain buffer into 2 pF, at INP = 0.15, 0.225 and 0.3 V;
-* noise at OUT referred to the source vinp, so the 1 kOhm source resistor's
-* own noise is included. Each point writes noise_N.raw (the spectra);
-* `python3 -m measure noise` prints vn_nv at 100 kHz for each point. Each
-* device's share is printed by the devices bench (schematic names).
+* Referred to vinp, the 1 kOhm source's noise included; python3 -m measure noise
 
 vdd  vdd 0 {vdd}
+* EN high, through 1 kOhm
 ven  enx 0 {vdd}
 xren enx en 0 rppd w=1u l=3.62u b=0
-* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+* CHOP at the phase chop (0 straight, 1 crossed), through 1 kOhm
 .param chop = 0
 vchop chopx 0 {chop*vdd}
 xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 dc 0.225 ac 1
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
-* Unity gain: FB is tied to OUT at the load.
+* unity gain: FB tied to OUT at the load
 xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 

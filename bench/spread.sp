@@ -1,20 +1,17 @@
 * isle-drive spread bench: loop crossing over 0, 27, 55 and 85 C
-* At the corner's process, supply and passives, the loop bench's return
-* ratio (Middlebrook's double injection between OUT and FB, into 2 pF) at
-* each temperature, at INP = 0.15, 0.225 and 0.3 V. Writes
-* spread_v_T_N.raw and spread_i_T_N.raw (T: 1 to 4 for 0, 27, 55, 85 C;
-* N: the input point); `python3 -m measure spread` prints each crossing and
-* ugf_spread_pct = (max - min)/min over temperature at each input.
+* The loop bench's return ratio at each temperature; python3 -m measure spread
 
 vdd  vdd 0 {vdd}
+* EN high, through 1 kOhm
 ven  enx 0 {vdd}
 xren enx en 0 rppd w=1u l=3.62u b=0
-* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+* CHOP at the phase chop (0 straight, 1 crossed), through 1 kOhm
 .param chop = 0
 vchop chopx 0 {chop*vdd}
 xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 0.3
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
+* the loop bench's probe between OUT and FB, into 2 pF
 xdut vdd 0 en chop inp fb out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 vm1  out pa dc 0
@@ -23,6 +20,7 @@ vm2  pb fb dc 0
 iinj 0 pb dc 0 ac 0
 
 .control
+* spread_v_T_N.raw, spread_i_T_N.raw: T 1 to 4 for 0 to 85 C, N the input point
 let ti = 1
 foreach celsius 0 27 55 85
   option temp=$celsius

@@ -1,27 +1,26 @@
 * isle-drive transistor summary: every device at the settled end of a transient
-* The buffer wakes (EN up at 50 ns) at INP = 0.225 V and runs to 2 us; then
-* each device's Id, gm, gds, Vgs, Vds and Vdsat (the PSP model's vdss) at
-* that last instant are printed. tools/transistors.py turns the log into
-* docs/transistors.md (make summary). Taken from a transient, not from an
-* operating point, which can fall back silently.
+* tools/transistors.py turns the log into docs/transistors.md (make summary)
 
 vdd  vdd 0 {vdd}
+* EN up at 50 ns, through 1 kOhm
 ven  enx 0 pwl(0 0 50n 0 51n {vdd})
 xren enx en 0 rppd w=1u l=3.62u b=0
-* CHOP held at the phase chop (0 straight, 1 crossed), through 1 kOhm.
+* CHOP at the phase chop (0 straight, 1 crossed), through 1 kOhm
 .param chop = 0
 vchop chopx 0 {chop*vdd}
 xrch chopx chop 0 rppd w=1u l=3.62u b=0
 vinp inpx 0 0.225
 xrin inpx inp 0 rppd w=1u l=3.62u b=0
-* Unity gain: FB is tied to OUT at the load.
+* unity gain: FB tied to OUT at the load
 xdut vdd 0 en chop inp out out isle_drive
 xcl  out 0 cap_cmim w=36.5u l=36.5u
 
+* a transient, not an operating point, which can fall back silently
 .save v(out) v(inpx)
 .tran 0.2n 2u
 .control
 run
+* each device at the last instant: Id, gm, gds, Vgs, Vds and vdss (Vdsat)
 foreach dev xs1.xmt xs1.xm1 xs1.xm2 xs2.xm7 xs2.xm7c xbias.xmpc xpd.xpc xbias.xmb1 xbias.xmb2a xbias.xmb2b xbias.xmb2c xbias.xmb2d xbias.xmcb xbias.xmpb xbias.xmsp xbias.xmcp xpd.xpi xpd.xpb xphase.xna1 xphase.xna2 xphase.xic1 xphase.xp1 xphase.xp2 xphase.xq1 xphase.xq2 xphase.xd1 xphase.xd3 xphase.xe1 xphase.xe3
   print @n.xdut.{$dev}.nsg13_lv_pmos[ids]
   print @n.xdut.{$dev}.nsg13_lv_pmos[gm]

@@ -1,15 +1,13 @@
-* isle_comp: Miller compensation with an rppd nulling resistor.
-* Ports: X OUT VSS (VSS: the rppd body terminal is the substrate)
-* Rz in series with Cc from X to OUT.  Rz > 1/gm6 moves the right-half-plane
-* zero into the left half plane at 1/(Cc (Rz - 1/gm6)); near
-* (1 + CL/Cc)/gm6 it sits on p2.  A larger Rz buys phase margin but leans
-* the crossing on the zero, which follows 1/gm6 and Rz's own temperature
-* coefficient, and widens the crossing's spread over temperature.
+* isle_comp: Miller compensation with an rppd nulling resistor
+* Ports: X OUT VSS (VSS: the rppd's body, the substrate)
 .subckt isle_comp X OUT VSS
-* Rz: about 1.2 kOhm, 2 um wide, 4.5 squares of 260 ohm/sq plus the heads;
-* 0.1 kOhm above the unchopped core's for the choppers' phase
+* Rz: 1.2 kOhm (4.5 sq at 260 ohm/sq plus heads) puts the zero
+* 1/(Cc (Rz - 1/gm6)) near p2, 0.1 kOhm up for the choppers' phase.  More
+* Rz buys phase but leans the crossing on 1/gm6 and on Rz's own temperature
+* coefficient, which widens its spread over temperature.
 xrz  X  C  VSS rppd w=2u l=9.02u b=0
-* Cc: 1.10 pF (27 um square): gm1/(2 pi Cc) about 66 MHz at tt; bottom
-* plate on OUT, the low-impedance node, which takes its substrate capacitance
-xcc  C  OUT cap_cmim w=27u l=27u
+* Cc: 1.10 pF (729 um2, 40.5 x 18 over the NMOS rows) for the crossing's
+* budget at ss_hot; bottom plate on OUT, the low-impedance node, which takes
+* its substrate capacitance
+xcc  C  OUT cap_cmim w=40.5u l=18u
 .ends isle_comp

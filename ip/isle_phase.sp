@@ -1,11 +1,8 @@
-* isle_phase: the chopper's phase, PH and PHB without overlap.
-* Ports: VDD VSS EN CHOP PH PHB
-*   CHOP  chopper phase, 1.2 V CMOS; high = crossed (PHB), low = straight (PH)
-*   EN    high = on; asleep the phase is held straight whatever CHOP does
-* Each phase is a NOR of the other's delayed copy, so one falls before the
-* other rises; the gap is the delay pair's, 0.3 to 2 ns over the corners.
-* Static CMOS: no static current.
+* isle_phase: the choppers' phases, PH and PHB without overlap
+* Ports: VDD VSS EN CHOP PH PHB (asleep: straight, PH high, whatever CHOP)
 .subckt isle_phase VDD VSS EN CHOP PH PHB
+* Each phase is a NOR of the other's delayed copy, so one falls before the
+* other rises.  Static CMOS: no static current.
 * input: CB = not (CHOP and EN), CR = CHOP and EN
 xna1 CB CHOP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xna2 CB EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -23,7 +20,8 @@ xq1  Q1 CB   VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xq2  PHB PHD Q1  VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xq3  PHB CB  VSS VSS sg13_lv_nmos w=1u l=0.13u
 xq4  PHB PHD VSS VSS sg13_lv_nmos w=1u l=0.13u
-* delay pairs: narrow inverters at L = 0.5 um set the gap
+* delay pairs: narrow inverters at L = 0.5 um set the gap, mid-window in
+* 0.3 to 2 ns over the corners
 xd1  D1  PH  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xd2  D1  PH  VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xd3  PHD D1  VDD VDD sg13_lv_pmos w=0.5u l=0.5u

@@ -1,19 +1,10 @@
-* isle_stage1: PMOS input pair with NMOS mirror load, the first gain stage.
-* Ports: VDD VSS PB G1 G2 A B M CS
-*   PB     gate bias of the tail, from the PB diode in isle_bias
-*   G1, G2 the pair's gates, INP or FB through the input chopper
-*   A, B   drain nodes: A joins M1 to M4, B joins M2 to M3; the output
-*          chopper takes one to X and the other to M, the mirror's gate
-*   CS, M  the tail node and the mirror node, named nets of the top level,
-*          which the benches probe on the schematic and the extraction alike
-* Straight (G1 = INP, A = X, B = M): the diode is on the FB side, so FB up
-* gives X up and stage 2 inverts.  Crossed, M4 is the diode and INP drives
-* M2: FB up still gives X up.
+* isle_stage1: PMOS input pair with NMOS mirror load, the first gain stage
+* Ports: VDD VSS PB G1 G2 A B M CS (M and CS: nets the benches probe)
+.subckt isle_stage1 VDD VSS PB G1 G2 A B M CS
 * The pair's n-well is on VDD: the body effect lifts CS, so the X-side
 * device keeps its headroom where slow NMOS raise X and fast PMOS lower CS
 * (sf_hot); the well stays reverse-biased with the input present in sleep.
-.subckt isle_stage1 VDD VSS PB G1 G2 A B M CS
-* tail: 10/4 x the PB diode's 5u fingers, 50 uA; 0.5 uA/sq for a small
+* tail: 10 of the PB diode's 5u/0.5u fingers, 50 uA; 0.5 uA/sq for a small
 * Vdsat at INP 0.3 V on 1.08 V; L 0.5 um keeps the Cgd that kicks PB small
 xmt  CS PB VDD VDD sg13_lv_pmos w=50u l=0.5u ng=10
 * pair: 25 uA a side at 0.25 uA/sq and L 1 um like MB1, near weak

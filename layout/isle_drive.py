@@ -1,38 +1,27 @@
-# isle_drive layout: the power-gated reference buffer (ip/isle_drive.sp) drawn
-# on IHP SG13G2 from the kit's SG13_dev PCells, placed and wired by hand.
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#     klayout -zz -r layout/isle_drive.py        (writes build/gds/isle_drive.gds)
-#
-# Floorplan (um, origin at the lower left of the device rows), one device
-# group a row, bottom to top:
-#   N-A  y  0..8   bias NMOS at L = 2u: the NB mirror and its copies
-#   N-B  y 10..24  cascodes, start-up, stage-1 mirror, M6, power-down NMOS
-#   P-C  y 25..40  M7's cascode, tail, PB diode, small bias and enable PMOS;
-#                  CH2, the output chopper, in a gap of the well over the
-#                  mirror (x 30..43), on its own tie
-#   P-B  y 42..52  M7; beside it, out of the well, CH1, the input chopper,
-#                  below the pair's right end (x 32..52) on its own tie, and
-#                  the phase generator (x 54..79): PMOS on P-B's rail, their
-#                  NMOS above them face down under a tie of their own
-#   P-A  y 52..67  input pair (ABBA) and MB1 in one VDD well, MB2 x4 (well on SB)
-# Rz sits in N-B beside M6, Cc (x 59.5..87.7) right of N-A and N-B, Rb in a
-# column at x 89..90 and the PB capacitor (x 93.5..154.7) beside it: the core
-# is 156.7 x 71.3 um (x -2..154.7, y -3.3..68.0).
-#
-# Each transistor: source strips run down to the row's tap rail (or to a
-# source bar 2 um above it), drain strips up to a drain bar 0.4 um above the
-# active area, gates up to a poly bar above that with a Metal1 strap (the
-# phase generator's NMOS the other way up).  Metal1
-# is the devices' layer, Metal2 runs horizontally and Metal3 vertically
-# between them; Metal5 and TopMetal1 are the capacitor plates.
+# isle_drive layout: the reference buffer drawn from the kit's SG13_dev PCells
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/isle_drive.py
 import os
 import pya
 
 OUT = "build/gds/isle_drive.gds"
+EDGE_BOTTOM = -0.03  # N-A's ptap
+
+# Floorplan, drawn about the rows' origin and moved to the core's corner at
+# the end (um):
+#   N-A  y  0..8   bias NMOS at L 2u
+#   N-B  y 10..24  cascodes, start-up, stage-1 mirror, M6 and Rz, power-down
+#   P-C  y 25..43  M7's cascode, tail, PB diode, bias and enable PMOS; CH2
+#                  over the mirror, out of the well
+#   P-B  y 42..52  M7; CH1 under the pair's right end; the phase generator
+#   P-A  y 52..65  input pair (ABBA); MB2a MB2b MB1 MB2c MB2d, a well each
+#   Rb at the right edge; Cc over N-A and N-B, PB's MIM over the P rows
+# Metal1 in the devices, Metal2 across, Metal3 up and down, Metal4 under Cc;
+# Metal5 and TopMetal1 are the MIM plates.  Pins on Metal2 and Metal3 at the
+# edges; TopMetal2 is left to the chip.
 
 # Size table: name: (kind, w um, l um, ng, x, y) with (x, y) the lower left of
-# the active area.  Sizes are ip/'s; a device drawn in two parts has half the
-# width in each (LVS merges parallel parts).
+# the active area.  Sizes are ip/'s; a device drawn in parts shares its
+# fingers among them (LVS merges parallel parts).
 DEVICES = {
     # N-A: tap rail y 0..1; the NB-gated devices top-aligned at y 6 so that
     # one gate strap runs along them; xmn2 and xmn1, the 1:1 mirror, side by
@@ -57,11 +46,14 @@ DEVICES = {
     "xnx": ("nmos", 2, 0.13, 1, 24.10, 14.0),
     "xno": ("nmos", 4, 0.13, 1, 26.11, 12.0),
     "xni": ("nmos", 0.5, 0.13, 1, 28.12, 12.0),
-    # stage 1's mirror: xm3 (diode) and xm4 side by side, same orientation
-    "xm3": ("nmos", 21, 1.5, 3, 30.13, 12.0),
-    "xm4": ("nmos", 21, 1.5, 3, 37.27, 12.0),
-    # M6: 171 uA from OUT, its seven source strips straight onto the rail
-    "xm6": ("nmos", 120, 0.2, 12, 44.41, 12.0),
+    # stage 1's mirror interdigitated, A B A B by fingers 1 2 2 1: xm4 (A)
+    # and xm3 (B) each as a one- and a two-finger part, centroids 1.1 um apart
+    "xm4a": ("nmos", 7, 1.5, 1, 30.13, 12.0),
+    "xm3a": ("nmos", 14, 1.5, 2, 33.51, 12.0),
+    "xm4b": ("nmos", 14, 1.5, 2, 38.77, 12.0),
+    "xm3b": ("nmos", 7, 1.5, 1, 44.03, 12.0),
+    # M6: 171 uA from OUT, its seven source strips onto a tap of its own
+    "xm6": ("nmos", 120, 0.2, 12, 47.41, 12.0),
     # P-C: ntap rail y 25.5..26.5 (VDD); xm7c's source bar (D7) at y 27.5.
     # The tail and the PB diode (same 5 um finger and L) side by side on one
     # gate strap; the enable clamps top-aligned at y 29.5 on one EN strap.
@@ -88,12 +80,13 @@ DEVICES = {
     "xm2b": ("pmos", 50, 1, 5, 19.68, 54.5),
     "xm1b": ("pmos", 50, 1, 5, 28.08, 54.5),
     "xdum2": ("pmos", 10, 1, 1, 36.48, 54.5),
-    # MB1 (VDD well) and the four MB2 units (SB well) in one orientation
-    "xmb1": ("pmos", 20, 1, 2, 42.50, 54.5),
-    "xmb2a": ("pmos", 20, 1, 2, 52.62, 54.5),
-    "xmb2b": ("pmos", 20, 1, 2, 59.64, 54.5),
-    "xmb2c": ("pmos", 20, 1, 2, 66.66, 54.5),
-    "xmb2d": ("pmos", 20, 1, 2, 73.68, 54.5),
+    # MB2a MB2b MB1 MB2c MB2d, one well each (8.56 um pitch), each 1 um
+    # from its well's edges: MB1 at MB2's centroid
+    "xmb2a": ("pmos", 20, 1, 2, 43.80, 54.5),
+    "xmb2b": ("pmos", 20, 1, 2, 52.36, 54.5),
+    "xmb1": ("pmos", 20, 1, 2, 60.92, 54.5),
+    "xmb2c": ("pmos", 20, 1, 2, 69.48, 54.5),
+    "xmb2d": ("pmos", 20, 1, 2, 78.04, 54.5),
     # CH2 over the mirror, symmetric about its centre (x 36.67): xs6 xs5 |
     # xs8 xs7, the reflection swapping A with B and PH with PHB, so the two
     # phases see mirror images.  X on the inner bars, M on the outer.
@@ -143,11 +136,16 @@ FLIPPED = ("xna3", "xna4", "xic2", "xp3", "xp4", "xd2", "xd4", "xq3", "xq4", "xe
 # tie (LU.a, LU.b: 20 um).
 TAPS = {
     "sub_na": ("ptap1", 0.00, 57.78, 0.0),    # VSS under N-A
-    "sub_nb": ("ptap1", 0.00, 51.67, 10.0),   # VSS under N-B
+    "sub_nb": ("ptap1", 0.00, 46.40, 10.0),   # VSS under N-B
+    "sub_m6": ("ptap1", 47.30, 54.90, 10.0),  # M6's own, to the VSS pin
     "well_pc": ("ntap1", 0.00, 84.62, 25.5),  # VDD under P-C
     "well_pb": ("ntap1", 0.00, 79.08, 42.0),  # VDD under P-B
-    "well_pa": ("ntap1", 0.00, 48.32, 52.5),  # the pair's and MB1's well, VDD
-    "well_sb": ("ntap1", 52.62, 79.50, 52.5),  # MB2's well, on SB
+    "well_pa": ("ntap1", 0.00, 38.50, 52.5),  # the pair's well, VDD
+    "well_2a": ("ntap1", 43.20, 47.46, 52.5),  # MB2a, on SB
+    "well_2b": ("ntap1", 51.76, 56.02, 52.5),  # MB2b, on SB
+    "well_b1": ("ntap1", 60.32, 64.58, 52.5),  # MB1, VDD
+    "well_2c": ("ntap1", 68.88, 73.14, 52.5),  # MB2c, on SB
+    "well_2d": ("ntap1", 77.44, 81.70, 52.5),  # MB2d, on SB
     "sub_ch2": ("ptap1", 29.20, 44.20, 27.35),  # VSS under CH2
     "sub_ch1": ("ptap1", 31.90, 53.00, 43.8),   # VSS under CH1
     "sub_ph": ("ptap1", 52.70, 79.20, 50.6),    # VSS over the phase NMOS
@@ -161,14 +159,18 @@ WELLS = {
     "VDD_m7": (-0.50, 41.76, 31.50, 49.31),   # M7's right end
     "VDD_pc": (46.80, 25.26, 85.00, 43.24),   # P-C right, up to P-B's rail
     "VDD_ph": (54.475, 41.76, 79.20, 47.30),  # the phase PMOS
-    "VDD_pa": (-0.60, 52.26, 48.72, 64.81),
-    "SB": (52.22, 52.26, 79.90, 64.81),
+    "VDD_pa": (-0.60, 52.26, 39.30, 64.81),
+    "SB_a": (42.80, 52.26, 47.86, 64.81),
+    "SB_b": (51.36, 52.26, 56.42, 64.81),
+    "VDD_b1": (59.92, 52.26, 64.98, 64.81),
+    "SB_c": (68.48, 52.26, 73.54, 64.81),
+    "SB_d": (77.04, 52.26, 82.10, 64.81),
 }
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "nwell": (31, 0),
           "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
           "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-          "m1pin": (8, 2), "m1txt": (8, 25)}
+          "m2pin": (10, 2), "m2txt": (10, 25), "m3pin": (30, 2), "m3txt": (30, 25)}
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -188,7 +190,10 @@ def pcell(kind, params, x, y):
 
 
 class Mos:
-    """A placed transistor: strip centres (sources even, drains odd), gates."""
+    """A placed transistor: strip centres (sources even, drains odd), gates.
+    Sources run down to the row's tap rail or a source bar, drains up to a
+    drain bar 0.4 um above the active area, gates up to a poly bar above it
+    with a Metal1 strap (the phase generator's NMOS the other way up)."""
     def __init__(self, name):
         kind, w, l, ng, x, y = DEVICES[name]
         pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, y)
@@ -307,11 +312,11 @@ strap("xmsn", "xmn3")   # NB: xmsn, xmn4, xmn2, xmn1, xmn3
 box("m1", dev["xmn3"].gbar[2] - 0.1, dev["xmn3"].gbar[1], 53.5, dev["xmn3"].gbar[3])  # on to NB's riser
 strap("xmcd1", "xmc3")  # VC: xmcd1, xmc1, xmc3
 strap("xmsh", "xno")    # ENB: xmsh, xmcn, xnx, xno
-strap("xm3", "xm4")     # M
+strap("xm4a", "xm3b")   # M
 strap("xmt", "xmpb")    # PB: tail and PB diode
 strap("xpc", "xmcp")    # EN: xpc, xpb, xpi, xmcp
 strap("xm2a", "xm2b")   # G2: the pair's inner (B) halves
-strap("xmb1", "xmb2d")  # PG: MB1 and the MB2 units
+strap("xmb2a", "xmb2d")  # PG: the MB2 units and MB1
 strap("xs6", "xs5")     # PH: CH2's left half
 strap("xs8", "xs7")     # PHB: CH2's right half
 strap("xs2", "xs1")     # PH: CH1's left half
@@ -376,37 +381,61 @@ def hop(net, x0, name):
     via(1, x1, 47.62)
 
 
-def label(net, x, y, w=0.3):
-    """A port: text and pin on Metal1, over drawn Metal1 of the top cell."""
-    box("m1pin", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
-    top.shapes(L["m1txt"]).insert(pya.DText(net, x, y))
+def pin(net, layer, x0, y0, x1, y1):
+    """A port on the core's edge: drawn metal, pin shape and text."""
+    box(layer, x0, y0, x1, y1)
+    box(layer + "pin", x0, y0, x1, y1)
+    top.shapes(L[layer + "txt"]).insert(pya.DText(net, (x0 + x1) / 2, (y0 + y1) / 2))
 
 
 # ---- Passives --------------------------------------------------------------
-# Rb: straight, 50 um, in the column at x 89..90; its upper head meets the SB
-# rail of MB2's well at y 53, the lower one VDD at y 2.5.
-pcell("rppd", {"w": "1u", "l": "50u", "b": "0"}, 89.0, 2.8)
+# Rb: straight, 50 um, at the right edge; its upper head on MB2d's SB rail
+# (y 53), the lower one on VDD at y 2.6.
+pcell("rppd", {"w": "1u", "l": "50u", "b": "0"}, 86.0, 3.0)
 # Rz: in N-B beside M6; the upper head takes X, the lower one C.
-pcell("rppd", {"w": "2u", "l": "9.02u", "b": "0"}, 54.0, 12.3)
-# Cc (27 um square) right of N-A and N-B, over empty substrate.
-pcell("cmim", {"w": "27u", "l": "27u"}, 60.1, -2.7)
-# The PB capacitor (60 um square), right of Rb; its bottom plate (Metal5) is VDD.
-pcell("cmim", {"w": "60u", "l": "60u"}, 94.1, 5.6)
+pcell("rppd", {"w": "2u", "l": "9.02u", "b": "0"}, 57.0, 12.3)
+# Cc over the NMOS rows: its bottom plate is OUT, so a Metal4 sheet on VSS
+# lies between it and the rows' wiring.
+pcell("cmim", {"w": "40.5u", "l": "18u"}, 12.0, 4.9)
+box("m4", 11.4, 4.3, 53.1, 23.5)
+# PB's capacitor over the PMOS rows: its bottom plate (Metal5) is VDD, the
+# rows' own supply, so it shields them.
+pcell("cmim", {"w": "85u", "l": "42.35u"}, 0.0, 25.05)
 
 # ---- Nets ----------------------------------------------------------------
-# VDD: the spine joins the P-C, P-B and P-A rails; P-B's rail runs on to the
-# PB capacitor's bottom plate, which also feeds Rb's lower head.
-box("m1", 79.0, 42.03, 92.9, 42.97)
-stack("VDD", 92.5, 42.5, 1, 5)
-box("m5", 91.9, 41.9, 93.6, 43.1)
-box("m1", 89.0, 2.2, 92.6, 2.8)
-stack("VDD", 92.2, 2.5, 1, 5)
-box("m5", 91.8, 1.9, 94.5, 5.6)
-label("VDD", -1.5, 34.0)
-label("VSS", -1.5, 5.5)
+# VDD: the spine joins the P-C, P-B and P-A rails; P-C's rail up to the PB
+# capacitor's bottom plate, and on to Rb's lower head; MB1's well and source.
+for x in (5.0, 70.0):
+    stack("VDD", x, 26.0, 1, 5)
+box("m1", 84.6, 25.53, 85.5, 26.47)
+box("m1", 85.0, 2.27, 85.5, 26.47)
+box("m1", 85.0, 2.27, 86.5, 2.87)
+stack("VDD", dev["xmb1"].s[0], 54.3, 1, 5)
+pin("VDD", "m2", -2.0, 30.0, 0.0, 32.0)
+for y in (30.5, 31.5):
+    via(1, -1.5, y)
 
-# SB: MB2's source rail runs right to Rb's upper head.
-box("m1", 79.0, 52.53, 91.0, 53.47)
+# VSS: the pin joins the spine and N-A's rail; M6's tap returns to it alone
+# on Metal2 (y 1), so its 171 uA stays off the mirror's source rail.
+pin("VSS", "m2", -2.0, 0.1, 0.0, 2.1)
+for y in (0.5, 1.6):
+    via(1, -1.5, y)
+stack("VSS", 54.9, 10.5, 1, 3, cuts=2)
+v("VSS", "m3", 54.9, 1.0, 10.5, w=0.6)
+via(2, 54.9, 1.0, cuts=2)
+box("m2", -2.0, 0.7, 55.3, 1.3)
+
+# SB: the MB2 units' rails joined in pairs on Metal1 and over MB1 on Metal2
+# (y 67.5; the phase generator's hops hold y 52 to 54), on to Rb's upper head.
+box("m1", 47.7, 52.53, 51.5, 53.47)
+box("m1", 56.3, 52.53, 58.1, 53.47)
+box("m1", 73.4, 52.53, 77.2, 53.47)
+box("m1", 81.9, 52.53, 86.98, 53.47)
+for x in (57.9, 80.0):
+    stack("SB", x, 52.75, 1, 3)
+    v("SB", "m3", x, 52.75, 67.5)
+    via(2, x, 67.5)
+h("SB", "m2", 67.5, 57.9, 80.0)
 
 # CS: the tail's drain bar up to the pair's source bar at the pair's centre
 # (x 19.08), so that both halves of each device see the same feed.
@@ -425,18 +454,22 @@ for x in (3.0, 7.0):
 
 # OUT: M7c's drain bar, xno's and M6's, and Cc's bottom plate (Metal5).
 stack("OUT", 8.5, 39.05, 1, 3, cuts=2)
-v("OUT", "m3", 8.5, 24.5, 39.05, w=0.6)
+v("OUT", "m3", 8.5, 24.5, 44.3, w=0.6)
 via(2, 8.5, 24.5, cuts=2)
-h("OUT", "m2", 24.5, 8.5, 59.0, w=0.6)
-stack("OUT", 50.9, 22.65, 1, 3, cuts=2)
-v("OUT", "m3", 50.9, 22.65, 24.5, w=0.6)
-via(2, 50.9, 24.5, cuts=2)
+via(2, 8.5, 44.3, cuts=2)
+box("m2", -2.0, 43.8, 8.9, 44.8)
+pin("OUT", "m2", -2.0, 43.8, 0.0, 44.8)
+h("OUT", "m2", 24.5, 8.5, 55.6, w=0.6)
+stack("OUT", 51.0, 22.65, 1, 3, cuts=2)
+v("OUT", "m3", 51.0, 22.65, 24.5, w=0.6)
+via(2, 51.0, 24.5, cuts=2)
 stack("OUT", 26.77, 16.65, 1, 3)
 v("OUT", "m3", 26.77, 16.65, 24.5)
 via(2, 26.77, 24.5)
-stack("OUT", 59.0, 24.5, 2, 5, cuts=2)
-box("m5", 58.6, 24.0, 59.6, 24.9)
-label("OUT", 4.0, 39.05)
+v("OUT", "m3", 55.6, 23.0, 24.5, w=0.6)
+via(2, 55.6, 24.5, cuts=2)
+stack("OUT", 55.6, 23.0, 3, 5, cuts=2)
+box("m5", 53.0, 22.6, 56.0, 23.4)
 
 # PB: the tail's and the PB diode's gate strap, M7's gate strap, xmc3's
 # drain (the PB feed), the clamp xpb and the PB capacitor's top plate.
@@ -450,11 +483,11 @@ stack("PB", 58.57, 30.15, 1, 3)
 v("PB", "m3", 58.57, 30.15, 35.5)
 via(2, 58.57, 35.5)
 via(2, 23.0, 35.5)
-h("PB", "m2", 35.5, 23.0, 91.55)
-stack("PB", 91.55, 35.5, 2, 5)
-box("m5", 91.1, 35.05, 92.0, 35.95)
-box("tv1", 91.34, 35.29, 91.76, 35.71)
-box("tm1", 90.9, 34.5, 94.6, 36.5)
+h("PB", "m2", 35.5, 23.0, 86.5)
+stack("PB", 86.5, 35.5, 2, 5)
+box("m5", 86.05, 35.05, 86.95, 35.95)
+box("tv1", 86.29, 35.29, 86.71, 35.71)
+box("tm1", 84.0, 34.5, 87.15, 36.5)
 
 # PC: the PC diode, the clamp xpc, xmn4's drain (its feed) and M7c's gate.
 box("m1", 54.3, 29.9, 56.81, 30.4)
@@ -481,20 +514,20 @@ h("G1", "m2", 67.8, 5.0, 38.38)
 via(2, 17.8, 67.0)
 v("A", "m3", 17.8, 22.6, 67.0)
 via(2, 17.8, 22.6)
-h("A", "m2", 22.6, 17.8, 40.2)
+h("A", "m2", 22.6, 17.8, 40.8)
 stack("B", 20.3, 65.15, 1, 3)
 v("B", "m3", 20.3, 23.4, 65.15)
 via(2, 20.3, 23.4)
-h("B", "m2", 23.4, 20.3, 33.14)
+h("B", "m2", 23.4, 20.3, 46.06)
 
 # X: CH2's inner bars, xnx's drain, M6's gate and Rz's upper head.
-h("X", "m2", 21.8, 24.76, 55.0)
-for x, y in ((46.0, 23.52), (24.76, 16.65)):
+h("X", "m2", 21.8, 24.76, 58.0)
+for x, y in ((49.6, 23.52), (24.76, 16.65)):
     stack("X", x, y, 1, 3)
     v("X", "m3", x, y, 21.8)
     via(2, x, 21.8)
-box("m1", 54.5, 20.7, 55.5, 22.0)
-via(1, 55.0, 21.8)
+box("m1", 57.5, 20.7, 58.5, 22.0)
+via(1, 58.0, 21.8)
 
 # CH2: B (xs6, xs8) and A (xs5, xs7) drain bars joined on Metal2 over the
 # quad (y 34.6, 33.8), each down to its mirror device's drain (B to xm3, A
@@ -508,11 +541,18 @@ for net, y, xs in (("B", 34.6, (32.2, 39.34)), ("A", 33.8, (34.0, 41.14))):
         v(net, "m3", x, 32.15, y)
         via(2, x, y)
     h(net, "m2", y, *xs)
-for net, x, y, y_feed in (("B", 33.14, 34.6, 23.4), ("A", 40.2, 33.8, 22.6)):
-    via(2, x, y)
+# (A's riser meets xs7's stack, and its via, on Metal3)
+for net, x, y, y_feed in (("B", dev["xm3a"].d[0], 34.6, 23.4), ("A", dev["xm4b"].d[0], 33.8, 22.6)):
+    if net == "B":
+        via(2, x, y)
     v(net, "m3", x, 19.65, y)
     via(2, x, y_feed)
     stack(net, x, 19.65, 1, 3)
+# the mirror's other drains to the feeds
+for net, x, y_feed in (("A", dev["xm4a"].d[0], 22.6), ("B", dev["xm3b"].d[0], 23.4)):
+    stack(net, x, 19.65, 1, 3)
+    v(net, "m3", x, 19.65, y_feed)
+    via(2, x, y_feed)
 # M from the outer bars to the mirror's gate strap, X from the inner ones.
 for x in (31.1, 42.24):
     stack("M", x, 28.85, 1, 3)
@@ -525,7 +565,7 @@ via(2, 36.67, 21.8)
 # VSS for the choppers' and the phase generator's ties: from N-B's rail on
 # Metal3 (x 29.6) through CH2's tie to CH1's, on in Metal1 to the phase
 # NMOS's tie.
-stack("VSS", 29.6, 10.5, 1, 3)
+stack("VSS", 29.6, 10.5, 1, 4)  # and Cc's shield
 v("VSS", "m3", 29.6, 10.5, 44.3)
 stack("VSS", 29.6, 27.85, 1, 3)
 via(2, 29.6, 44.3)
@@ -533,13 +573,20 @@ h("VSS", "m2", 44.3, 29.6, 32.2)
 via(1, 32.2, 44.3)
 box("m1", 52.7, 44.3, 53.0, 51.1)
 
-# CH1: INP on the inner bars, FB on the outer ones joined on Metal2 (y 45.3).
+# CH1: INP on the inner bars, up to the top edge on Metal3; FB on the outer
+# ones joined over them on Metal2 (y 47.4), out to the left edge at y 45.3,
+# beside OUT.
 box("m1", dev["xs1"].s[0] - 0.25, 45.05, dev["xs3"].s[-1] + 0.25, 45.55)  # INP
+stack("INP", 40.5, 45.3, 1, 3)
+box("m3", 40.3, 45.1, 40.7, 68.0)
+pin("INP", "m3", 40.3, 66.0, 40.7, 68.0)
 for x in (33.0, 51.3):
-    via(1, x, 45.3)
-h("FB", "m2", 45.3, 33.0, 51.3)
-label("INP", 40.0, 45.3)
-label("FB", 34.0, 45.3)
+    stack("FB", x, 45.3, 1, 3)
+    v("FB", "m3", x, 45.3, 47.4)
+    via(2, x, 47.4)
+h("FB", "m2", 47.4, 33.0, 51.3)
+box("m2", -2.0, 45.1, 33.0, 45.5)
+pin("FB", "m2", -2.0, 45.1, 0.0, 45.5)
 # G2 (xs2, xs3) on Metal2 at y 51.15 to x 15, up to the pair's inner halves;
 # G1 (xs1, xs4) at y 51.95, up at x 38.38 to its line over the pair.
 for net, y, xs in (("G2", 51.15, (33.2, 43.56)), ("G1", 51.95, (38.38, 48.74))):
@@ -582,7 +629,17 @@ box("m1", dev["xna3"].dbar[2], 48.05, dev["xna4"].dbar[0], 48.55)  # NA
 box("m1", dev["xna3"].s[0] - 0.25, 49.85, dev["xna1"].d[0] + 0.2, 50.35)  # CB
 x_cb = dev["xna1"].d[0]
 riser("CB", x_cb, 46.75, 50.1)
-label("CHOP", dev["xna1"].gc[0], 47.62)
+# CHOP: xna1's gate down to the bottom edge (x 67.5) through the empty
+# corner under P-C
+via(1, dev["xna1"].gc[0], 47.62)
+h("CHOP", "m2", 47.62, 54.1, dev["xna1"].gc[0])
+via(2, 54.1, 47.62)
+v("CHOP", "m3", 54.1, 40.2, 47.62)
+via(2, 54.1, 40.2)
+h("CHOP", "m2", 40.2, 54.1, 67.5)
+via(2, 67.5, 40.2)
+box("m3", 67.3, EDGE_BOTTOM, 67.7, 40.2)
+pin("CHOP", "m3", 67.3, EDGE_BOTTOM, 67.7, EDGE_BOTTOM + 2.0)
 v("EN", "m3", 57.0, 38.5, 47.62)
 stack("EN", 57.0, 47.62, 1, 3)
 # Inverter: CB to its gate in Metal1 round xna2's drain bar; CR to the PH
@@ -628,11 +685,11 @@ for net, x0, b, y in (("PHD", dev["xd3"].x + 1.3, "xq2", 52.1),
     h(net, "m2", y, x0, x1)
 
 # C: Rz's lower head to Cc's top plate (TopMetal1) through a Metal5 island.
-box("m1", 54.0, 11.8, 57.55, 12.2)
-stack("C", 57.35, 12.0, 1, 5)
-box("m5", 57.0, 11.6, 57.8, 12.4)
-box("tv1", 57.14, 11.79, 57.56, 12.21)
-box("tm1", 56.5, 11.0, 60.6, 13.0)
+box("m1", 57.0, 11.8, 60.55, 12.2)
+stack("C", 60.35, 12.0, 1, 5)
+box("m5", 60.0, 11.6, 60.8, 12.4)
+box("tv1", 60.14, 11.79, 60.56, 12.21)
+box("tm1", 50.0, 11.0, 61.0, 13.0)
 
 # PG: MB1/MB2 gate strap down to y 36.5, across to xms and xmc1 (drains),
 # xmcb's gate and the clamp xmcp.
@@ -656,7 +713,7 @@ via(1, dev["xmc1"].d[0], 14.8)
 # NB: MB2's drain bars, down to the N-A gate strap; xmcn's drain.
 for name in ("xmb2a", "xmb2b", "xmb2c", "xmb2d"):
     via(1, dev[name].d[0], 65.15)
-h("NB", "m2", 65.15, 53.3, dev["xmb2d"].d[0])
+h("NB", "m2", 65.15, dev["xmb2a"].d[0], dev["xmb2d"].d[0])
 via(2, 53.3, 65.15)
 v("NB", "m3", 53.3, 7.52, 65.15)
 stack("NB", 53.3, 7.52, 1, 3)
@@ -714,14 +771,24 @@ via(1, 26.0, 17.52)
 stack("EN", 57.0, 31.02, 1, 3)
 v("EN", "m3", 57.0, 31.02, 38.5)
 via(2, 57.0, 38.5)
-h("EN", "m2", 38.5, 27.6, 57.0)
+h("EN", "m2", 38.5, 27.6, 66.0)
 via(2, 27.6, 38.5)
 v("EN", "m3", 27.6, 14.02, 38.5)
 via(2, 27.6, 14.02)
 h("EN", "m2", 14.02, 27.6, 28.4)
 via(1, 28.4, 14.02)
-label("EN", 59.0, 31.02)
+via(2, 66.0, 38.5)
+box("m3", 65.8, EDGE_BOTTOM, 66.2, 38.5)
+pin("EN", "m3", 65.8, EDGE_BOTTOM, 66.2, EDGE_BOTTOM + 2.0)
+
+# pins end on the core's edges; the core's lower left moved to (0, 0), the
+# LEF's origin
+edge = top.dbbox()
+assert (edge.left, edge.bottom, edge.top) == (-2.0, EDGE_BOTTOM, 68.0), edge
+top.transform(pya.DTrans(-edge.left, -edge.bottom))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
-ly.write(OUT)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False  # the same bytes on every build
+ly.write(OUT, options)
 

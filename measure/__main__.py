@@ -1,8 +1,6 @@
-"""The benches' posts: `python3 -m measure BENCH`.
+"""The benches' posts: `python3 -m measure BENCH`, in signoff's $SIGNOFF_DIR.
 
-Each reads the raw files that bench/BENCH.sp wrote in $SIGNOFF_DIR and prints
-its figures as `name = number`, which signoff reads. Anything it cannot read
-or measure raises, so the run fails and no figure is printed for it.
+Each prints its figures as `name = number`; what it cannot measure raises.
 """
 
 import math
@@ -14,17 +12,16 @@ import numpy as np
 
 from . import figures, raw
 
-# The return ratio's inputs points, in the order the ac benches step them.
+# input points, in the ac benches' order
 POINTS = (0.15, 0.225, 0.3)
-# The spread bench's temperatures, in its order.
+# spread bench temperatures
 TEMPS = (0, 27, 55, 85)
 
-# Headroom, Vds - Vdsat (the PSP model's vdss), of the devices in the budgets'
-# headroom rules and of stage 2's current source: the devices bench writes
-# vds_NAME and vdss_NAME of each.
+# devices of the headroom rules, and M7: the devices bench writes vds_NAME
+# and vdss_NAME (the PSP model's Vdsat) of each
 DEVICES = {"tail": "tail", "m1": "pair, X side", "m2": "pair, FB side", "m4": "mirror, X side",
            "m6": "M6", "m7": "M7", "m7c": "M7's cascode"}
-# The devices bench's noise sources, as ngspice names their output noise.
+# devices bench noise sources
 NOISE_SOURCES = {
     "onoise_n.xrin.nr1": "source resistor, 1 kOhm",
     "onoise_n.xdut.xs1.xm1.nsg13_lv_pmos": "pair, INP side",
@@ -90,6 +87,7 @@ def stage_gains(v_run):
 
 
 def loop(folder):
+    """ugf_mhz and pm_deg at each input, and each stage's gain."""
     for n, inp in enumerate(POINTS, 1):
         v_run = raw.read(folder / f"loop_v_{n}.raw")
         f_c, pm = figures.crossing(*loop_gain(v_run, raw.read(folder / f"loop_i_{n}.raw")))
@@ -104,6 +102,7 @@ def loop(folder):
 
 
 def spread(folder):
+    """ugf_spread_pct, (max - min)/min of the crossing over temperature, at each input."""
     for n, inp in enumerate(POINTS, 1):
         crossings = []
         for k, celsius in enumerate(TEMPS, 1):
@@ -115,6 +114,7 @@ def spread(folder):
 
 
 def noise(folder):
+    """vn_nv, the input-referred density at 100 kHz, at each input."""
     for n, inp in enumerate(POINTS, 1):
         spectra = raw.read(folder / f"noise_{n}.raw")
         density = figures.spot(raw.vec(spectra, "frequency"), raw.vec(spectra, "inoise_spectrum"), 1e5)
@@ -123,6 +123,7 @@ def noise(folder):
 
 
 def psrr(folder):
+    """psrr_db = -20 log10 |v(out)/v(vdd)| at 1 MHz, at each input."""
     for n, inp in enumerate((0.15, 0.3), 1):
         data = raw.read(folder / f"psrr_{n}.raw")
         gain = np.abs(raw.vec(data, "v(out)") / raw.vec(data, "v(vdd)"))
@@ -131,6 +132,8 @@ def psrr(folder):
 
 
 def devices(folder):
+    """Each headroom margin, gm1/(2 pi Cc) and each device's share of the
+    output noise power at 100 kHz (design review F1, F3, F6, F7, C4)."""
     for n, inp in enumerate(POINTS, 1):
         at = op_reader(raw.read(folder / f"devices_op_{n}.raw"))
         print(f"INP = {inp} V point {n}:")
@@ -151,6 +154,9 @@ def transient(folder, name):
 
 
 def settle(folder):
+    """rise_ns and fall_ns to 0.1 % of the step; for the log, PB's excursion
+    after each edge (design review F8: under 1 mV) and the settling into
+    2.2 pF (C1)."""
     data, t, at = transient(folder, "settle")
     out, pb = raw.vec(data, "v(out)"), raw.vec(data, "v(xdut.pb)")
     heavier = raw.vec(data, "v(out2)")
@@ -178,6 +184,7 @@ def started(t, out, target, start):
 
 
 def wake(folder):
+    """wake_ns of the second wake, from EN's source edge midpoint, bias start-up included."""
     data, t, at = transient(folder, "wake")
     out = np.real(raw.vec(data, "v(out)"))
     say("wake_ns", started(t, out, at("v(inpx)", t[-1]), 3.0005e-6) * 1e9)
@@ -197,8 +204,8 @@ def supply(folder):
     say("idd_off_ua", average(t, drawn, 4.0e-6, 5.0e-6) * 1e6)
 
 
-# The function bench's checkpoints, in seconds: the end of each enabled
-# segment (just before the next event) and of each sleep.
+# function bench checkpoints (s): the end of each enabled segment (just
+# before the next event) and of each sleep
 TRACKED = (1.2e-6, 1.6e-6, 2.0e-6, 2.4e-6, 5.4e-6, 8.0e-6, 9.4e-6)
 ASLEEP = (4.4e-6, 7.0e-6)
 
@@ -212,16 +219,16 @@ def function(folder):
         print(f"at {when * 1e6:.3f} us: INP {at('v(inpx)', when):.4f} V, OUT {at('v(out)', when):.4f} V")
     say("track_err_mv", max(errors) * 1e3)
     say("sleep_out_mv", max(abs(at("v(out)", when - 1e-9)) for when in ASLEEP) * 1e3)
-    # The systematic offset and gain error, settled, from the first wake's
-    # 0.15 V and 0.3 V levels (1.2 and 1.6 us): printed in each CHOP phase.
+    # systematic offset and gain error, settled, from the 0.15 and 0.3 V
+    # levels (1.2 and 1.6 us), in the run's CHOP phase
     low, high = (at("v(out)", when - 1e-9) - at("v(inpx)", when - 1e-9) for when in TRACKED[:2])
     say("offset_015_mv", low * 1e3)
     say("offset_03_mv", high * 1e3)
     say("gain_err_pct", (high - low) / 0.15 * 100)
 
 
-# The start-up pull-down (xms) and MB1, by their schematic names; a flat
-# extraction renames them, and measure.command finds them there.
+# start-up pull-down (xms) and MB1 by schematic name; measure.command finds
+# them in an extraction, which renames them
 KICK = ("@n.xdut.xbias.xms.nsg13_lv_nmos[ids]",)
 BRANCH = ("@n.xdut.xbias.xmb1.nsg13_lv_pmos[ids]",)
 
@@ -283,12 +290,12 @@ def startup_slow(folder, kick=KICK, branch=BRANCH):
 
 def offset(folder):
     data, t, _ = transient(folder, "offset")
+    # against the source: no dc current flows in the 1 kOhm
     error = raw.vec(data, "v(out)") - raw.vec(data, "v(inpx)")
     say("offset_mv", average(t, error, 1.4e-6, 1.5e-6) * 1e3)
 
 
-# The chop bench: CHOP's source edges (rising, falling) and the end of each
-# edge's window; the two buffers' inputs.
+# chop bench: CHOP's source edges and each window's end; the buffers' inputs
 CHOP_EDGES = (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6))
 CHOP_INPUTS = (0.15, 0.3)
 
@@ -311,6 +318,8 @@ def crossing_time(t, v, level, start, end, rising):
 
 
 def chop(folder):
+    """gap_ns between the phases at each CHOP edge; chop_settle_ns to 0.1 % of
+    OUT at each edge and input, with the edge's kicks of OUT and INP and OUT's step."""
     data, t, at = transient(folder, "chop")
     half = at("v(vdd)", t[-1]) / 2
     ph, phb = raw.vec(data, "v(xdut1.ph)"), raw.vec(data, "v(xdut1.phb)")
@@ -340,6 +349,7 @@ def chop_offset(folder):
     straight, crossed = average(t, error, 0.9e-6, 1.0e-6), average(t, error, 1.9e-6, 2.0e-6)
     say("offset0_mv", straight * 1e3)
     say("offset1_mv", crossed * 1e3)
+    # what the ADC's average of a pair keeps
     say("pair_mv", (straight + crossed) / 2 * 1e3)
 
 

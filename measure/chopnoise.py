@@ -1,46 +1,13 @@
 """The chopped mode's noise in a conversion, an estimate from .noise.
 
-ngspice has no periodic noise analysis and its devices are silent in a
-transient, so this is an estimate from one .noise run a point. The ADC takes
-N = 2000 samples of OUT at 1/T = 1 MS/s (1000 pairs), CHOP flipping between
-consecutive samples, and the conversion is their mean. The noise of the
-devices inside the choppers (the pair and the mirror) enters sample k with
-sign (-1)^k; that of every other device (the source resistor, the switches,
-the tail, stage 2, the bias, Rz) with sign +1.
-
-- S_i(f): device i's one-sided output noise density at OUT (V^2/Hz), the
-  square of its onoise vector from a .noise run of the closed unity-gain
-  buffer into 2 pF with the 1 kOhm source, one point per summary.
-- W_sum(f) = (1/N) sum_k exp(-j 2 pi f k T),
-  |W_sum|^2 = [sin(pi f N T) / (N sin(pi f T))]^2;
-  W_alt(f) = (1/N) sum_k (-1)^k exp(-j 2 pi f k T),
-  |W_alt(f)|^2 = |W_sum(f - 1/(2T))|^2.
-- chopped variance: the devices inside integrated against |W_alt|^2, those
-  outside against |W_sum|^2; unchopped: every device against |W_sum|^2.
-- white part: the same integrals with each device's 1/f part taken out of
-  its S_i: ngspice gives that part as a vector of its own, so the white
-  part is total^2 - flicker^2.
-
-The integrals run from the sweep's first point (1 Hz) to its last. S_i is
-taken linear in log f between the sweep's points (within 0.2 % of a power
-law at 20 points a decade). Both kernels have lobes 1/(NT) = 500 Hz wide
-and period 1/T; they are integrated on a fine grid up to RESOLVED/T, where
-spectra still bend within a period. Above it each kernel is replaced by its
-mean 1/N: the kernels are even and periodic, so the mean holds exactly over
-any interval between multiples of 1/(2T), and the spectra are smooth on that
-scale there. The total output spectrum must have rolled off at the sweep's
-end: its power per unit of ln f there, f S(f), must stay under TAIL of the
-power within the sweep (what lies beyond, were S to fall as 1/f^2), or the
-estimate fails. So does a set of devices whose noise does not add up to the
-total output noise, or a white part that rises below 1 kHz (a 1/f part left
-in it).
+ngspice has no periodic noise analysis, and its devices are silent in a transient.
 """
 
 import numpy as np
 
 from .figures import MeasureError
 
-N = 2000  # samples a conversion, 1000 pairs
+N = 2000  # samples a conversion, 1000 pairs: CHOP flips between samples
 T = 1e-6  # sampling period, 1 MS/s
 RESOLVED = 16  # kernels resolved up to RESOLVED/T
 STEPS_A_LOBE = 32  # fine grid steps per 1/(NT)
@@ -49,7 +16,12 @@ FLAT = 0.1  # the white part's largest rise from 1 kHz down to the first point
 
 
 def kernel(f, chopped, n=N, t=T):
-    """|W_alt(f)|^2 (chopped) or |W_sum(f)|^2, on a grid of f in Hz."""
+    """|W_alt(f)|^2 (chopped) or |W_sum(f)|^2, on a grid of f in Hz.
+
+    W_sum(f) = (1/N) sum_k exp(-j 2 pi f k T), the mean of the samples:
+    |W_sum|^2 = [sin(pi f N T) / (N sin(pi f T))]^2. W_alt has (-1)^k in the
+    sum, so |W_alt(f)|^2 = |W_sum(f - 1/(2T))|^2.
+    """
     x = np.mod(np.asarray(f, dtype=float) * t - (0.5 if chopped else 0.0), 1.0)
     den = n * np.sin(np.pi * x)
     num = np.sin(np.pi * n * x)
@@ -78,7 +50,14 @@ def _trapezoid(x):
 
 
 def weights(freq, chopped, n=N, t=T):
-    """w such that w @ S is the integral of S |W|^2 df over the sweep."""
+    """w such that w @ S is the integral of S |W|^2 df over the sweep.
+
+    S is taken linear in log f between the sweep's points (within 0.2 % of a
+    power law at 20 points a decade). The kernels' lobes are 1/(NT) wide with
+    period 1/T: they are resolved on a fine grid up to RESOLVED/T, where the
+    spectra still bend within a period, and above it replaced by their mean
+    1/N, exact between multiples of 1/(2T) since they are even and periodic.
+    """
     freq = np.asarray(freq, dtype=float)
     if freq.ndim != 1 or freq.size < 2 or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasureError("the frequencies must be positive and strictly increasing")
@@ -124,11 +103,19 @@ def white(total, flicker):
 def conversion(freq, spectrum, devices, inside, n=N, t=T):
     """The conversion's rms noise from each device's output noise.
 
-    freq: the sweep (Hz); spectrum: the total output noise (V/rtHz);
-    devices: {name: (total, flicker)} in V/rtHz, flicker None for a device
-    with no 1/f part; inside: the names inside the choppers. Returns the
-    figures in uV and their ratios, and f S(f) at the sweep's end as a share
-    of the power within.
+    The conversion is the mean of N samples of OUT. The noise of the devices
+    inside the choppers enters sample k with sign (-1)^k, so chopped it is
+    integrated against |W_alt|^2, and every other device's against |W_sum|^2;
+    unchopped, every device's against |W_sum|^2. The white figures take each
+    device's 1/f part out: total^2 - flicker^2.
+
+    freq: the sweep (Hz), from 1 Hz; spectrum: the total output noise
+    (V/rtHz); devices: {name: (total, flicker)} in V/rtHz at OUT, from a
+    .noise run with one point per summary, flicker None for a device with no
+    1/f part; inside: the names inside the choppers. Returns the figures in
+    uV and their ratios, and f S(f) at the sweep's end as a share of the
+    power within. Raises if the output has not rolled off, if the devices do
+    not add up to the output noise, or if the white part rises below 1 kHz.
     """
     freq = np.asarray(freq, dtype=float)
     if not inside or not set(inside) <= set(devices):

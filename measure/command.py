@@ -1,26 +1,6 @@
 """Command benches: decks that probe a device, on whichever netlist signoff gives.
 
-`python3 -m measure.command startup` (signoff runs it with cell = isle_drive,
-once a corner) simulates bench/startup.sp with the corner's header
-($SIGNOFF_HEADER) and netlist ($SIGNOFF_NETLIST), in $SIGNOFF_DIR, and prints
-the startup post's figures; `python3 -m measure.command startup_slow` does the
-same with bench/startup_slow.sp and the startup_slow post. The startup_release
-and startup_slow_release rows need two devices' currents (the start-up
-pull-down xms and MB1). On the schematic they have their own names; in a flat
-extraction devices are renumbered, so each is found by the nets on its
-terminals, which keep the schematic's names there (xbias/pg becomes
-xbias_pg). A device drawn in pieces is every piece, and their currents add.
-Nothing found, a simulation that fails, or a raw file that is missing fails
-the bench.
-
-`python3 -m measure.command chop_noise` simulates bench/chop_noise.sp and
-prints the estimate of measure.chopnoise. It lists every noisy device of the
-deck and the netlist, flattened, with the names that ngspice gives their
-output noise and its 1/f part, and adds those to the deck's write line. The
-devices inside the choppers are the MOS whose gate is on isle_drive's g1, g2
-or m: xs1.xm1 to xm4 on the schematic, every finger of them in a flat
-extraction, where nets keep the schematic's names. A device of a kind it does
-not know, none inside, or a vector in a raw file that is no device's fails.
+`python3 -m measure.command {startup|startup_slow|chop_noise}`, once a corner.
 """
 
 import os
@@ -36,9 +16,9 @@ from . import chopnoise, figures, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# (schematic path, model, drain, gate, source) of the devices the startup post
-# reads; nets as the extraction names them. Drain and source may come out
-# exchanged, so either order matches.
+# (schematic path, model, drain, gate, source) of the startup posts' devices,
+# nets as the extraction names them (xbias/pg is xbias_pg); drain and source
+# may come out exchanged, so either order matches
 STARTUP_DEVICES = {
     "kick": ("xbias.xms", "sg13_lv_nmos", "xbias_pg", "xbias_st", "xbias_vd"),
     "branch": ("xbias.xmb1", "sg13_lv_pmos", "xbias_pg", "xbias_pg", "vdd"),
@@ -68,7 +48,10 @@ def find(netlist, model, drain, gate, source):
 
 
 def probes(netlist):
-    """{role: [ngspice current vectors]} for STARTUP_DEVICES in this netlist."""
+    """{role: [ngspice current vectors]} for STARTUP_DEVICES in this netlist:
+    by name on the schematic; in a flat extraction, which renumbers devices,
+    by the nets on their terminals. A device drawn in pieces is every piece,
+    and their currents add."""
     hierarchical = re.search(r"(?im)^\.subckt\s+isle_bias\s", netlist)
     result = {}
     for role, (path, model, drain, gate, source) in STARTUP_DEVICES.items():
@@ -122,8 +105,8 @@ def simulate(deck_name, extra_saves, folder):
 
 
 def probed(deck_name, post, folder):
-    """Find the start-up pull-down and MB1, simulate the deck with their
-    currents saved, and run its post on them."""
+    """Find the start-up pull-down and MB1, simulate the deck with the corner's
+    header and netlist and their currents saved, and run its post on them."""
     found = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     for role, vectors in found.items():
         print(f"{role}: {', '.join(vectors)}")
@@ -139,13 +122,12 @@ def startup_slow(folder):
     probed("startup_slow", posts.startup_slow, folder)
 
 
-# The kit's devices by model: kind, and the name of the instance inside the
-# model's subcircuit that makes the noise.
+# kit devices: kind, and the noisy instance inside the model's subcircuit
 KIT = {"sg13_lv_nmos": ("mos", "nsg13_lv_nmos"), "sg13_lv_pmos": ("mos", "nsg13_lv_pmos"),
        "rppd": ("r3", "nr1"), "rsil": ("r3", "nr1"), "rhigh": ("r3", "nr1"), "cap_cmim": ("mim", "r1")}
-# Nets of isle_drive that the devices inside the choppers have on their gates.
+# gates of the devices inside the choppers: the pair and the mirror
 INSIDE_GATES = ("g1", "g2", "m")
-# The most vectors that one write line of ngspice 45 takes (1000 did not).
+# most vectors one ngspice 45 write line takes (1000 did not)
 MOST_VECTORS = 800
 
 
@@ -305,6 +287,8 @@ def spectra(path, found):
 
 
 def chop_noise(folder):
+    """bench/chop_noise.sp with every noisy device's output noise and 1/f part
+    added to its write line, then measure.chopnoise's estimate at each input."""
     deck = bench("chop_noise")
     netlist = os.environ["SIGNOFF_NETLIST"]
     found = devices(deck, Path(netlist).read_text())

@@ -1,7 +1,6 @@
 """Figures of merit from simulated vectors: loop gain, settling, spread, spot noise.
 
-Each function checks its inputs and raises MeasureError (a ValueError) on
-data it cannot measure, rather than return a number that is not the figure.
+Data a function cannot measure raises MeasureError, never a wrong number.
 """
 
 import numpy as np

@@ -1,31 +1,6 @@
 """Read one plot from an ngspice raw file, strictly.
 
-`read(path)` returns a `Raw`: a dict {vector name in lower case: numpy array}
-in the order of the file (the scale first: time, frequency, ...), with the
-plot name in `.plot` ("Transient Analysis", "AC Analysis", "Noise Spectral
-Density Curves", ...) and the deck title in `.title`.
-
-Real plots give float64 arrays. Complex plots give complex128 arrays, except
-the scale (frequency), which ngspice writes with a zero imaginary part and
-which is returned as float64.
-
-Names as ngspice 45 writes them with the .control command `write FILE vecs`:
-vectors of type voltage as `v(name)` (node voltages, also when written as
-`write FILE node`, and e.g. `v(onoise_total)`), branch currents of voltage
-sources as `i(vsrc)` (as `vsrc#branch` only when the option keep#branch is
-set), all other vectors under their own names (`time`, `frequency`,
-`inoise_spectrum`). Of vectors made with `let`, `let x = v(a)` keeps the type
-voltage and is written `v(x)`, `let y = v(a) - v(b)` has no type and is
-written `y`. `vec(data, name)` accepts `out` or `v(out)`, `i(vm1)` or
-`vm1#branch`.
-
-Both formats that `write` makes are read: binary (the default; float64
-values point by point, read as little-endian) and ASCII (set filetype=ascii).
-Anything else raises RawError: a missing or empty file, a header line out of
-order or not parsed, a non-ASCII byte in the header, a variable list that
-disagrees with No. Variables, a multi-dimensional or unpadded plot, fewer or
-more data than No. Points x No. Variables says, a NaN or infinite value, or
-a second plot after the first (the benches write one plot a file).
+`read(path)` gives a `Raw`; `vec(data, name)` finds a vector by either spelling.
 """
 
 import re
@@ -38,7 +13,8 @@ class RawError(ValueError):
 
 
 class Raw(dict):
-    """Vectors of one plot by lower-case name; `.plot` and `.title` from the header."""
+    """Vectors of one plot by lower-case name, in the file's order (the scale
+    first); `.plot` ("AC Analysis", ...) and `.title` (the deck's) from the header."""
 
     def __init__(self, vectors, plot, title):
         super().__init__(vectors)
@@ -83,7 +59,17 @@ def _count(text, key, path):
 
 
 def read(path):
-    """Return the one plot in the ngspice raw file at `path` as a `Raw`."""
+    """Return the one plot in the ngspice raw file at `path` as a `Raw`.
+
+    Binary (write's default, little-endian float64) or ASCII (filetype=ascii).
+    Real plots give float64 arrays, complex plots complex128, but for the
+    scale (frequency), written with a zero imaginary part, which is float64.
+    Anything else raises RawError: a missing or empty file, a header line out
+    of order or not parsed, a non-ASCII header byte, a variable list that
+    disagrees with No. Variables, a multi-dimensional or unpadded plot, data
+    short of or beyond No. Points x No. Variables, a NaN or infinite value,
+    or a second plot (the benches write one plot a file).
+    """
     try:
         with open(path, "rb") as f:
             blob = f.read()
@@ -202,7 +188,11 @@ def _ascii(body, npoints, nvars, complex_plot, path):
 def vec(data, name):
     """Return the vector `name` of a `Raw`, by its name as written or the other spelling.
 
-    `out` also finds `v(out)` and the reverse; `i(vm1)` also finds
+    ngspice 45's `write` names voltages `v(name)` (`onoise_total` and
+    `let x = v(a)` too), source currents `i(vsrc)` (`vsrc#branch` under
+    option keep#branch), and untyped vectors bare (`time`,
+    `inoise_spectrum`, `let y = v(a) - v(b)`).
+    So `out` also finds `v(out)` and the reverse; `i(vm1)` also finds
     `vm1#branch` and the reverse. Raises RawError naming the vectors that exist.
     """
     name = name.lower()

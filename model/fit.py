@@ -1,63 +1,6 @@
 """The model bench: isle_drive_va fitted to the transistors at one corner.
 
-signoff runs `python3 model/fit.py` once a corner (a command bench, cell
-isle_drive), with the corner's header ($SIGNOFF_HEADER), the netlist it
-judges ($SIGNOFF_NETLIST: the extraction of the drawn core) and a run folder
-($SIGNOFF_DIR). It simulates, at INP = 0.225 V (the middle of the input
-range), EN high and CHOP low (straight):
-
-  op      the closed buffer into 2 pF: X's and OUT's levels;
-  blocks  the macro with X and OUT held at those levels by sources (X, PB
-          and PC made ports of a copy of the netlist): stage 1 alone (gm1, the mirror's
-          pole and zero, the tail node's pole, the pair's excess phase and
-          the gate-drain feed-throughs, from X's current for INP and for FB
-          driven; X's own admittance, so R1 and C1), stage 2 alone (gm6
-          from X to OUT's current; OUT's own admittance, so R2 and the
-          output capacitance), the Miller branch
-          (Rz, Cc and the direct X-OUT capacitance, from OUT to X's current),
-          the input capacitances, the PB line (its admittance, so gpb and
-          cpb, and M7's gm7 to OUT's current, for a current driven into
-          PB; the tail's coupling ckt into it, from PB's swing for INP
-          driven, and M7's cko from OUT's), the PC line likewise (gpc,
-          cpc, gmc from PC to OUT's current through M7's drain, and cqo,
-          the cascode's coupling from OUT), and dc sweeps for the slew
-          currents (the tail's at X, M7's and M6's at OUT) and for M6's
-          law (its EKV inversion coefficient ic6, from OUT's current
-          within 0.1 V of X's level);
-  sleep   EN low with X and OUT held at 0.1 V: the clamps' conductances;
-  noise   the closed buffer fed with no source resistor: the input noise,
-          fitted as white plus 1/f from 1 kHz to 1 MHz, and INP's
-          capacitance in the follower (FB at OUT) for the budgets' input
-          pole, printed beside the one with FB held (cin + cid);
-  wake    bench/wake.sp: the supply currents awake and asleep, and the wake
-          time that tau_wake is fitted to (the model's wake from the same
-          deck is brought to the transistors' by a secant search);
-  loop    bench/loop.sp on the transistors: the phase margin at INP =
-          0.225 V, to which the pair's excess-phase pole fpe is brought (a
-          secant on the model's loop deck; the blocks' fpe is printed
-          beside it), before tau_wake is fitted once more;
-  chop    bench/chop.sp (CHOP up and down, two buffers at INP = 0.15 and
-          0.3 V): on the transistors, the phase generator's delay (CHOP's
-          source to the incoming phase, each crossing half the supply, the
-          mean of both edges), which is tau_chop, and the OUT kicks on
-          CHOP's rising edge at both levels, to which the edge's charge
-          (qchop at vout0, dqchop per volt of INP) is brought by a secant
-          on the model's chop deck, once the rest is fitted. Stage 1's
-          random offset vos1 is 0 on the card.
-
-It writes the model card, isle_drive_model.spice (a subcircuit isle_drive
-with the transistor macro's ports, VDD VSS EN CHOP INP FB OUT, around the
-OSDI device), reads the card back from the compiled model (check_model:
-OUT's current for 1 V at INP, X loaded, must follow from the parameters
-within 1 %; check_offset_flip: with vos1 = 1 mV, OUT must step by -2 vos1
-at CHOP's rise and +2 vos1 at its fall, within 2 %), prints both loops'
-crossing and phase margin, then runs the settle deck (bench/settle.sp) on
-both, and prints settle_err_pct: the larger over the two edges of
-|t_model - t_transistors| / t_transistors, in percent; last, both chop
-decks' figures side by side (settling, OUT and INP kicks, OUT's step, at
-each level and edge). Every fitted parameter is printed as
-`fit: NAME = VALUE UNIT`. Any simulation or fit that fails raises, so the
-bench exits non-zero. Nothing is kept between runs.
+Run by signoff as a command bench, once a corner: `python3 model/fit.py`.
 """
 
 import math
@@ -74,14 +17,14 @@ sys.path.insert(0, str(ROOT))
 from measure import figures, raw  # noqa: E402
 from measure.__main__ import CHOP_EDGES, CHOP_INPUTS, crossing_time, loop_gain, started  # noqa: E402
 
-INP = 0.225
+INP = 0.225  # the middle of the input range
 # The chop deck's edge whose OUT kicks, one at each INP level, qchop and
 # dqchop are fitted to.
 KICK_EDGE = "rise"
 # The settle deck's edges: (name, source edge start, end of its window).
 EDGES = (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6))
 BAND = 0.001 * 0.15
-# The wake deck's second wake: EN's source edge midpoint, and the end.
+# the wake deck's second wake: EN's source edge midpoint
 WAKE_AT = 3.0005e-6
 
 
@@ -446,7 +389,9 @@ CURRENTS = "i(vinp) i(vfb) i(vx) i(vout) v(pb) v(pc)"
 
 
 def transistors(folder, header, netlist, vdd):
-    """Every block simulation; returns the fitted parameters as a dict."""
+    """Every block simulation, at INP = 0.225 V, EN high and CHOP low; returns
+    the fitted parameters as a dict. The blocks run on a copy of the macro with
+    X and OUT held at the closed loop's levels, so each stage is fitted alone."""
     p = {}
     ngspice("fit_op", f"""* isle_drive closed at INP = {INP} V into 2 pF (model/fit.py)
 .include {header}
@@ -744,6 +689,10 @@ def check_offset_flip(folder, header, p, corner, vos1=1e-3):
 
 
 def main():
+    """Fit every parameter, write the card (isle_drive_model.spice), read it back
+    from the compiled model, then print settle_err_pct on the settle deck and
+    both chop decks' figures, transistors beside model. Each fitted parameter
+    is printed as `fit: NAME = VALUE UNIT`; nothing is kept between runs."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner, vdd = os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"])

@@ -1,41 +1,5 @@
-// isle_drive_va: the isle-drive buffer as a two-stage macromodel.
-// Ports as the transistor macro: VDD VSS EN CHOP INP FB OUT, so any bench
-// takes either. Continuous time only (no cross, timer, transition, idtmod or
-// absdelay: OpenVAF compiles them wrongly), so enable and the chopper's
-// phase are states s and k.
-//
-// Stage 1 (PMOS pair, NMOS mirror) is a transconductance gm1 into X with a
-// tanh slew limit at the tail current, and the mirror's pole-zero pair:
-// half the signal current reaches X directly, half through the mirror's
-// pole pm, so i_x = i1 (1 + s/2pm)/(1 + s/pm) (design review F9); the
-// pole moves with the mirror's current, as its diode's gm does. Beside
-// it: the pair's excess phase (a pole fpe), the tail node's common-mode
-// current (pole fpt), and each input's gate-drain feed-through.
-// Its input offset is vos, systematic, plus vos1, stage 1's random offset,
-// which the choppers flip: +vos1 straight (CHOP low), -vos1 crossed.
-// Each CHOP edge takes a charge out of X (the choppers trade A's and B's
-// charge between X and M, and their switches' channels move with the
-// input level): qchop at INP = vout0, dqchop per volt of INP, at the rate
-// the phase state k moves.
-// Stage 2 (NMOS common source, PMOS current source): M6's current follows
-// X by the EKV law, i7 at the fitted point with slope gm6 and inversion
-// coefficient ic6 there; OUT gets i7 less M6's current, at most i6max out.
-// The PB line (the gate of the tail and of M7, design review C1) is a node
-// p, PB's excursion: its diode's conductance gpb and capacitance cpb, kicked
-// by the tail node's steps through ckt (the tail's Cgd) and by OUT's through
-// cko; M7 turns it into a current gm7 V(p) out of OUT, which decays as PB
-// recovers. The PC line (the cascode's gate) is a node q likewise, kicked by
-// OUT through cqo (the cascode's Cgd); it moves M7's drain, so M7's current
-// by gmc V(q).
-// The Miller branch is Rz in series with Cc from X to OUT, with Cxo, the
-// direct X-OUT capacitance (M6's Cgd), beside it.
-// X carries stage 1's output about VSS (0 at the fitted operating point,
-// not the transistor circuit's X level); R2 returns to vout0, OUT's level
-// at that point, while enabled.
-// Every parameter comes from transistor simulations at the same corner
-// (model/fit.py), which gives every one on the .model card; vos1 is 0 there,
-// set for a mismatch study. The defaults below are round figures of the
-// right order, not a corner's.
+// isle_drive_va: the isle-drive buffer as a two-stage macromodel
+// Ports as the transistor macro's, so any bench takes either
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -45,6 +9,8 @@ module isle_drive_va(VDD, VSS, EN, CHOP, INP, FB, OUT);
     electrical VDD, VSS, EN, CHOP, INP, FB, OUT;
     electrical s, k, t, d1, d2, m, x, c, n, p, q;
 
+    // Round defaults of the right order, not a corner's: model/fit.py gives
+    // every one on the .model card (vos1 0 there, set for a mismatch study).
     // stage 1
     parameter real gm1 = 1.0e-3 from (0:inf);     // pair transconductance (S)
     parameter real i1max = 40e-6 from (0:inf);    // slew current: the tail's (A)
@@ -112,6 +78,9 @@ module isle_drive_va(VDD, VSS, EN, CHOP, INP, FB, OUT);
     endfunction
 
     analog begin
+        // Continuous time only, since OpenVAF compiles cross, timer,
+        // transition, idtmod and absdelay wrongly: enable and the chopper's
+        // phase are states s and k.
         // Enable: en is EN's logic level, s follows it: s + tau_wake ds/dt = en.
         en = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / ven));
         I(s) <+ V(s) - en;
@@ -126,6 +95,7 @@ module isle_drive_va(VDD, VSS, EN, CHOP, INP, FB, OUT);
         I(n) <+ V(n);
         I(n) <+ white_noise(sv_white, "white");
         I(n) <+ flicker_noise(kf, 1, "flicker");
+        // vos1 flipped by the choppers: +vos1 straight (CHOP low), -vos1 crossed.
         vd = V(INP, FB) + V(n) + vos + vos1 * (1 - 2 * V(k));
 
         // Stage 1. The pair splits the differential current id, limited at
@@ -154,10 +124,12 @@ module isle_drive_va(VDD, VSS, EN, CHOP, INP, FB, OUT);
         I(m) <+ ddt(i1max / 2 / (`M_TWO_PI * fpm) * ln(im / (i1max / 2)));
         // Out of X: M4's current less M1's and what INP's gate-drain
         // capacitance puts in. For vd alone this is id (1 + s/2pm)/(1 + s/pm)
-        // (with fpe's lag): the mirror's pole-zero pair.
+        // (with fpe's lag): the mirror's pole-zero pair (design review F9).
         I(x, VSS) <+ V(m) / rn - V(d1) / rn - ddt(cgd1 * V(INP, VSS));
         I(x, VSS) <+ V(x, VSS) / r1 + ddt(c1 * V(x, VSS));
         // Each CHOP edge, either way, takes its charge out of X: q |dk/dt|.
+        // The choppers trade A's and B's charge between X and M, and their
+        // switches' channels move with the input level, hence dqchop.
         I(x, VSS) <+ (qchop + dqchop * (V(INP, VSS) - vout0)) * abs(ch - V(k)) / tau_chop;
         // Input capacitance: mostly between the inputs, through the tail node.
         I(INP, FB) <+ ddt(cid * V(INP, FB));
@@ -181,9 +153,10 @@ module isle_drive_va(VDD, VSS, EN, CHOP, INP, FB, OUT);
             i2 = i6max * tanh(i2 / i6max);
         I(VDD, OUT) <+ V(s) * i7;
         I(OUT, VSS) <+ V(s) * (i7 - i2);
-        // The PB line: gpb V(p) + cpb dV(p)/dt = ckt dV(t)/dt + cko dV(OUT)/dt,
-        // V(t) standing for the tail node's swing; PB up takes gm7 V(p) off
-        // M7's current.
+        // The PB line, the tail's and M7's gate (design review C1):
+        // gpb V(p) + cpb dV(p)/dt = ckt dV(t)/dt + cko dV(OUT)/dt, V(t)
+        // standing for the tail node's swing; PB up takes gm7 V(p) off M7's
+        // current.
         I(p) <+ gpb * V(p) + ddt(cpb * V(p)) - ddt(ckt * V(t)) - ddt(cko * V(OUT, VSS));
         I(VDD, OUT) <+ -V(s) * gm7 * V(p);
         // The PC line: gpc V(q) + cpc dV(q)/dt = cqo dV(OUT)/dt; PC up raises
@@ -191,7 +164,8 @@ module isle_drive_va(VDD, VSS, EN, CHOP, INP, FB, OUT);
         I(q) <+ gpc * V(q) + ddt(cpc * V(q)) - ddt(cqo * V(OUT, VSS));
         I(VDD, OUT) <+ -V(s) * gmc * V(q);
         // R2 returns to the fitted operating point's OUT level, so stage 2
-        // carries no current there and works at its full gm6; asleep, to VSS.
+        // carries no current there and works at its full gm6, and X sits at
+        // 0 there, not at the transistors' X level; asleep, to VSS.
         I(OUT, VSS) <+ (V(OUT, VSS) - V(s) * vout0) / r2 + ddt(co * V(OUT, VSS));
 
         // Supply: the enabled current less M7's (drawn above), or sleep's.

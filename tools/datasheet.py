@@ -1,34 +1,6 @@
-"""The datasheet's generated sections, from signoff runs:
+"""The datasheet's generated sections, from signoff runs (make datasheet).
 
     python3 tools/datasheet.py build/signoff/isle_drive build/signoff/isle_drive_core
-    (make datasheet, with the runs that make results gives tools/results.py)
-
-Rewrites two parts of docs/datasheet.md, each between its markers, and
-nothing else:
-
-  characteristics  a line a [[spec]] row of each run's configuration: the
-                   figure, its limit, min, typ and max over the corners, what
-                   it was simulated on and the run that made it; then, for a
-                   configuration of kind analog, the drawn core's DRC and LVS
-                   and its area and extracted wiring capacitance, from its
-                   report.json.
-  gain             the settled gain error 1/(1 + T0) at each input point and
-                   corner of the first run, with T0 = stage1_gain x
-                   stage2_gain as the loop bench's post printed them (its
-                   post.log in spec/loop/CORNER/).
-  model            the model bench's log at each corner of the first run
-                   (spec/model/CORNER/command.log): settling, loop and wake
-                   of the transistors and of the fitted model, and the main
-                   fitted parameters.
-
-typ is the value at tt; where a row has several input points a corner, min
-and max are over every point and corner and typ is the range over the
-points at tt. A mismatch row gives its statistic (a sigma row) or the mean
-over its samples, with min and max over the samples. A row with no value in
-the run is printed "pending" with its signoff/pending reason; a row with no
-value that is not pending is printed "not run", the table goes to stdout
-only, docs/datasheet.md is left as it was, and the script exits non-zero.
-Any file it needs that is missing, or a line it cannot parse, is an error.
 """
 
 import re
@@ -42,6 +14,7 @@ from results import RunError  # noqa: E402
 
 ROOT = results.ROOT
 DATASHEET = ROOT / "docs" / "datasheet.md"
+# each between its markers; nothing else is rewritten
 SECTIONS = ("characteristics", "gain", "model")
 
 
@@ -95,9 +68,11 @@ def limit_cell(row):
 
 def spread_cells(row, entries, corners, fixed=False):
     """(min, typ, max) cells of a row's values, and whether its worst value
-    misses its limit. fixed: the bench simulates no corner (it measures drawn
-    shapes), so its values must be one."""
-    at = [(corner_of(where, corners), where, value) for where, value, _, _ in entries]
+    misses its limit. typ is the value at tt, or the range over the input
+    points at tt; a mismatch row gives its statistic, or the mean over its
+    samples with min and max over them. fixed: the bench simulates no corner
+    (it measures drawn shapes), so its values must be one."""
+    at = [(where if fixed else corner_of(where, corners), where, value) for where, value, _, _ in entries]
     low = min(at, key=lambda item: item[2])
     high = max(at, key=lambda item: item[2])
     bounded = "min" in row or "max" in row
@@ -138,6 +113,9 @@ def spec_lines(run, signoff):
     for row in declared:
         name, unit = row["name"], row.get("unit", "")
         bench, entry = bench_of(row, config, signoff)
+        # a check's own figure (CELL.area_um2 of lvs): no bench, no corner
+        check = entry is None and CHECK_FIGURES.get(row["figure"].split(".", 1)[-1])
+        bench = check or bench
         figure = f"{row.get('about', name)} (`{name}`)"
         entries = got.get(name)
         if not entries:
@@ -147,14 +125,16 @@ def spec_lines(run, signoff):
         labels = {label for _, _, _, label in entries}
         if len(labels) != 1:
             raise RunError(f"{run}: row {name} was simulated on {sorted(labels)}")
-        (low, typ, high), missed = spread_cells(row, entries, corners, bool(entry and entry.get("no_corners")))
+        (low, typ, high), missed = spread_cells(row, entries, corners,
+                                                bool(check or (entry and entry.get("no_corners"))))
         limit = limit_cell(row) + (" **missed**" if missed else "")
         limit += f"; pending: {reasons[name]}" if name in reasons else ""
-        lines.append(f"| {figure} | {unit} | {limit} | {low} | {typ} | {high} | "
-                     f"{source(config, row, labels.pop(), signoff)} | {config}, {bench}, {date} |")
+        where = "drawn GDS" if check else source(config, row, labels.pop(), signoff)
+        lines.append(f"| {figure} | {unit} | {limit} | {low} | {typ} | {high} | {where} | {config}, {bench}, {date} |")
     return lines, not_run
 
 
+CHECK_FIGURES = {"area_um2": "lvs", "wiring_fF": "pex"}
 CHECKS = (("drc", "DRC, the kit's deck", "no violation", "drawn GDS"),
           ("lvs", "LVS against the schematic (ip/)", "match", "drawn GDS"))
 FIGURES = (("lvs", "area_um2", "area of the drawn core", "um2", "drawn GDS"),
@@ -188,7 +168,9 @@ def check_lines(run, signoff):
 
 
 def characteristics(runs, signoff=results.SIGNOFF):
-    """The characteristics section's text and the rows not run."""
+    """The characteristics section's text and the rows not run: a line a row
+    of each run's configuration, then for a configuration of kind analog the
+    drawn core's DRC, LVS, area and wiring capacitance."""
     lines = ["Generated by tools/datasheet.py from the runs below; do not edit by hand.", ""]
     lines += [f"- {results.report(run)['name']}: {results.stamp(run)}, read from {run}" for run in runs]
     lines += ["",
@@ -237,7 +219,8 @@ def stage_gains(log):
 
 
 def gain(run, signoff=results.SIGNOFF):
-    """The gain error section's text: 1/(1 + a1 a2) at each point and corner."""
+    """The gain error section's text: 1/(1 + a1 a2) at each point and corner,
+    from the stage gains of the loop post's log (spec/loop/CORNER/post.log)."""
     config = results.report(run)["name"]
     corners = [c["name"] for c in results.setting(config, "corner", signoff) or []]
     table = {corner: stage_gains(Path(run) / "spec" / "loop" / corner / "post.log") for corner in corners}
@@ -329,7 +312,8 @@ def model_log(log):
 
 
 def model(run, signoff=results.SIGNOFF):
-    """The model section's text: the agreement and the fitted parameters by corner."""
+    """The model section's text: the agreement and the fitted parameters by
+    corner, from the model bench's logs (spec/model/CORNER/command.log)."""
     config = results.report(run)["name"]
     corners = [c["name"] for c in results.setting(config, "corner", signoff) or []]
     logs = {corner: model_log(Path(run) / "spec" / "model" / corner / "command.log") for corner in corners}
@@ -366,6 +350,9 @@ def model(run, signoff=results.SIGNOFF):
 
 
 def main(argv, datasheet=DATASHEET, signoff=results.SIGNOFF):
+    """A row with no value is printed "pending" with its signoff/pending
+    reason; one that is not pending is "not run", and then the table goes to
+    stdout only, the datasheet is left as it was and the exit is non-zero."""
     if not argv:
         raise SystemExit("usage: python3 tools/datasheet.py RUN_FOLDER [RUN_FOLDER ...]")
     runs = [Path(folder) for folder in argv]

@@ -1,14 +1,13 @@
-"""Generator of docs/img/layout.png: a picture of the drawn core with its layers.
+"""Generator of docs/img/layout.png, the drawn core by layer; needs the klayout module.
 
-Run with the Python that has the klayout module:
     $PYTHON_EXE tools/layout_png.py build/gds/isle_drive.gds docs/img/layout.png
-Colours come from the kit's layer properties (PDK_ROOT, default /opt/pdk).
 """
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
+from PIL import Image
 
 # Drawn layers shown, bottom to top (GDS layer, datatype); marker and text
 # layers of the PCells are left out so the picture shows what is built.
@@ -20,6 +19,7 @@ WIDTH = 1400  # pixels; the height follows the core's aspect ratio
 def main(gds, png):
     view = lay.LayoutView()
     view.load_layout(gds, True)
+    # colours: the kit's layer properties
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(lyp)
@@ -30,12 +30,14 @@ def main(gds, png):
         node.visible = (node.source_layer, node.source_datatype) in wanted
         it.next()
     view.max_hier()
-    view.zoom_fit()
     box = view.cellview(0).cell.dbbox()
+    view.zoom_box(box)  # edge to edge: pixels map linearly to um
     height = int(WIDTH * box.height() / box.width())
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.save_image(png, WIDTH, height)
+    # 64 colours: a small file
+    Image.open(png).convert("RGB").quantize(64).save(png, optimize=True)
 
 
 if __name__ == "__main__":

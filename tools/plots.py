@@ -1,29 +1,6 @@
-"""The datasheet's plots, from a sign-off run's bench folders:
+"""The datasheet's plots in docs/img, from a sign-off run's bench folders (make plots).
 
-    python3 tools/plots.py build/signoff/isle_drive build/sim.devices docs/img      (make plots)
-
-RUN is a `signoff run signoff/isle_drive.toml` folder: each plot reads the
-raw files its bench left in RUN/spec/BENCH/CORNER/ and the netlist it ran on
-from the head of that folder's cells.spice ("extracted by Magic": the drawn
-core's extraction; else the schematic). DEVICES is a `signoff sim ...
-devices --schematic` folder, for the noise shares. Writes, at 6 x 4 in and
-72 dpi, each titled with its bench, corners and netlist and with the run
-that made it in its foot:
-
-  loop.png    the loop gain T at INP = 0.225 V, tt, ss_hot and ff_hot, with
-              each crossing and phase margin (loop bench);
-  settle.png  the settle bench's deck at tt on the extracted transistors and
-              on the Verilog-A model (the model bench's two raw files): the
-              steps, and the settling error on a log scale with the 0.1 % band;
-  noise.png   the input-referred noise at tt, INP = 0.225 V (noise bench),
-              with the largest device shares at 100 kHz (devices bench);
-  spread.png  the loop crossing over 0 to 85 C at every corner, INP = 0.225 V
-              (spread bench), as the percentage above its lowest: the row's
-              spread, (max - min)/min, is the height of each curve;
-  wake.png    the wake from EN (wake bench) and the power-on (startup bench), tt.
-
-A missing folder or file raises. Every plot is tried; the script exits
-non-zero naming those that could not be drawn, whose old PNG is left as it was.
+    python3 tools/plots.py build/signoff/isle_drive build/sim.devices docs/img
 """
 
 import re
@@ -80,7 +57,8 @@ def netlist(*folders):
 
 
 def made_by(run, what="signoff run"):
-    """The run's name and date for a plot's foot."""
+    """The run's name and date for a plot's foot; each plot's title names its
+    bench, corners and netlist."""
     name = results.report(run)["name"] if (Path(run) / "report.json").is_file() else None
     config = f"signoff/{name}.toml" if name else f"{Path(run).name} (signoff sim)"
     return f"{what} {config}, {results.date_text(run)}"
@@ -94,6 +72,7 @@ def save(fig, path, foot):
 
 
 def loop(run, out, corners=("tt", "ss_hot", "ff_hot"), point=POINT):
+    """loop.png: the loop gain T with each crossing and phase margin."""
     folders = [folder(run, "loop", corner) for corner in corners]
     fig, (mag, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for corner, path in zip(corners, folders):
@@ -157,7 +136,8 @@ def settle(transistors, model, out, title, foot):
 
 
 def settle_from_run(run, out, corner="tt"):
-    """settle.png from the model bench's folder of a run; without it, raises."""
+    """settle.png from the model bench's folder of a run, the settle deck on the
+    extracted transistors and on the model; without that folder, raises."""
     path = Path(run) / "spec" / "model" / corner
     if not path.is_dir():
         raise FileNotFoundError(f"{path}: no such folder: the model bench has not run in {run}, "
@@ -192,6 +172,8 @@ def noise_shares(log, inp):
 
 
 def noise(run, devices, out, point=POINT, shown=5):
+    """noise.png: the input-referred noise at tt with the largest device
+    shares at 100 kHz, from the devices bench's run."""
     path = folder(run, "noise", "tt")
     shares_folder = folder(devices, "devices", "tt")
     inp = POINTS[point - 1]
@@ -234,6 +216,8 @@ def spread_crossings(path, point=POINT):
 
 
 def spread(run, out, limit=8.0, point=POINT):
+    """spread.png: the crossing over 0 to 85 C at every corner, as the
+    percentage above its lowest, so the row's spread is each curve's height."""
     bench = Path(run) / "spec" / "spread"
     if not bench.is_dir():
         raise FileNotFoundError(f"{bench}: no such folder")
@@ -264,6 +248,7 @@ def spread(run, out, limit=8.0, point=POINT):
 
 
 def wake(run, out):
+    """wake.png: the wake from EN (wake bench) and the power-on (startup bench), tt."""
     wake_folder, start_folder = folder(run, "wake", "tt"), folder(run, "startup", "tt")
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE)
     data = read(wake_folder / "wake.raw")
@@ -298,6 +283,9 @@ def wake(run, out):
 
 
 def main(argv):
+    """RUN is a `signoff run signoff/isle_drive.toml` folder, DEVICES_RUN a
+    `signoff sim ... devices --schematic` one. Every plot is tried; one that
+    cannot be drawn keeps its old PNG and makes the exit non-zero."""
     if len(argv) != 3:
         raise SystemExit("usage: python3 tools/plots.py RUN DEVICES_RUN OUT")
     run, devices, out = Path(argv[0]), Path(argv[1]), Path(argv[2])

@@ -1,32 +1,6 @@
 """Records outside CI, through the Verilog-A model: `python3 tools/records.py FIT OSDI [--out DIR]`.
 
-FIT is the folder of a model bench run, `signoff sim signoff/isle_drive.toml
-model --corner ... --out FIT` (make records): for each corner it ran,
-FIT/spec/model/CORNER holds the fitted card isle_drive_model.spice, the
-corner's header.spice and the extraction it was fitted to, cells.spice.
-OSDI is the compiled model (build/model/isle_drive.osdi). Plain ngspice
-runs each deck of bench/records in a folder of its own under DIR (default
-build/records), with a .spiceinit that is the kit's plus the OSDI and one
-thread (PDK=ihp-sg13g2, SPICE_USERINIT_DIR). Each deck holds the macro's
-CHOP pin at its `.param chop = 0` (straight), on the model as on the
-transistors.
-
-  noise      bench/records/noise.sp at every fitted corner, on the model and,
-             as a cross-check, on the extracted transistors: the output
-             noise integrated over the sweep, 1 kHz to 100 MHz, by ngspice
-             (onoise_total) and again here from the spectrum, which must
-             agree within 0.5 %; the source resistor's share, and the rest.
-  telemetry  bench/records/telemetry.sp on the model at tt: each cycle's
-             wake time to 0.1 % and output error at the ADC's sample
-             instant, and the supply's average current and energy a cycle;
-             beside it, as a cross-check, its first scan (ten cycles) on the
-             extracted transistors, and the model against them.
-
-The figures are printed as `name = value`; each cycle's are also written to
-DIR/telemetry/tt/TAG/cycles.csv (TAG model or transistors). A fit that did not finish, a missing
-file, an ngspice error in a log, a raw file that cannot be read or a figure
-that cannot be measured is a failure: the script says what and exits 1.
-It writes nothing outside DIR.
+FIT: a model bench run (make records); OSDI: build/model/isle_drive.osdi.
 """
 
 import argparse
@@ -50,11 +24,11 @@ from measure.__main__ import average, started  # noqa: E402
 
 KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 DECKS = ROOT / "bench" / "records"
-# ngspice's own integral and the one here must agree this closely.
+# agreement of ngspice's integral with this one
 INTEGRAL_TOL = 0.005
-# The telemetry schedule's input range (V): every sampled level lies in it.
+# telemetry input range (V): every sampled level
 INP_RANGE = (0.15, 0.3)
-# The telemetry deck's scan: ten levels, one a cycle. The transistors run one.
+# telemetry deck scan: ten levels, a cycle each; the transistors, slow, run one
 SCAN = 10
 
 
@@ -238,7 +212,8 @@ def check_log(text, where):
 
 
 def spiceinit(folder, osdi):
-    """folder/.spiceinit: the kit's, with the model's OSDI and one thread."""
+    """folder/.spiceinit: the kit's, with the model's OSDI and one thread (the
+    runs set PDK=ihp-sg13g2 and SPICE_USERINIT_DIR to it)."""
     if not KIT_INIT.is_file():
         raise RecordError(f"the kit's .spiceinit is not at {KIT_INIT}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -329,6 +304,21 @@ def say(name, value, digits=4):
 
 
 def main(argv=None):
+    """For each corner FIT ran, FIT/spec/model/CORNER holds the fitted card,
+    the corner's header and the extraction fitted to (cells.spice). Each
+    deck of bench/records runs in a folder of its own under DIR; CHOP stays
+    at the decks' `.param chop = 0`, on the model as on the transistors.
+
+    noise: the output noise over the sweep at every fitted corner, on the
+    model and, to cross-check, the transistors, integrated by ngspice and
+    again here (within INTEGRAL_TOL); the source resistor's share and the rest.
+    telemetry: at tt, each cycle's wake time and output error at the sample
+    instant, and the supply's average current and energy a cycle, on the
+    model; its first scan on the transistors, and the model against them.
+
+    Figures print as `name = value`, each cycle's also to
+    DIR/telemetry/tt/TAG/cycles.csv; nothing is written outside DIR.
+    """
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("fit", type=Path, help="the model bench's run folder (signoff sim ... --out FIT)")
     parser.add_argument("osdi", type=Path, help="the compiled model, build/model/isle_drive.osdi")
@@ -361,8 +351,8 @@ def main(argv=None):
             say(f"noise_{tag}_{corner}_source_uv", 1e6 * got["source"])
             say(f"noise_{tag}_{corner}_without_source_uv", 1e6 * got["without_source"])
 
-    # The model's schedule and, beside it, its first scan on the transistors
-    # (about 3 minutes): two ngspice runs at a time.
+    # the model's schedule, and its first scan on the transistors beside it:
+    # two ngspice runs at a time
     here = fits / "tt"
     deck = (DECKS / "telemetry.sp").read_text()
     with ThreadPoolExecutor(max_workers=2) as pool:

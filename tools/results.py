@@ -1,20 +1,6 @@
-"""Write the tables of results into README.md from signoff runs.
+"""Write the tables of results into README.md from signoff runs (make results).
 
     python3 tools/results.py build/signoff/isle_drive build/signoff/isle_drive_core
-    (make results; make datasheet gives tools/datasheet.py the same runs)
-
-Reads each run's spec/values.csv and report.json, and the rows' limits from
-signoff/NAME.limits.toml and signoff/NAME.toml (NAME: the configuration's
-name in report.json); rewrites the part of README.md between the results
-markers, a table a run. The run's reading is shared with tools/datasheet.py,
-so both name a run by the same line (stamp). report.json holds no date: a
-run's date is the time spec/values.csv was written, at the end of its spec
-check.
-
-A run folder or file that is missing, a line of values.csv that does not
-parse, a value for a row that no configuration declares, or a row with no
-value that is not on signoff/pending is an error: the script exits non-zero
-with a message and writes nothing. A pending row is written with its reason.
 """
 
 import csv
@@ -123,7 +109,8 @@ def date_text(run):
 
 
 def stamp(run):
-    """The line that names a run, the same in README.md and docs/datasheet.md."""
+    """The line that names a run, the same in README.md and docs/datasheet.md.
+    report.json holds no date, so the date is run_date's."""
     info = report(run)
     return (f"`signoff run signoff/{info['name']}.toml` of {date_text(run)} "
             f"(signoff {info['version']}, verdict {info['verdict']})")
@@ -225,6 +212,11 @@ def write_between(path, begin, end, body):
 
 
 def main(argv):
+    """Rewrite the part of README.md between the results markers, a table a
+    run. A run or configuration that cannot be read, a value of a row that no
+    configuration declares, or a row with no value that is not on
+    signoff/pending exits non-zero and writes nothing; a pending row is
+    written with its reason."""
     if not argv:
         raise SystemExit("usage: python3 tools/results.py RUN_FOLDER [RUN_FOLDER ...]")
     try:

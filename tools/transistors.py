@@ -1,11 +1,6 @@
-"""Write the transistor and bias summary (docs/transistors.md) from a run of
-the summary bench: `python3 tools/transistors.py RUN_LOG > docs/transistors.md`.
+"""Write the transistor and bias summary (docs/transistors.md) from the summary bench's log.
 
-RUN_LOG is the ngspice log of `signoff sim signoff/isle_drive.toml summary
---corner tt --schematic` (make summary). Sizes come from the blocks' files in ip/, the
-operating values from the lines `@n.xdut.BLOCK.DEVICE.MODEL[QUANTITY] = value`
-that the bench prints at the settled end of its transient. A device of ip/
-that the log does not give, or a value that does not parse, is an error.
+    python3 tools/transistors.py RUN_LOG > docs/transistors.md    (make summary)
 """
 
 import re
@@ -18,7 +13,8 @@ LINE = re.compile(r"^@n\.xdut\.(\w+)\.(\w+)\.n(sg13_lv_[np]mos)\[(\w+)\] = (\S+)
 
 
 def devices():
-    """[(instance path, block, device, model, w, l, ng)] in the order of ip/'s files."""
+    """[(instance path, block, device, model, w, l, ng)] in the order of ip/'s
+    files, sizes as drawn there."""
     top = (ROOT / "ip/isle_drive.sp").read_text()
     blocks = dict(re.findall(r"(?m)^(x\w+)\s.*\s(isle_\w+)\s*$", top))
     found = []
@@ -32,6 +28,8 @@ def devices():
 
 
 def read(log):
+    """{(block, device, quantity): value} from the lines
+    `@n.xdut.BLOCK.DEVICE.MODEL[QUANTITY] = value` of the summary bench's log."""
     values = {}
     for line in Path(log).read_text(errors="replace").splitlines():
         match = LINE.match(line)

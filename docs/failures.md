@@ -339,3 +339,22 @@ crossing 1 % higher and the spread at ff_hot 5.18 % (loop and spread
 benches, schematic, 15:27 UTC; 5.08 % for the unchopped core, Design review
 table, C2). The figures on the extraction are in
 the design review table (P3).
+
+## The compact core's first draw: a short and two rule errors
+The first draw with the MIMs over the rows (2026-12-25 17:55 UTC, `signoff
+run signoff/isle_drive_core.toml --only drc,lvs`) failed LVS on a short of
+X to VC, the bias cascodes' gate: M6 moved 3 um right for the interleaved
+mirror, and its X riser (Metal3, x 48.5) landed on VC's riser (x 48.67).
+DRC found two more: A's new riser from the mirror to CH2 put its via2 0.15
+um from the via2 of xs7's stack (V2.b, 0.22 um), and PB's TopVia1 on the
+new tab had 0.29 um of TopMetal1 round it (TV1.d, 0.42 um). Fix: X's riser
+at x 49.6; A's riser joins xs7's stack on Metal3 and uses its via; PB's
+TopMetal1 tab 0.15 um longer. The next run passed DRC and LVS.
+
+## A LEF with its origin off the corner
+The core was drawn about the rows' origin, with its lower left at
+(-2, -0.03). layout/lef.py then writes a nonzero ORIGIN, which OpenROAD
+and KLayout read as meant, but Magic 8.3's `lef read` shifts every shape by
+it (found while the LEF script was tested). Fix: the layout script moves
+the finished core so that its lower left is (0, 0), and the LEF's ORIGIN is
+0 0.
