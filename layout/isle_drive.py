@@ -152,8 +152,8 @@ TAPS = {
 }
 # N-wells (x0, y0, x1, y1): VDD for P-C and P-B, cut back round CH2, CH1
 # and the phase NMOS (their ties 0.5 um clear of the ntaps' buried layer,
-# NBL.f), and two in P-A, 3.5 um apart (NW.b1 1.8 um; the ties' buried
-# layer, NBL.c/d, 3.2/2.2 um).
+# NBL.f); in P-A the pair's and one for each MB unit, 3.5 um apart (NW.b1
+# 1.8 um; the ties' buried layer, NBL.c/d, 3.2/2.2 um).
 WELLS = {
     "VDD": (-0.50, 25.26, 25.50, 49.31),      # P-C left, M7
     "VDD_m7": (-0.50, 41.76, 31.50, 49.31),   # M7's right end

@@ -32,6 +32,11 @@ def _subcircuit(text, name):
     return match[0]
 
 
+def net(node):
+    """The net of a node: an RC extraction names a net's pieces NET__PIECE."""
+    return node.split("__", 1)[0]
+
+
 def find(netlist, model, drain, gate, source):
     """Instance names, inside the flat subcircuit isle_drive, of every `model`
     device whose terminals are drain, gate and source (drain and source in
@@ -41,7 +46,7 @@ def find(netlist, model, drain, gate, source):
     for line in body.lower().splitlines():
         words = line.split()
         if len(words) > 5 and words[0].startswith("x") and words[5] == model:
-            d, g, s = words[1:4]
+            d, g, s = (net(word) for word in words[1:4])
             if g == gate and {d, s} == {drain, source}:
                 found.append(words[0])
     return found
@@ -194,7 +199,7 @@ def devices(deck, netlist):
                          path + ".")
                 elif model in KIT:
                     kind_, inner = KIT[model]
-                    found.append((path, kind_, inner, nodes[1] if kind_ == "mos" else None))
+                    found.append((path, kind_, inner, net(nodes[1]) if kind_ == "mos" else None))
                 else:
                     raise figures.MeasureError(f"{path}: no noise is known for model {model}")
             elif kind == "r":
@@ -247,26 +252,45 @@ def inside(deck, found):
 
 def compose_noise(deck, header, netlist, found):
     """The chop_noise deck: the write line of chop_noise_N.raw gains every
-    device's output noise and its 1/f part, after the let lines that name them."""
+    device's output noise and its 1/f part, after the let lines that name them;
+    past MOST_VECTORS the rest go to chop_noise_N.2.raw, .3.raw and on."""
     lines = included(deck, header, netlist)
-    at = [k for k, line in enumerate(lines) if re.match(r"\s*write\s+chop_noise_", line)]
+    at = [k for k, line in enumerate(lines) if re.match(r"\s*write\s+chop_noise_\S*\.raw\s", line)]
     if len(at) != 1:
         raise figures.MeasureError("the deck has no single write line of chop_noise_N.raw")
     vectors = [noise_vectors(device) for device in found]
     names = [name for total, flicker, _ in vectors for name in (total, flicker) if name]
-    if len(names) + 1 > MOST_VECTORS:
-        raise figures.MeasureError(f"{len(names) + 1} vectors, more than one write line takes ({MOST_VECTORS})")
-    indent = re.match(r"\s*", lines[at[0]])[0]
+    first = MOST_VECTORS - 1  # beside onoise_spectrum
+    chunks = [names[:first]] + [names[k:k + MOST_VECTORS] for k in range(first, len(names), MOST_VECTORS)]
+    line = lines[at[0]]
+    indent = re.match(r"\s*", line)[0]
+    target = line.split()[1]
+    writes = [line + " " + " ".join(chunks[0])]
+    writes += [f"{indent}write {target[:-4]}.{k}.raw " + " ".join(chunk) for k, chunk in enumerate(chunks[1:], 2)]
     lets = [indent + let for _, _, let in vectors if let]
-    lines[at[0]:at[0] + 1] = lets + [lines[at[0]] + " " + " ".join(names)]
+    lines[at[0]:at[0] + 1] = lets + writes
     return "\n".join(lines) + "\n"
+
+
+def _parts(path):
+    """chop_noise_N.raw and the files its write line ran on to (.2.raw, ...)."""
+    path, paths = Path(path), [Path(path)]
+    while (more := path.with_name(f"{path.name[:-4]}.{len(paths) + 1}.raw")).exists():
+        paths.append(more)
+    return paths
 
 
 def spectra(path, found):
     """Read chop_noise_N.raw: the frequencies, the total output noise and
     {device path: (total, flicker)}, flicker None for a device with no 1/f
     part. Every vector must be one of a device's, and every device's there."""
-    data = raw.read(path)
+    data = {}
+    for part in _parts(path):
+        more = raw.read(part)
+        if "frequency" in data and not np.array_equal(np.real(raw.vec(more, "frequency")),
+                                                      np.real(raw.vec(data, "frequency"))):
+            raise figures.MeasureError(f"{part}: not the frequencies of {path}")
+        data.update(more)
     owner = {}
     for device in found:
         total, flicker, _ = noise_vectors(device)

@@ -343,3 +343,43 @@ def test_the_command_on_a_flat_netlist(tmp_path, monkeypatch, capsys):
         assert len(values[name]) == 3
     assert all(1 <= r < 1.1 for r in values["chop_ratio"])
     assert all(u > 1.1 * c for u, c in zip(values["unchop_ratio"], values["chop_ratio"]))
+
+
+# ------------------------------------------------------------ RC extraction
+
+def test_an_rc_extraction_s_net_pieces_are_their_nets():
+    rc = flat().replace("X1 VDD g1 OUT", "X1 VDD g1__a_12_34t0 OUT")
+    assert rc != flat()
+    found = command.devices(BENCH, rc)
+    assert command.inside(BENCH, found) == command.inside(BENCH, command.devices(BENCH, flat()))
+    assert command.net("xbias_pg__a_568_2586t3") == "xbias_pg" and command.net("xbias_st") == "xbias_st"
+
+
+def test_past_most_vectors_the_write_line_runs_on_to_more_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    found = command.devices(BENCH, flat())
+    monkeypatch.setattr(command, "MOST_VECTORS", 4)
+    lines = command.compose_noise(BENCH, header, "cells.spice", found).splitlines()
+    write = [line.split() for line in lines if line.strip().startswith("write chop_noise_")]
+    assert [words[1] for words in write] == ["chop_noise_{$&point}.raw"] + [
+        f"chop_noise_{{$&point}}.{k}.raw" for k in range(2, len(write) + 1)]
+    assert len(write[0]) == 2 + 4 and all(len(words) <= 2 + 4 for words in write[1:])
+    names = [name for words in write for name in words[2:] if name != "onoise_spectrum"]
+    wanted = [name for device in found for name in command.noise_vectors(device)[:2] if name]
+    assert sorted(names) == sorted(wanted)
+
+
+def test_the_files_a_write_line_ran_on_to_are_read_together(tmp_path):
+    found = one_device_raw(tmp_path / "whole.raw")
+    whole = raw.read(tmp_path / "whole.raw")
+    names = list(whole)
+    write_raw(tmp_path / "chop_noise_1.raw", names[:4], [np.real(whole[n]) for n in names[:4]])
+    write_raw(tmp_path / "chop_noise_1.2.raw", ["frequency"] + names[4:],
+              [np.real(whole[n]) for n in ["frequency"] + names[4:]])
+    freq, total, parts = command.spectra(tmp_path / "chop_noise_1.raw", found)
+    assert set(parts) == {device[0] for device in found}
+    write_raw(tmp_path / "chop_noise_1.2.raw", ["frequency"] + names[4:],
+              [2 * np.real(whole[n]) for n in ["frequency"] + names[4:]])
+    with pytest.raises(MeasureError, match="not the frequencies"):
+        command.spectra(tmp_path / "chop_noise_1.raw", found)

@@ -75,3 +75,10 @@ def test_the_decks_default_stands_where_the_header_sets_none(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     assert ".param tramp = 20u" in command.compose(DECK, header, "cells.spice", []).splitlines()
+
+
+def test_an_rc_extraction_s_net_pieces_are_their_nets():
+    rc = (FLAT.replace("X0 xbias_pg xbias_st xbias_vd VSS", "X0 xbias_pg__a_568_2586t3 xbias_st xbias_vd__a_400_2586t1 VSS__label1xt81")
+          .replace("X3 xbias_pg xbias_pg VDD VDD", "X3 xbias_pg__a_1_2t0 xbias_pg__a_1_2t1 VDD__label1xt2 VDD__label1xt3"))
+    assert command.find(rc, "sg13_lv_nmos", "xbias_pg", "xbias_st", "xbias_vd") == ["x0", "x1"]
+    assert command.find(rc, "sg13_lv_pmos", "xbias_pg", "xbias_pg", "vdd") == ["x3"]

@@ -1,4 +1,4 @@
-"""signoff/rc/*.toml hold their C-only configuration but for parasitics = "rc" and the faults."""
+"""signoff/rc/*.toml hold their C-only configuration but for parasitics = "rc", the faults and patience."""
 
 import tomllib
 
@@ -21,6 +21,7 @@ def test_rc_config_mirrors_c_only(c_name, rc_name):
     assert rc["library"].pop("parasitics") == "rc"
     assert c_only.pop("fault"), f"{c_name}.toml has no faults"
     assert "fault" not in rc
+    rc.pop("patience", None)  # the RC netlist's longer runs
     assert rc == c_only
 
 

@@ -144,13 +144,15 @@ From `signoff run signoff/isle_drive_core.toml` of 2026-12-25 18:25 UTC (signoff
 | area | <= 6500 um2 |  | 6068 | the bounding box of isle_drive | extracted | met |
 <!-- results: end -->
 
-The isle_drive run was made on the tree of commit 7db14dd. One change came
-after it: the offset and chop_offset benches, which read settled levels
-only, take a 1 ns time step for 0.1 ns (and chop_offset flips CHOP at 1 us
-for 1.5 us). Re-run at tt over the same 30 mismatch samples on the
-extraction (`signoff sim signoff/isle_drive.toml offset` and `chop_offset
---corner tt`, 2026-12-25 16:25 UTC), both gave the tables' figures to the
-last digit printed: offset sigma 1.065462 mV, chop_offset sigma 0.05587 mV.
+Both runs were made on the sources of commit 0ae3d01, the compact core,
+but for the area row's description, written after them. The changes after
+that commit touch no netlist, bench or GDS: comments, the documents, and
+measure/command.py, which now reads an RC extraction's net pieces and
+splits a write line past 800 vectors, neither of which a C-only run meets.
+
+Every row ran once more on an RC extraction of the same GDS (signoff/rc/,
+`make rc`, outside CI): docs/rc.md lists each beside its C-only figure, and
+the design review table (L4) says why the rows that moved did.
 
 Plots of the main curves are in the datasheet (docs/datasheet.md).
 
@@ -160,10 +162,9 @@ Plots of the main curves are in the datasheet (docs/datasheet.md).
     make check    # the tests (pytest), the layout and the model (make layout, make model) and signoff run on every configuration in signoff/
 
 Both install the Python packages they use (requirements.txt) first.
-`make signoff`, both configurations with their planted faults, took 1686 s
-on this machine's 8 cores (2026-12-25 15:52 to 16:21 UTC, before the offset
-benches' longer time step, which saves about 48 CPU-minutes); the tests take
-under a minute. The whole of CI, `.ci/run` on a clean clone with an empty
+`make signoff`, both configurations with their planted faults, took 1074 s
+on this machine's 8 cores (`signoff run` of each, 2026-12-25 18:25 to 18:43
+UTC, on the compact core); the tests take under two minutes. The whole of CI, `.ci/run` on a clean clone with an empty
 HOME (packages, the tests, the layout, the model, both configurations and
 `make sim`), took 1288 s (2026-12-25 16:49 to 17:11 UTC, commit e96d8c7;
 1336 s at commit 855acc2),
@@ -180,7 +181,9 @@ from the same runs), `make plots` (docs/img), and the records outside CI,
 the chopped mode and have not been run again on the chopped core
 (signoff/pending, records-chop). Outside CI too, `make rc` runs every row once on an
 RC extraction of the drawn core (signoff/rc/) and writes docs/rc.md,
-each row beside the C-only run of the last `make signoff`.
+each row beside the C-only run of the last `make signoff`; its run of the
+macro took 65 minutes (2026-12-25 19:47 to 20:52 UTC), the core's under
+two.
 
 ## What the project needs
 

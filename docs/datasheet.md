@@ -18,6 +18,8 @@ Every figure below is from the C-only extraction of the drawn core
 named beside it; the model's figures are marked as the model's. The runs
 that made the tables name their verdict: only SIGNOFF PASS is signed off.
 What is still unmet, budgets rather than rows, is on the pending list.
+Every row also ran once on an RC extraction, outside CI: docs/rc.md, and
+Wire resistance below.
 
 ## Pins
 | pin | direction | function |
@@ -338,6 +340,22 @@ the longer the lower the level, at most 297 ns (extracted, Records through
 the model, the telemetry schedule's cross-check on the transistors). The
 ADC's sample comes well after: the overshoot is a known limit, not a row.
 
+## Wire resistance
+Every row ran once on Magic's RC extraction of the same GDS (signoff/rc/,
+`make rc`; signoff runs of 2026-12-25 18:43 UTC, the core, and 20:52 UTC,
+the macro), each figure beside its C-only one in docs/rc.md. All are met
+but the model's agreement row. The phase margin is 1.9 deg lower at its
+worst corner, 58.4 deg at ff_hot (57.7 deg with CHOP high, against 60.3 and
+60.2 on C only): the feedback path's 82 to 128 ohm from the FB pin through
+CH1 to the pair's gate, OUT's 13 ohm from the pin to the output devices and
+5.7 ohm of VSS to M6 each cost a part (Design review table, L4). The
+crossing's spread over temperature at ff_hot is 5.8 % against 5.3 %; the
+crossing, settling, noise, supply, offset and chopped-mode rows move by
+under 4 % of their margins. The model, fitted to the RC netlist, settles
+up to 22.7 % away from those transistors (ff_hot; limit 15 %, met on the
+C-only extraction): it has no element for a wire's resistance
+(signoff/pending).
+
 ## What was not simulated
 - Periodic noise: ngspice has no periodic steady-state or periodic noise
   analysis, so the noise of the sampled output (kT/C of the ADC's capacitor
@@ -348,8 +366,9 @@ ADC's sample comes well after: the overshoot is a known limit, not a row.
   noise and the folding of the edges' kicks are not in it.
 - Noise in transients: the kit's devices are silent in ngspice's transient
   noise, so no settling or wake run includes noise.
-- Wire resistance and inductance: the extraction is C only (156 devices and
-  166 wire capacitances, no resistor); no RC extraction was simulated.
+- Wire inductance; and wire resistance in the table above, whose rows run
+  on the C-only extraction. Every row ran once on an RC extraction (Wire
+  resistance, below).
 - The package, bond wires, pads and ESD: the benches drive the macro's pins
   directly from ideal sources through 1 kOhm rppd resistors.
 - Aging (hot carriers, NBTI) and the kit's reliability rules.
