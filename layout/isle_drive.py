@@ -52,7 +52,7 @@ DEVICES = {
     "xm3a": ("nmos", 14, 1.5, 2, 33.51, 12.0),
     "xm4b": ("nmos", 14, 1.5, 2, 38.77, 12.0),
     "xm3b": ("nmos", 7, 1.5, 1, 44.03, 12.0),
-    # M6: 171 uA from OUT, its seven source strips onto a tap of its own
+    # M6: stage 2's current, its seven source strips onto a tap of its own
     "xm6": ("nmos", 120, 0.2, 12, 47.41, 12.0),
     # P-C: ntap rail y 25.5..26.5 (VDD); xm7c's source bar (D7) at y 27.5.
     # The tail and the PB diode (same 5 um finger and L) side by side on one
@@ -68,7 +68,7 @@ DEVICES = {
     "xmcp": ("pmos", 1, 0.13, 1, 61.93, 28.5),
     "xmsp": ("pmos", 0.3, 20, 1, 63.94, 27.5),
     # P-B: ntap rail y 42..43 (VDD); M7 (w=175u ng=35) in the PB diode's
-    # finger, 18 source strips onto the rail (171 uA)
+    # finger, 18 source strips onto the rail (stage 2's current)
     "xm7": ("pmos", 175, 0.5, 35, 0.00, 44.0),
     # P-A: ntap rails y 52.5..53.5 on VDD and SB.  The pair ABBA, each
     # device as two halves of 5 fingers, all in one orientation, with a
@@ -416,7 +416,7 @@ for y in (30.5, 31.5):
     via(1, -1.5, y)
 
 # VSS: the pin joins the spine and N-A's rail; M6's tap returns to it alone
-# on Metal2 (y 1), so its 171 uA stays off the mirror's source rail.
+# on Metal2 (y 1), so its current stays off the mirror's source rail.
 pin("VSS", "m2", -2.0, 0.1, 0.0, 2.1)
 for y in (0.5, 1.6):
     via(1, -1.5, y)

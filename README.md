@@ -69,7 +69,8 @@ held straight whatever CHOP does.
 | isle_phase | NAND of CHOP and EN, two cross-coupled NOR gates with delay pairs (L = 0.5 um): PH and PHB without overlap | no static current |
 
 The drawn core is 89.20 x 68.03 um (6,068 um2, signoff's lvs figure, the
-area row), its pins on its edges on Metal2 and Metal3:
+area row, in the isle_drive_core run of 2026-12-25 18:25 UTC), its pins on
+its edges on Metal2 and Metal3:
 
 ![layout](docs/img/layout.png)
 

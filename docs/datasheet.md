@@ -279,9 +279,9 @@ The pin picture: tools/pins_png.py (`make pictures`) from the GDS.
 
 | pin | current | note |
 |---|---|---|
-| VDD | 255 uA enabled at tt (idd_on), 0.23 uA asleep at ff_hot (idd_off) | 2 um of Metal2 on the core's VDD spine |
-| VSS | the same, returned | 2 um of Metal2; M6's 171 uA comes to it on a Metal2 line of its own (the star point), so the mirror's source rail carries only stage 1's current; VSS is the substrate |
-| OUT | the load's charge: up to M7's 171 uA sourced, M6's drain current sunk | 1 um of Metal2 |
+| VDD | 255 uA enabled at tt (idd_on), 0.23 uA asleep at ff_hot (idd_off): supply bench, extracted, the isle_drive run above | 2 um of Metal2 on the core's VDD spine |
+| VSS | the same, returned | 2 um of Metal2; M6's current (171 uA at tt, summary bench, schematic) comes to it on a Metal2 line of its own (the star point), so the mirror's source rail carries only stage 1's current; VSS is the substrate |
+| OUT | the load's charge: up to M7's current sourced (171 uA at tt, summary bench, schematic), M6's drain current sunk (its peak not measured) | 1 um of Metal2 |
 | FB | gate only | 0.4 um of Metal2, 0.3 um beside OUT |
 | INP | gate only | 0.4 um of Metal3 |
 | EN, CHOP | gates only | 0.4 um of Metal3, 1.1 um apart |

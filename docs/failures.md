@@ -358,3 +358,18 @@ and KLayout read as meant, but Magic 8.3's `lef read` shifts every shape by
 it (found while the LEF script was tested). Fix: the layout script moves
 the finished core so that its lower left is (0, 0), and the LEF's ORIGIN is
 0 0.
+
+## Three command benches on the RC netlist
+The first run of the RC configuration (`signoff run
+signoff/rc/isle_drive_rc.toml`, 2026-12-25 18:43 to 19:41 UTC) gave no
+figure for four rows. The start-up benches found no xms ("no sg13_lv_nmos
+from xbias_pg to xbias_vd with its gate on xbias_st"): an RC extraction
+names a net's pieces NET__PIECE, and measure/command.py compared whole node
+names. The chop_noise bench stopped at 1,989 noise vectors, past the 800
+that one ngspice write line takes, since each of the 1,463 wire resistors
+is a noise source. The model bench at ss_cold ran past signoff's 30 minute
+time-out. Fix: command.py takes a node's net as the name before `__`, and
+runs a long write line on into chop_noise_N.2.raw and further files, which
+it reads back together (tests in test_command.py and test_chop_noise.py);
+the RC configuration sets patience = 3. The second run (19:47 to 20:52
+UTC) measured every row; model_settling misses there (signoff/pending).
