@@ -168,7 +168,8 @@ on this machine's 8 cores (`signoff run` of each, 2026-12-25 18:25 to 18:43
 UTC, on the compact core); the tests take under two minutes. The whole of CI, `.ci/run` on a clean clone with an empty
 HOME (packages, the tests, the layout, the model, both configurations and
 `make sim`), took 1160 s (2026-12-25 21:00 to 21:20 UTC, commit 3a2d3da,
-SIGNOFF PASS on both configurations). One bench
+SIGNOFF PASS on both configurations; again on commit a80d561, 21:23 to
+21:43 UTC, with `make sim` in a second fresh clone met as well). One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's
 headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
