@@ -6,11 +6,11 @@
 * PH and PHB never overlap (isle_phase): INP never meets FB, X never meets M.
 * NMOS only: INP, FB, X and M sit at 0.15 to 0.45 V, where a PMOS is off.
 * CH1: in series with the FB gate's 0.45 pF; least overdrive at INP 0.3 V
-* on 1.08 V, cold; wider buys little phase for more charge on the inputs
-xs1 INP PH  G1 VSS sg13_lv_nmos w=24u l=0.13u ng=8
-xs2 FB  PH  G2 VSS sg13_lv_nmos w=24u l=0.13u ng=8
-xs3 INP PHB G2 VSS sg13_lv_nmos w=24u l=0.13u ng=8
-xs4 FB  PHB G1 VSS sg13_lv_nmos w=24u l=0.13u ng=8
+* on 1.08 V, cold; 20u: its capacitance on INP sets the input pole (ff_hot)
+xs1 INP PH  G1 VSS sg13_lv_nmos w=20u l=0.13u ng=8
+xs2 FB  PH  G2 VSS sg13_lv_nmos w=20u l=0.13u ng=8
+xs3 INP PHB G2 VSS sg13_lv_nmos w=20u l=0.13u ng=8
+xs4 FB  PHB G1 VSS sg13_lv_nmos w=20u l=0.13u ng=8
 * CH2 to X: the pair's signal current into the Miller node; X sits at
 * M6's Vgs, the switches' least overdrive
 xs5 A   PH  X  VSS sg13_lv_nmos w=12u l=0.13u ng=6

@@ -15,9 +15,9 @@ EDGE_BOTTOM = -0.03  # N-A's ptap
 #   P-B  y 42..52  M7; CH1 under the pair's right end; the phase generator
 #   P-A  y 52..65  input pair (ABBA); MB2a MB2b MB1 MB2c MB2d, a well each
 #   Rb at the right edge; Cc over N-A and N-B, PB's MIM over the P rows
-# Metal1 in the devices, Metal2 across, Metal3 up and down, Metal4 under Cc;
-# Metal5 and TopMetal1 are the MIM plates.  Pins on Metal2 and Metal3 at the
-# edges; TopMetal2 is left to the chip.
+# Metal1 in the devices, Metal2 across, Metal3 up and down, Metal4 under Cc
+# and for A over the pair; Metal5 and TopMetal1 are the MIM plates.  Pins on
+# Metal2 and Metal3 at the edges; TopMetal2 is left to the chip.
 
 # Size table: name: (kind, w um, l um, ng, x, y) with (x, y) the lower left of
 # the active area.  Sizes are ip/'s; a device drawn in parts shares its
@@ -97,10 +97,10 @@ DEVICES = {
     # CH1 below the pair's right end: xs2 xs1 | xs3 xs4, the reflection
     # swapping G1 with G2 and PH with PHB.  INP on the inner bars, FB on the
     # outer; the pair's gates on the drain side, the smaller junction.
-    "xs2": ("nmos", 24, 0.13, 8, 32.20, 45.95),
-    "xs1": ("nmos", 24, 0.13, 8, 37.38, 45.95),
-    "xs3": ("nmos", 24, 0.13, 8, 42.56, 45.95),
-    "xs4": ("nmos", 24, 0.13, 8, 47.74, 45.95),
+    "xs2": ("nmos", 20, 0.13, 8, 32.20, 46.45),
+    "xs1": ("nmos", 20, 0.13, 8, 37.38, 46.45),
+    "xs3": ("nmos", 20, 0.13, 8, 42.56, 46.45),
+    "xs4": ("nmos", 20, 0.13, 8, 47.74, 46.45),
     # Phase generator: eleven columns of a PMOS (tops at y 46.1) under an
     # NMOS face down (bottoms at y 48.95) on one gate: NAND, inverter, PH's
     # NOR and delay pair, PHB's NOR and delay pair.
@@ -496,23 +496,18 @@ via(2, 10.3, 41.0)
 v("PC", "m3", 10.3, 6.65, 41.0)
 stack("PC", 10.3, 6.65, 1, 3)
 
-# Pair: A on Metal2 above the gate straps (y 67), G1 above it (y 67.8);
-# B and G2 join the inner halves in Metal1.
+# Pair: A on Metal4 along the top edge, off the gate lines (with CH1); B
+# joins the inner halves in Metal1.
 box("m1", 18.5, 64.9, 21.0, 65.4)  # B: xm2a to xm2b drain bars
 for x in (7.0, 31.16):  # A: xm1a, xm1b drains, symmetric about x 19.08
     stack("A", x, 65.15, 1, 3)
-    v("A", "m3", x, 65.15, 67.0)
-    via(2, x, 67.0)
-h("A", "m2", 67.0, 7.0, 31.16)
-for x in (5.0, 33.16):  # G1: xm1a, xm1b gates, symmetric about x 19.08
-    stack("G1", x, 66.02, 1, 3)
-    v("G1", "m3", x, 66.02, 67.8)
-    via(2, x, 67.8)
-h("G1", "m2", 67.8, 5.0, 38.38)
+    v("A", "m3", x, 65.15, 67.8)
+    via(3, x, 67.8)
+box("m4", 6.8, 67.6, 31.36, 68.0)
 
 # A and B down to N-B on Metal3, then on Metal2 (y 22.6, 23.4) to CH2.
-via(2, 17.8, 67.0)
-v("A", "m3", 17.8, 22.6, 67.0)
+via(3, 17.8, 67.8)
+v("A", "m3", 17.8, 22.6, 67.8)
 via(2, 17.8, 22.6)
 h("A", "m2", 22.6, 17.8, 40.8)
 stack("B", 20.3, 65.15, 1, 3)
@@ -587,20 +582,24 @@ for x in (33.0, 51.3):
 h("FB", "m2", 47.4, 33.0, 51.3)
 box("m2", -2.0, 45.1, 33.0, 45.5)
 pin("FB", "m2", -2.0, 45.1, 0.0, 45.5)
-# G2 (xs2, xs3) on Metal2 at y 51.15 to x 15, up to the pair's inner halves;
-# G1 (xs1, xs4) at y 51.95, up at x 38.38 to its line over the pair.
-for net, y, xs in (("G2", 51.15, (33.2, 43.56)), ("G1", 51.95, (38.38, 48.74))):
-    for x in xs:
+# G1, G2: equal length
+# One shape, G2's 5.18 um left of G1's as CH1's halves are; over the pair
+# G1 on its straps, G2 by Metal1 tabs, both symmetric about x 19.08.
+for net, x0, x1, y_low, y_top in (("G1", 38.38, 48.74, 52.13, 66.02),
+                                  ("G2", 33.2, 43.56, 51.15, 67.0)):
+    for x in (x0, x1):
         stack(net, x, 49.6, 1, 3)
-        v(net, "m3", x, 49.6, y)
-        via(2, x, y)
-h("G2", "m2", 51.15, 15.0, 43.56)
-via(2, 15.0, 51.15)
-v("G2", "m3", 15.0, 51.15, 66.02)
-stack("G2", 15.0, 66.02, 1, 3)
-h("G1", "m2", 51.95, 38.38, 48.74)
-v("G1", "m3", 38.38, 51.95, 67.8)
-via(2, 38.38, 67.8)
+        via(2, x, y_low)
+    v(net, "m3", x0, 49.6, y_top)
+    v(net, "m3", x1, 49.6, y_low)
+    h(net, "m2", y_low, x0, x1)
+    via(2, x0, y_top)
+    h(net, "m2", y_top, x0 - 33.38, x0)
+for x in (5.0, 33.16):
+    via(1, x, 66.02)
+for x in (12.5, 25.66):
+    box("m1", x - 0.2, 66.02, x + 0.2, 67.2)
+    via(1, x, 67.0)
 
 # PH and PHB: one riser each (x 31.3, 42.04, mirror images about CH2's
 # centre) from CH2's gate strap to CH1's, which reaches out to it; the phase

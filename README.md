@@ -65,7 +65,7 @@ held straight whatever CHOP does.
 | isle_stage2 | NMOS common source M6 120u/0.2u, PMOS source 175u/0.5u on PB with a 140u/0.3u cascode on PC | 171 uA, gm6 3.7 mS |
 | isle_comp | Rz 1.1 kOhm rppd in series with Cc 1.10 pF MIM, X to OUT | |
 | isle_pd | EN inverter (ENB), PB and PC clamps to VDD, X and OUT to VSS | no static current |
-| isle_chop | CH1: four NMOS switches 24u/0.13u, INP and FB to the pair's gates G1 and G2, straight or crossed; CH2: four NMOS switches, the drain nodes A and B to X (12u/0.13u) and to the mirror's gate line M (4u/0.13u) | no DC current through any switch |
+| isle_chop | CH1: four NMOS switches 20u/0.13u, INP and FB to the pair's gates G1 and G2, straight or crossed; CH2: four NMOS switches, the drain nodes A and B to X (12u/0.13u) and to the mirror's gate line M (4u/0.13u) | no DC current through any switch |
 | isle_phase | NAND of CHOP and EN, two cross-coupled NOR gates with delay pairs (L = 0.5 um): PH and PHB without overlap | no static current |
 
 The drawn core is 89.20 x 68.03 um (6,068 um2, signoff's lvs figure, the

@@ -304,7 +304,7 @@ Routing:
   in every settled sample.
 - INP leaves at the top edge, EN and CHOP at the bottom: keep the
   reference's line to INP away from them and from the ADC's clock. Its
-  source's 1 kOhm with INP's 0.33 pF is the input pole (Known limits).
+  source's 1 kOhm with INP's 0.31 pF is the input pole (Known limits).
 - VDD and VSS on the left edge: strap them to the ADC's analog supply with
   a low-resistance line; VSS joins the substrate ties inside the core.
 - EN and CHOP: CMOS at VDD level from the ADC's sequencer; CHOP moves only
@@ -322,14 +322,17 @@ a 0.15 V step (settle bench), and PB and PC, the cascode's gate line, take
 4.6 % at tt against the budget's 4 % target (spread bench; the 8 % limit
 holds). The input pair's n-well is on VDD, so each input's gate sees the
 pair's gate-to-well capacitance to VDD, and the input chopper's switches
-add theirs: 0.33 to 0.34 pF at INP and at FB, with 0.20 to 0.23 pF between
+add theirs: 0.31 to 0.32 pF at INP and at FB, with 0.20 to 0.24 pF between
 them (model bench, fitted cin, cfb and cid). In the follower, with FB at
-OUT, INP shows 327 to 332 fF below 1 MHz (236 to 241 fF before the
-choppers), and the source's 1 kOhm puts a pole 7.7 x (ff_hot) to 11.0 x
-(ss_hot) above the loop crossing: under the budget's 8 x at ff_hot
-(signoff/pending, input-pole); with FB held at a fixed level instead, not a
-use the pins allow, the pole would be 4.5 x the crossing at ff_hot (model
-bench; both ratios in the table under Using the model). On a
+OUT, INP shows 310 to 315 fF below 1 MHz (236 to 241 fF before the
+choppers), and the source's 1 kOhm puts a pole 8.1 x (ff_hot) to 11.6 x
+(ss_hot) above the loop crossing, within the budget's 8 x; with FB held at
+a fixed level instead, not a use the pins allow, the pole would be 4.6 x
+the crossing at ff_hot (model bench, `signoff sim signoff/isle_drive.toml
+model --corner ff_hot,ss_cold,tt,ss_hot`, 2026-12-25 22:39 to 22:51 UTC, not
+a sign-off run; the table under Using the model is still the isle_drive
+run's above, with CH1 at 24u, until the next sign-off run and make
+datasheet). On a
 wake, when the bias comes up, OUT rises past its level before it settles:
 at INP = 0.3 V to 0.38 to 0.39 V at tt, 231 ns after EN, and from 0.34 V
 (ff_hot, 148 ns) to 0.45 V (ss_cold, 371 ns) over the corners (the wake

@@ -373,3 +373,23 @@ runs a long write line on into chop_noise_N.2.raw and further files, which
 it reads back together (tests in test_command.py and test_chop_noise.py);
 the RC configuration sets patience = 3. The second run (19:47 to 20:52
 UTC) measured every row; model_settling misses there (signoff/pending).
+
+## The input pole at ff_hot with CH1 at 20u
+With CH1 at 24u/0.13u (ng = 8, 3 um fingers), INP showed 328.8 fF in the
+follower at ff_hot, which put the source's 1 kOhm at 7.67 x the loop
+crossing against the budget's 8 x (model bench, extraction, 2026-12-25
+22:33 UTC); on the schematic 308.0 fF, 225.4 fF with CH1 replaced by wires
+(the model bench's follower deck at INP = 0.225 V, 1 MHz). First attempt:
+CH1 at 20u (2.5 um fingers) with its wiring as drawn: 294.4 fF on the
+schematic, on the extraction 315.6 fF with CHOP low and 313.0 fF with CHOP
+high, 7.99 x at ff_hot, just short; the phase margin 0.02 to 0.17 deg lower
+than at 24u, worst 65.42 deg at ss_cold, CHOP high, INP = 0.3 V (loop bench
+at the four corners in both phases, extraction, 22:37 UTC); CH1 alone cost
+0.80 to 1.57 deg on the schematic (budget 2; 0.76 to 1.37 at 24u; loop
+bench, schematic, 22:34 UTC, against a copy with CH1 replaced by wires).
+Cause: besides the switches, INP drives G1's own line in the follower, 29
+fF of it to VDD, VSS, A (the pair's drain) and the phases, 7.7 fF to A.
+Fix: G1 and G2 drawn to one shape of equal length (Design review table,
+L1), G1 on its straps away from A, and A's line on Metal4 above both: 311.9
+fF with CHOP low and 313.0 fF with CHOP high, 8.08 and 8.07 x at ff_hot
+(model bench and follower deck, extraction, 22:40 UTC).
