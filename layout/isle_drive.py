@@ -102,8 +102,9 @@ DEVICES = {
     "xs3": ("nmos", 20, 0.13, 8, 42.56, 46.45),
     "xs4": ("nmos", 20, 0.13, 8, 47.74, 46.45),
     # Phase generator: eleven columns of a PMOS (tops at y 46.1) under an
-    # NMOS face down (bottoms at y 48.95) on one gate: NAND, inverter, PH's
-    # NOR and delay pair, PHB's NOR and delay pair.
+    # NMOS (tops at y 50.6) on its own tie, one gate: the NMOS's poly down
+    # through the tie to the PMOS's gate bar.  NAND, inverter, PH's NOR and
+    # delay pair, PHB's NOR and delay pair.
     "xna1": ("pmos", 0.5, 0.13, 1, 54.785, 45.6),
     "xna2": ("pmos", 0.5, 0.13, 1, 56.595, 45.6),
     "xic1": ("pmos", 0.5, 0.13, 1, 58.405, 45.6),
@@ -115,25 +116,23 @@ DEVICES = {
     "xq2": ("pmos", 4, 0.13, 2, 72.355, 44.1),
     "xe1": ("pmos", 0.5, 0.5, 1, 74.855, 45.6),
     "xe3": ("pmos", 0.5, 0.5, 1, 77.355, 45.6),
-    "xna3": ("nmos", 0.5, 0.13, 1, 54.785, 48.95),
-    "xna4": ("nmos", 0.5, 0.13, 1, 56.595, 48.95),
-    "xic2": ("nmos", 0.5, 0.13, 1, 58.405, 48.95),
-    "xp3": ("nmos", 1, 0.13, 1, 60.215, 48.95),
-    "xp4": ("nmos", 1, 0.13, 1, 62.535, 48.95),
-    "xd2": ("nmos", 0.3, 0.5, 1, 65.035, 48.95),
-    "xd4": ("nmos", 0.3, 0.5, 1, 67.535, 48.95),
-    "xq3": ("nmos", 1, 0.13, 1, 70.035, 48.95),
-    "xq4": ("nmos", 1, 0.13, 1, 72.355, 48.95),
-    "xe2": ("nmos", 0.3, 0.5, 1, 74.855, 48.95),
-    "xe4": ("nmos", 0.3, 0.5, 1, 77.355, 48.95),
+    "xna3": ("nmos", 0.5, 0.13, 1, 54.785, 50.1),
+    "xna4": ("nmos", 0.5, 0.13, 1, 56.595, 50.1),
+    "xic2": ("nmos", 0.5, 0.13, 1, 58.405, 50.1),
+    "xp3": ("nmos", 1, 0.13, 1, 60.215, 49.6),
+    "xp4": ("nmos", 1, 0.13, 1, 62.535, 49.6),
+    "xd2": ("nmos", 0.3, 0.5, 1, 65.035, 50.3),
+    "xd4": ("nmos", 0.3, 0.5, 1, 67.535, 50.3),
+    "xq3": ("nmos", 1, 0.13, 1, 70.035, 49.6),
+    "xq4": ("nmos", 1, 0.13, 1, 72.355, 49.6),
+    "xe2": ("nmos", 0.3, 0.5, 1, 74.855, 50.3),
+    "xe4": ("nmos", 0.3, 0.5, 1, 77.355, 50.3),
 }
-# Face down: drain bar and gate below the active area, sources up.
-FLIPPED = ("xna3", "xna4", "xic2", "xp3", "xp4", "xd2", "xd4", "xq3", "xq4", "xe2", "xe4")
+PHASE_NMOS = ("xna3", "xna4", "xic2", "xp3", "xp4", "xd2", "xd4", "xq3", "xq4", "xe2", "xe4")
 
 # Tap rails: (kind, x0, x1, y) of the tap's active area, 1 um tall (l = 1u,
 # which keeps ntap1's buried layer over 1 um wide, NBL.a); a rail runs under
-# each row (over the face-down NMOS), so every device is within 12 um of its
-# tie (LU.a, LU.b: 20 um).
+# each row, so every device is within 12 um of its tie (LU.a, LU.b: 20 um).
 TAPS = {
     "sub_na": ("ptap1", 0.00, 57.78, 0.0),    # VSS under N-A
     "sub_nb": ("ptap1", 0.00, 46.40, 10.0),   # VSS under N-B
@@ -148,8 +147,12 @@ TAPS = {
     "well_2d": ("ntap1", 77.44, 81.70, 52.5),  # MB2d, on SB
     "sub_ch2": ("ptap1", 29.20, 44.20, 27.35),  # VSS under CH2
     "sub_ch1": ("ptap1", 31.90, 53.00, 43.8),   # VSS under CH1
-    "sub_ph": ("ptap1", 52.70, 79.20, 50.6),    # VSS over the phase NMOS
 }
+# The phase NMOS's tie, cut 0.3 um round each gate's poly on its way down
+_cuts = sorted((DEVICES[n][4] + 0.04, DEVICES[n][4] + 0.64 + DEVICES[n][2]) for n in PHASE_NMOS)
+_edges = [52.70] + [e for cut in _cuts for e in cut] + [79.20]
+for k in range(0, len(_edges), 2):
+    TAPS[f"sub_ph{k // 2}"] = ("ptap1", round(_edges[k], 3), round(_edges[k + 1], 3), 48.0)
 # N-wells (x0, y0, x1, y1): VDD for P-C and P-B, cut back round CH2, CH1
 # and the phase NMOS (their ties 0.5 um clear of the ntaps' buried layer,
 # NBL.f); in P-A the pair's and one for each MB unit, 3.5 um apart (NW.b1
@@ -193,7 +196,7 @@ class Mos:
     """A placed transistor: strip centres (sources even, drains odd), gates.
     Sources run down to the row's tap rail or a source bar, drains up to a
     drain bar 0.4 um above the active area, gates up to a poly bar above it
-    with a Metal1 strap (the phase generator's NMOS the other way up)."""
+    with a Metal1 strap (the phase generator's NMOS: down to its PMOS's)."""
     def __init__(self, name):
         kind, w, l, ng, x, y = DEVICES[name]
         pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, y)
@@ -206,8 +209,6 @@ class Mos:
         t = self.top
         self.dbar = (self.d[0] - 0.25, t + 0.4, self.d[-1] + 0.25, t + 0.9)  # drain bar
         self.gbar = (self.gc[0] - 0.25, t + 1.37, self.gc[-1] + 0.25, t + 1.67)  # gate strap
-        if name in FLIPPED:
-            self.dbar = (self.d[0] - 0.25, y - 0.9, self.d[-1] + 0.25, y - 0.4)
 
     def source(self, y_to, bar=False):
         """Source strips down to y_to (a rail), or to a 0.5 um bar at y_to."""
@@ -230,17 +231,6 @@ class Mos:
         for c in self.gc:
             box("cont", c - 0.08, t + 1.44, c + 0.08, t + 1.6)
         box("m1", *self.gbar)
-
-    def face_down(self, y_src, y_poly):
-        """Turned over: sources up to y_src, drains down to the drain bar,
-        gates down to the poly bar (top y_poly) of the device below."""
-        for x in self.s:
-            box("m1", x - 0.08, self.top, x + 0.08, y_src)
-        for x in self.d:
-            box("m1", x - 0.08, self.y - 0.5, x + 0.08, self.y)
-        box("m1", *self.dbar)
-        for a, b in self.gates:
-            box("poly", a, y_poly - 0.05, b, self.y - 0.1)
 
     def diode(self):
         """Drain to gate, for the mirror and bias diodes."""
@@ -270,11 +260,10 @@ on_bar = {"xms": 12.0, "xmcd1": 12.0, "xmc1": 12.0, "xmc3": 12.0, "xm7c": 27.5,
           "xm1a": 53.75, "xm2a": 53.75, "xm2b": 53.75, "xm1b": 53.75,
           "xs6": 28.6, "xs5": 28.6, "xs8": 28.6, "xs7": 28.6,
           "xs2": 45.05, "xs1": 45.05, "xs3": 45.05, "xs4": 45.05, "xp2": 43.25, "xq2": 43.25}
-rail = {0.0: 0.9, 10.0: 10.9, 25.5: 26.4, 42.0: 42.9, 52.5: 53.4}  # tap y: strip end
+rail = {0.0: 0.9, 10.0: 10.9, 25.5: 26.4, 42.0: 42.9, 48.0: 48.9, 52.5: 53.4}  # tap y: strip end
 for name, d in dev.items():
-    if name in FLIPPED:
-        d.face_down(50.35 if name == "xna3" else 50.7, 47.84)
-        continue
+    if name in ("xna3", "xna4"):
+        continue  # the NAND's series pair: below
     if name in on_bar:
         d.source(on_bar[name], bar=True)
     else:
@@ -286,7 +275,11 @@ for name, d in dev.items():
             box("m1", x - 0.08, d.y, x + 0.08, 53.4)
     else:
         d.drain()
-    d.gate()
+    if name in PHASE_NMOS:
+        for a, b in d.gates:  # down to the PMOS's gate bar
+            box("poly", a, 47.79, b, d.y - 0.1)
+    else:
+        d.gate()
 box("m1", -0.1, 12.0, 2.78, 12.5)  # xms and xmcd1 share their source (VD)
 # The pair's four source bars joined into one CS bar under the row
 box("m1", dev["xm1a"].s[0] - 0.25, 53.75, dev["xm1b"].s[-1] + 0.25, 54.25)
@@ -365,9 +358,9 @@ def jog(net, x0, y0, y, x1, y1):
     stack(net, x1, y1, 1, 3)
 
 
-def riser(net, x, y0=46.75, y1=48.3):
+def riser(net, x, y0=46.75, y1=51.25):
     """A phase generator column's output: Metal3 from the PMOS's drain bar
-    (or source bar) to the NMOS's, across the shared gate bar."""
+    (or source bar) to the NMOS's, across the gate bar and the tie."""
     stack(net, x, y0, 1, 3)
     v(net, "m3", x, y0, y1)
     stack(net, x, y1, 1, 3)
@@ -566,7 +559,8 @@ stack("VSS", 29.6, 27.85, 1, 3)
 via(2, 29.6, 44.3)
 h("VSS", "m2", 44.3, 29.6, 32.2)
 via(1, 32.2, 44.3)
-box("m1", 52.7, 44.3, 53.0, 51.1)
+box("m1", 52.7, 44.3, 53.0, 48.5)
+box("m1", 52.4, 48.03, 79.5, 48.97)  # the phase NMOS's tie rail, over its cuts
 
 # CH1: INP on the inner bars, up to the top edge on Metal3; FB on the outer
 # ones joined over them on Metal2 (y 47.4), out to the left edge at y 45.3,
@@ -614,20 +608,29 @@ for net, x, y in (("PH", 31.3, 43.5), ("PHB", 42.04, 44.5)):
 
 # Phase generator, eleven columns.  A column's gate is its PMOS's poly bar
 # (y 47.62); its drains meet on a Metal3 riser from the PMOS's drain bar
-# (y 46.75) to the NMOS's (y 48.3).  An output reaches the next column's
-# gate on Metal2 at the gate bars' height, longer hops run above the tie
+# (y 46.75) to the NMOS's (y 51.25).  An output reaches the next column's
+# gate on Metal2 at the gate bars' height, longer hops run above the NMOS
 # (y 52.1 to 53.6), PH and PHB leave below the PMOS (y 43.5, 44.5).
 for name in ("xd1", "xd3", "xe1", "xe3", "xd2", "xd4", "xe2", "xe4", "xp4", "xq4"):
     d = dev[name]  # drain bars out to the column's riser
     box("m1", d.dbar[0], d.dbar[1], d.x + 1.5, d.dbar[3])
 
 # NAND: CHOP and EN gates, CB from xna1 and xna2 (their drain bars joined)
-# and from xna3's top bar; xna3 and xna4 in series through NA.
+# and from xna3's drain bar; xna3 and xna4 in series through NA.
 box("m1", dev["xna1"].dbar[2], 46.5, dev["xna2"].dbar[0], 47.0)  # CB
-box("m1", dev["xna3"].dbar[2], 48.05, dev["xna4"].dbar[0], 48.55)  # NA
-box("m1", dev["xna3"].s[0] - 0.25, 49.85, dev["xna1"].d[0] + 0.2, 50.35)  # CB
+# NA: xna3's source and xna4's left strip on a bar above the tie; xna4's
+# right strip to VSS
+a, b = dev["xna3"], dev["xna4"]
+a.drain()
+for x in (a.s[0], b.s[0]):
+    box("m1", x - 0.08, 49.2, x + 0.08, a.y)
+box("m1", a.s[0] - 0.08, 49.2, b.s[0] + 0.08, 49.6)  # NA
+box("m1", b.d[0] - 0.08, 48.9, b.d[0] + 0.08, b.y)
+for d in (a, b):
+    for g0, g1 in d.gates:
+        box("poly", g0, 47.79, g1, d.y - 0.1)
 x_cb = dev["xna1"].d[0]
-riser("CB", x_cb, 46.75, 50.1)
+riser("CB", x_cb)
 # CHOP: xna1's gate down to the bottom edge (x 67.5) through the empty
 # corner under P-C
 via(1, dev["xna1"].gc[0], 47.62)
@@ -651,14 +654,14 @@ hop("CR", dev["xic1"].d[0], "xp1")
 # PH = nor(CR, PBD): the series PMOS through P1, PH from xp2's source bar
 # and the NMOS drains.
 box("m1", dev["xp1"].dbar[2], 46.5, dev["xp2"].dbar[0], 47.0)  # P1
-box("m1", dev["xp3"].dbar[2], 48.05, dev["xp4"].dbar[0], 48.55)  # PH
+box("m1", dev["xp3"].dbar[2], 51.0, dev["xp4"].dbar[0], 51.5)  # PH
 x_ph = dev["xp2"].x + 1.3
 riser("PH", x_ph, 43.5)
 hop("PH", x_ph, "xd1")
 h("PH", "m2", 43.5, 31.3, x_ph)
 # PHB = nor(CB, PHD), drawn as PH's.
 box("m1", dev["xq1"].dbar[2], 46.5, dev["xq2"].dbar[0], 47.0)  # Q1
-box("m1", dev["xq3"].dbar[2], 48.05, dev["xq4"].dbar[0], 48.55)  # PHB
+box("m1", dev["xq3"].dbar[2], 51.0, dev["xq4"].dbar[0], 51.5)  # PHB
 x_phb = dev["xq2"].x + 1.3
 riser("PHB", x_phb, 43.5)
 hop("PHB", x_phb, "xe1")
@@ -668,7 +671,7 @@ h("PHB", "m2", 44.5, 42.04, x_phb)
 for net, a, b in (("D1", "xd1", "xd3"), ("E1", "xe1", "xe3")):
     riser(net, dev[a].x + 1.3)
     hop(net, dev[a].x + 1.3, b)
-# Over the tie: PHD to the PHB NOR (y 52.1), PBD to the PH NOR (y 52.85),
+# Over the NMOS: PHD to the PHB NOR (y 52.1), PBD to the PH NOR (y 52.85),
 # CB to the PHB NOR's first gate (y 53.6), down to the gate bars on Metal3.
 for net, a in (("PHD", "xd3"), ("PBD", "xe3")):
     riser(net, dev[a].x + 1.3)
@@ -676,7 +679,7 @@ for net, x0, b, y in (("PHD", dev["xd3"].x + 1.3, "xq2", 52.1),
                       ("PBD", dev["xe3"].x + 1.3, "xp2", 52.85),
                       ("CB", x_cb, "xq1", 53.6)):
     x1 = dev[b].gc[0]
-    v(net, "m3", x0, 48.3, y)
+    v(net, "m3", x0, 51.25, y)
     via(2, x0, y)
     stack(net, x1, 47.62, 1, 3)
     v(net, "m3", x1, 47.62, y)
