@@ -265,6 +265,10 @@ def plot_run(sims, tmp_path):
     place("startup", "tt", {"startup.raw": "startup.raw"})
     place("model", "tt", {"settle_transistors.raw": "settle_transistors.raw", "settle_model.raw": "settle_model.raw"})
     place("devices", "tt", {}, cells=SCHEMATIC, base=devices)
+    for n, (held, pair) in enumerate(((1.2, 1.55), (2.4, 1.6), (0.3, 1.58)), 1):
+        for bench, text in (("offset", f"offset_mv = {held}\n"), ("chop_offset", f"pair_mv = {pair}\n")):
+            place(bench, f"tt_sample_{n}", {})
+            (run / "spec" / bench / f"tt_sample_{n}" / "post.log").write_text(text)
     (devices / "spec" / "devices" / "tt" / "post.log").write_text(SHARES)
     (run / "report.json").write_text(json.dumps({"name": "isle_drive", "version": "t", "verdict": "OPEN"}))
     for base in (run, devices):
@@ -281,7 +285,7 @@ def size_of(png):
 def test_every_plot_is_drawn_small(plot_run):
     run, devices, out = plot_run
     plots.main([str(run), str(devices), str(out)])
-    for name in ("loop", "settle", "noise", "spread", "wake"):
+    for name in ("loop", "settle", "noise", "spread", "wake", "chop"):
         assert size_of(out / f"{name}.png") == (288, 432), name
 
 

@@ -282,6 +282,52 @@ def wake(run, out):
     save(fig, Path(out) / "wake.png", made_by(run))
 
 
+FIGURE = re.compile(r"(\w+) = (\S+)")
+
+
+def sample_figures(run, bench, name, corner="tt"):
+    """{sample: value} of one printed figure, NAME = VALUE in the post log of
+    each mismatch sample's folder (CORNER_sample_N) of a bench."""
+    bench_folder = Path(run) / "spec" / bench
+    got = {}
+    for path in bench_folder.glob(f"{corner}_sample_*"):
+        log = path / "post.log"
+        if not log.is_file():
+            raise FileNotFoundError(f"{log}: no such file")
+        values = {m[1]: m[2] for m in map(FIGURE.fullmatch, log.read_text().splitlines()) if m}
+        if name not in values:
+            raise ValueError(f"{log}: no figure {name}")
+        got[int(path.name.rsplit("_", 1)[1])] = float(values[name])
+    if len(got) < 2:
+        raise ValueError(f"{bench_folder}: fewer than two {corner} samples")
+    return dict(sorted(got.items()))
+
+
+def chop(run, out):
+    """chop.png: each mismatch sample's offset with CHOP held (offset bench)
+    against the mean of its two phases (chop_offset bench), tt."""
+    held = sample_figures(run, "offset", "offset_mv")
+    pair = sample_figures(run, "chop_offset", "pair_mv")
+    if sorted(held) != sorted(pair):
+        raise ValueError(f"{run}: the offset and chop_offset benches ran different samples")
+    samples = list(held)
+    fig, ax = plt.subplots(figsize=SIZE)
+    for n, (values, label) in enumerate(((held, "CHOP held (offset bench)"),
+                                         (pair, "chopped: the mean of one sample in each phase (chop_offset bench)"))):
+        v = np.array([values[k] for k in samples])
+        ax.plot(samples, v, "o", ms=3.5, color=f"C{n}",
+                label=f"{label}: mean {v.mean():.2f} mV, sigma {v.std(ddof=1) * 1e3:.0f} uV")
+        ax.axhline(v.mean(), color=f"C{n}", lw=0.6, ls="--")
+    low, high = ax.get_ylim()
+    ax.set_ylim(low, high + 0.35 * (high - low))
+    ax.set_xlabel("mismatch sample")
+    ax.set_ylabel("OUT - INP, settled (mV)")
+    ax.legend(fontsize=6.5, loc="upper left")
+    ax.set_title(f"Input offset over {len(samples)} mismatch samples, tt, "
+                 f"{netlist(folder(run, 'offset', f'tt_sample_{samples[0]}'))}", fontsize=8)
+    save(fig, Path(out) / "chop.png", made_by(run))
+
+
 def main(argv):
     """RUN is a `signoff run signoff/isle_drive.toml` folder, DEVICES_RUN a
     `signoff sim ... devices --schematic` one. Every plot is tried; one that
@@ -296,7 +342,7 @@ def main(argv):
     failed = []
     for name, draw in (("loop", lambda: loop(run, out)), ("settle", lambda: settle_from_run(run, out)),
                        ("noise", lambda: noise(run, devices, out)), ("spread", lambda: spread(run, out)),
-                       ("wake", lambda: wake(run, out))):
+                       ("wake", lambda: wake(run, out)), ("chop", lambda: chop(run, out))):
         try:
             draw()
             print(f"plots: wrote {out / name}.png")

@@ -393,3 +393,36 @@ Fix: G1 and G2 drawn to one shape of equal length (Design review table,
 L1), G1 on its straps away from A, and A's line on Metal4 above both: 311.9
 fF with CHOP low and 313.0 fF with CHOP high, 8.08 and 8.07 x at ff_hot
 (model bench and follower deck, extraction, 22:40 UTC).
+
+## The model's settling on the RC extraction
+On the RC extraction the model bench gave settle_err_pct 22.7 % at ff_hot
+and 21.4 % at ss_cold (limit 15 %; `make rc`, 2026-12-25 20:52 UTC; the
+same figures again from `signoff sim signoff/rc/isle_drive_rc.toml model`
+at each of the two corners, 22:17 to 22:55 UTC, commit 02a3d22). At
+ff_hot the transistors' third lobe after the rising step peaks at 0.139
+mV, inside the 0.15 mV band, and the model's at 0.204 mV, outside, so the
+model falls inside the band 3.8 ns later (20.69 against 16.86 ns); on the
+C-only extraction both lobes sit inside (0.088 and 0.118 mV). The model's
+loop follows the transistors' within 0.8 deg up to 100 MHz but lags 2.9 deg
+at 150 MHz and 15 deg at 300 MHz: the wires' phase loss (Design review
+table, L4) lies in poles at several GHz, which the fit folds into its
+excess-phase pole (400 MHz on RC, 555 MHz on C only at ff_hot).
+Attempts, on scratch copies of the model bench (ss_cold on the C-only
+extraction, the row's worst there; ff_hot on the RC extraction;
+2026-12-25 22:28 to 23:30 UTC; not committed):
+1. The pair's law u/(1 + |u|^n)^(1/n) in place of tanh, n fitted to stage
+   1's dc sweep (3.4 at ss_cold; tanh gives 5.6 % less current than the
+   pair at 100 mV): the rise's slope matched, but the model then overshot
+   10.1 mV against the transistors' 6.9 mV: 18.1 % at ss_cold on C only
+   (13.7 % with tanh).
+2. The resistance in front of each gate (CH1's switch and the wire) as
+   rin and rfb, from each pin's admittance at 1 to 3 GHz (37 and 40 ohm
+   on C only, 107 and 112 ohm on RC at ff_hot), with the stage-1 fit taken
+   through them: the blocks' excess-phase pole came back to 609 MHz on RC,
+   but the figure was 27.2 % at ff_hot on RC and 18.3 % at ss_cold on C
+   only (2.5 % at ff_hot on C only).
+3. Both: 27.1 % at ff_hot on RC, 21.3 % at ss_cold on C only.
+None kept. Each brought the model nearer the transistors in its blocks
+and the figure further off: the row reads the last lobe against the
+band's edge, where a lobe 8 % larger costs a ring period (about 4 ns, 23 %
+of the settling time). The row stays open on RC (signoff/pending).
