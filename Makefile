@@ -95,18 +95,22 @@ clean:
 	rm -rf build spec
 
 # Records outside CI (docs/crossings.md), on the C-only extraction of the
-# drawn core (so the GDS is built first): the short benches at the ranges'
-# crossings, then the devices bench's headroom at the same corners on the
-# schematic (it probes devices by their schematic names); slow supply ramps.
-# A miss in the first run still lets the second run.
+# drawn core (so the GDS is built first, and the model its [spice] loads):
+# the short benches at the ranges' crossings, the loop, settle, noise and
+# function benches again with CHOP high (the crossed-phase rows), the chop
+# bench (settling after each CHOP edge, the phases' gap) and the chopped
+# conversion's noise estimate (chop_noise), then the devices bench's
+# headroom at the same corners on the schematic (it probes devices by their
+# schematic names); slow supply ramps. A miss in the first run still lets
+# the second run.
 CROSSINGS := signoff/crossings/isle_drive_crossings.toml
 CROSSING_CORNERS := ss_cold_bcs,ss_hot_hv,ff_hot_lv_wcs,ff_hot_lv_bcs,ff_cold_hv,tt_wcs,tt_bcs,tt_rwcs_cbcs,tt_rbcs_cwcs,sf_cold,sf_hot,fs_cold,fs_hot
-crossings: setup layout
+crossings: setup layout model
 	status=0; \
-	signoff sim $(CROSSINGS) loop settle wake startup noise function --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out build/crossings || status=1; \
+	signoff sim $(CROSSINGS) loop settle wake startup noise function chop chop_noise --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out build/crossings || status=1; \
 	signoff sim $(CROSSINGS) devices --corner $(CROSSING_CORNERS) --schematic --samples 0 -j 3 --out build/crossings.devices || status=1; \
 	exit $$status
-ramps: setup layout
+ramps: setup layout model
 	signoff sim $(CROSSINGS) startup_slow --corner tt,ss_cold,ss_hot,ff_hot --at tramp=20u,1m --samples 0 -j 3 --out build/ramps
 
 # Records outside CI, through the Verilog-A model (docs/records.md): the
