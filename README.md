@@ -178,9 +178,11 @@ headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
 the last `make check`), `make datasheet` (the datasheet's generated tables,
 from the same runs), `make plots` (docs/img), and the records outside CI,
 `make crossings` and `make ramps` (docs/crossings.md) and `make records`
-(through the model: docs/records.md). Both records were made on the core before
-the chopped mode and have not been run again on the chopped core
-(signoff/pending, records-chop). Outside CI too, `make rc` runs every row once on an
+(through the model: docs/records.md). Both were last run on the chopped
+core at commit 1ac59e8: `make crossings` took 51 minutes (2026-12-25 23:19
+to 2026-12-26 00:10 UTC; every row met at every crossing, in both phases),
+`make ramps` 7 and `make records` 15 (00:13 to 00:35 UTC). Outside CI
+too, `make rc` runs every row once on an
 RC extraction of the drawn core (signoff/rc/) and writes docs/rc.md,
 each row beside the C-only run of the last `make signoff`; its run of the
 macro took 65 minutes (2026-12-25 19:47 to 20:52 UTC), the core's under
