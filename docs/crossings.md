@@ -38,7 +38,7 @@ The crossed-phase rows (ugf_crossed, phase_margin_crossed,
 settle_rise_crossed, settle_fall_crossed, noise_crossed, function_crossed)
 run the loop, settle, noise and function benches again with `chop = 1`
 (CHOP held high, the crossed phase), against the same limits; `signoff
-sim` runs them with the rows on the same benches. The chop bench gives the
+sim` runs each of those benches once in each phase. The chop bench gives the
 chopped mode's own rows, chop_settle (the output's 0.1 % settling after
 each CHOP edge, at INP = 0.15 and 0.3 V) and chop_gap (the non-overlap of
 the phases PH and PHB, both edges), and so runs isle_chop and isle_phase
@@ -53,7 +53,9 @@ at 20u, the gate lines G1 and G2 of one shape, the phase generator's NMOS
 row redrawn), with the GDS built by the targets themselves
 (build/gds/isle_drive.gds, the same SHA-256 before and after), three
 ngspice processes at a time, one thread each, seed 1, no mismatch
-(`--samples 0`). Every extracted run simulated the same netlist.
+(`--samples 0`). Every extracted run simulated the same netlist (the
+cells.spice of all 215, the records' fits among them, differ only in the
+comment line that names the bench).
 
 | run | command | when (UTC) | netlist | output |
 |---|---|---|---|---|

@@ -44,7 +44,8 @@ macro with its seven pins, as the row benches do; the model card's
 subcircuit has the same pins (model/fit.py checks the netlist's). No
 change to tools/records.py or bench/records was needed for the chopped
 core: a trial of both steps at tt alone (the fit 2026-12-25 22:23 to 22:28
-UTC, tools/records.py 22:29 to 22:32 UTC, on commit 02a3d22, outputs
+UTC, tools/records.py 22:29 to 22:32 UTC, on the circuit, model and
+decks of commit 02a3d22, outputs
 build/trial.fit and build/trial.records, exit 0) ran every deck, and the
 run below repeated it at the three corners after the merge.
 
@@ -268,13 +269,16 @@ energy +12.0 %):
 - OUT asleep: not short. The model ties OUT to VSS in sleep (within
   1e-17 V over the last 4 us of each), as the transistors do.
 
-**Time step.** Checked on the earlier core only: the schedule on the model
-again with steps of at most 0.25 ns in place of 1 ns (the same card and
-deck with only the .tran step changed, measured by tools/records.py's own
-functions, by hand, 2026-12-25 11:58:15 to 11:59:32 UTC, commit a6b0007):
-every cycle's wake time within 0.038 ns and sample error within 1.1e-14 V
-of the 1 ns run, the supply figures within 0.04 %. Not run again on the
-chopped core.
+**Time step.** The schedule on the model again with steps of at most
+0.25 ns in place of 1 ns (the same card and deck with only the .tran line
+changed, run and measured by tools/records.py's own functions from a
+scratch script, by hand, 2026-12-26 00:53:20 to 00:54:35 UTC, commit
+1ac59e8, ngspice 71 s, 4.0 million points, 188 repeated ones dropped; exit
+0): every cycle's wake time within 0.039 ns and sample error within
+0.0001 mV (the rounding of cycles.csv) of the 1 ns run, the supply figures
+within 0.05 % (the mean over the sleeps, 1.883 against 1.884 uA; the
+others within 0.02 %). The earlier core's check (2026-12-25 11:58 UTC,
+commit a6b0007) gave 0.038 ns and 0.04 %.
 
 ## What was not done
 
@@ -297,7 +301,7 @@ chopped core.
 - The supply current counts the VDD pin only; the EN, CHOP and INP
   drivers' currents (into 1 kOhm and the gates) are not in it, nor the
   ADC's own.
-- The 0.25 ns time-step check (above), on the chopped core.
+- The time-step check on the transistors: the model's alone (above).
 
 ## Failures and slips
 
