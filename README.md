@@ -187,8 +187,9 @@ to 2026-12-26 00:10 UTC; every row met at every crossing, in both phases),
 too, `make rc` runs every row once on an
 RC extraction of the drawn core (signoff/rc/) and writes docs/rc.md,
 each row beside the C-only run of the last `make signoff`; its run of the
-macro took 65 minutes (2026-12-25 19:47 to 20:52 UTC), the core's under
-two.
+macro took 78 minutes while other simulations shared the cores (2026-12-25
+23:49 to 2026-12-26 01:07 UTC, commit d4fa02e; 65 minutes alone before),
+the core's under two.
 
 ## What the project needs
 

@@ -342,29 +342,32 @@ the crossing at ff_hot (model bench in the isle_drive run above; the
 table under Using the model). On a
 wake, when the bias comes up, OUT rises past its level before it settles:
 at INP = 0.3 V to 0.38 to 0.39 V at tt, 231 ns after EN, and from 0.34 V
-(ff_hot, 148 ns) to 0.45 V (ss_cold, 371 ns) over the corners (the wake
-bench's waveforms in the run above, read from its wake.raw). Over the levels of a telemetry schedule at tt the peak is 75 mV
-(at 0.3 V) to 121 mV (at 0.15 V) above the level, 212 to 218 ns after EN,
-after a dip of 7 to 9 mV below VSS before the bias comes up; the wake is
-the longer the lower the level, at most 297 ns (extracted, Records through
-the model, the telemetry schedule's cross-check on the transistors). The
+(ff_hot, 149 ns) to 0.45 V (ss_cold, 372 ns) over the corners (the wake
+bench's waveforms in the run above, read from its wake.raw). Over the levels of a telemetry schedule at tt the peak is 86 mV
+(at 0.3 V) to 128 mV (at 0.15 V) above the level, 224 to 232 ns after EN,
+after a dip of 6.0 to 8.7 mV below VSS before the bias comes up; the wake
+is the longer the lower the level, at most 309 ns (extracted, Records
+through the model, the telemetry schedule's cross-check on the
+transistors). The
 ADC's sample comes well after: the overshoot is a known limit, not a row.
 
 ## Wire resistance
 Every row ran once on Magic's RC extraction of the same GDS (signoff/rc/,
-`make rc`; signoff runs of 2026-12-25 18:43 UTC, the core, and 20:52 UTC,
-the macro), each figure beside its C-only one in docs/rc.md. All are met
-but the model's agreement row. The phase margin is 1.9 deg lower at its
-worst corner, 58.4 deg at ff_hot (57.7 deg with CHOP high, against 60.3 and
-60.2 on C only): the feedback path's 82 to 128 ohm from the FB pin through
+`make rc`; signoff runs of 2026-12-25 23:48 UTC, the core, and 2026-12-26
+01:07 UTC, the macro), each figure beside its C-only one in docs/rc.md. All
+are met but the model's agreement row. The phase margin is 1.6 deg lower at
+its worst corner, 58.6 deg at ff_hot (57.9 deg with CHOP high, against 60.2
+and 60.2 on C only): the feedback path's 82 to 128 ohm from the FB pin through
 CH1 to the pair's gate, OUT's 13 ohm from the pin to the output devices and
 5.7 ohm of VSS to M6 each cost a part (Design review table, L4). The
 crossing's spread over temperature at ff_hot is 5.8 % against 5.3 %; the
 crossing, settling, noise, supply, offset and chopped-mode rows move by
 under 4 % of their margins. The model, fitted to the RC netlist, settles
-up to 22.7 % away from those transistors (ff_hot; limit 15 %, met on the
-C-only extraction): it has no element for a wire's resistance
-(signoff/pending).
+up to 22.5 % away from those transistors (ff_hot; 20.6 % at ss_cold; limit
+15 %, met on the C-only extraction): the transistors' last ring after the
+rising step peaks just inside the 0.1 % band and the model's just outside
+(the pending list; Design failures, "The model's settling on the RC
+extraction").
 
 ## What was not simulated
 - Periodic noise: ngspice has no periodic steady-state or periodic noise

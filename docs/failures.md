@@ -425,4 +425,6 @@ extraction, the row's worst there; ff_hot on the RC extraction;
 None kept. Each brought the model nearer the transistors in its blocks
 and the figure further off: the row reads the last lobe against the
 band's edge, where a lobe 8 % larger costs a ring period (about 4 ns, 23 %
-of the settling time). The row stays open on RC (signoff/pending).
+of the settling time). With CH1 at 20u the RC run gives 22.45 % at ff_hot
+and 20.59 % at ss_cold (`make rc`, 2026-12-26 01:07 UTC); the row stays
+open on RC (signoff/pending).

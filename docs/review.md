@@ -41,7 +41,7 @@ are in the record Crossings of the ranges and slow supply ramps.
 | L1 the stage-1 mirror side by side, M6's return along its source rail | layout/isle_drive.py: xm4 and xm3 each drawn as a one- and a two-finger part, A B A B (fingers 1 2 2 1) on one gate strap; M6 on a substrate tie of its own (sub_m6), returned to the VSS pin on a Metal2 line of its own; LVS in the core's run; the offset and function rows on the RC extraction, which sees the rails' resistance | Done: the centroids are 1.1 um apart (7.1 before), and the mirror's source rail carries only stage 1's 50 uA (`signoff run signoff/isle_drive_core.toml`, 2026-12-25 18:25 UTC, SIGNOFF PASS); On the RC extraction, which sees the rails' resistance, the systematic offset and the tracking error barely move: function 2.68 to 2.72 mV worst, offset_sigma 0.7896 mV in both (docs/rc.md, run of 20:52 UTC). The choppers' gate lines G1 and G2 are drawn to one shape, G2's 5.18 um left of G1's as CH1's halves are: 62.69 um each, 43.74 um on Metal2 and 18.95 um on Metal3 (G1 67.85 um, 43.74 and 24.11; G2 46.53 um, 28.56 and 17.97 before), G2 reaching its strap by two Metal1 tabs; A's line over the pair moved to Metal4 above them; with CHOP low and high INP shows 311.9 and 313.0 fF in the follower at ff_hot (328.8 and 326.3 before), and the two phases' phase margins differ by at most 0.04 deg (0.12 before) (loop bench and the model bench's follower deck, extraction, 22:39 UTC); DRC, LVS and the lef check pass (`signoff run signoff/isle_drive_core.toml`, 22:54 UTC, SIGNOFF PASS). The phase generator's NMOS row is drawn the way up of every other row, on its own tie below it (between it and the PMOS row, cut round each gate's poly on its way down to the PMOS's gate bar), its drains up; the core stays 89.20 x 68.03 um (6,068 um2), LU.b's margin 9.0 um, and the phases' gap 0.58 to 1.18 ns over the four corners, 0.58 to 1.06 at ff_hot and ss_cold against 0.56 to 1.01 before (chop bench, extraction, 22:51 and 23:01 UTC) (`signoff run signoff/isle_drive_core.toml`, 23:11 UTC, SIGNOFF PASS). |
 | L2 MB1 at the end of the beta multiplier's row | layout/isle_drive.py: MB2a MB2b MB1 MB2c MB2d, each in a well of its own 5.06 um wide, each device 1.0 um from its well's edges; DRC and LVS in the core's run; the layout fault now leaves out MB2a's tie | Done: MB1 sits at the MB2 units' centroid (20.7 um from it before) and every unit's gate is 1.0 um from its well edge (0.74 um for MB2a before); DRC clean, LVS matched and layout_missing_tie caught (`signoff run signoff/isle_drive_core.toml`, 2026-12-25 18:25 UTC, SIGNOFF PASS). |
 | L3 pins are Metal1 labels inside the core, no LEF | pins on the core's edges on Metal2 and Metal3 (pin and text layers), layout/lef.py writes the LEF from the GDS (`make lef`, run by `make signoff` before the core's run), tests/test_lef.py; signoff's lef check in the core's configuration | Done: VDD, VSS, OUT and FB on the left edge (Metal2), INP on the top (Metal3), EN and CHOP on the bottom (Metal3), as in the datasheet's Integration section; the lef check passes (`signoff run signoff/isle_drive_core.toml`, 2026-12-25 18:25 UTC, SIGNOFF PASS). |
-| L4 the MIMs beside the rows | PB's MIM (85 x 42.35 um) over the PMOS rows, its VDD bottom plate over them; Cc (40.5 x 18 um) over the NMOS rows with a Metal4 sheet on VSS beneath it; the area row of the core's configuration (at most 6,500 um2) | Done: 89.20 x 68.03 um, 6,068 um2 (11,173 before), the area row met (`signoff run signoff/isle_drive_core.toml`, 2026-12-25 18:25 UTC, SIGNOFF PASS); every row met on the C-only extraction (`signoff run signoff/isle_drive.toml`, 2026-12-25 18:39 UTC, SIGNOFF PASS). On the RC extraction (`make rc`: signoff runs of signoff/rc/, 2026-12-25 18:43 and 20:52 UTC; docs/rc.md) every row but one is met; four moved by more than a tenth of their margin. The phase margin falls from 60.3 to 58.4 deg (ff_hot), and to 57.7 deg with CHOP high (60.2 on C only). A study at tt on scratch copies of the RC loop deck, shorting one net's wire resistors at a time (2026-12-25 19:00 to 19:40 UTC, not committed), puts the loss of 1.5 deg (CHOP low) and 2.0 deg (CHOP high) on three paths: the feedback path, about 82 ohm from the FB pin through CH1 to the fed gate straight and 128 ohm crossed, whose outer switches sit farther along FB's line (0.7 and 1.1 deg), in series with the pair's gate; OUT's 13 ohm from the pin to the drains, a pole with the 2 pF load near 6 GHz (0.6 deg); and VSS's 5.7 ohm to M6's sources (0.26 deg). C's 41 ohm TopMetal1 bar adds to Rz and gives 0.55 deg back; with every wire resistor shorted the RC netlist gives the C-only figures within 0.001 deg. The crossing's spread over temperature at ff_hot rises from 5.3 to 5.8 % (limit 8 %): the same wires' resistance, which grows with temperature, moves that extra phase with it (not separated by a run). model_settling misses on the RC extraction, 22.7 % at ff_hot and 21.4 % at ss_cold against 15 % (13.7 % on C only): the model, fitted to the RC netlist, takes the wires' phase loss as a lower second pole and rises 3.8 ns slower than the transistors (signoff/pending, isle_drive_rc:spec:model_settling). |
+| L4 the MIMs beside the rows | PB's MIM (85 x 42.35 um) over the PMOS rows, its VDD bottom plate over them; Cc (40.5 x 18 um) over the NMOS rows with a Metal4 sheet on VSS beneath it; the area row of the core's configuration (at most 6,500 um2) | Done: 89.20 x 68.03 um, 6,068 um2 (11,173 before), the area row met (`signoff run signoff/isle_drive_core.toml`, 2026-12-25 18:25 UTC, SIGNOFF PASS); every row met on the C-only extraction (`signoff run signoff/isle_drive.toml`, 2026-12-25 18:39 UTC, SIGNOFF PASS). On the RC extraction (`make rc`: signoff runs of signoff/rc/, 2026-12-25 18:43 and 20:52 UTC; docs/rc.md) every row but one is met; four moved by more than a tenth of their margin. The phase margin falls from 60.3 to 58.4 deg (ff_hot), and to 57.7 deg with CHOP high (60.2 on C only). A study at tt on scratch copies of the RC loop deck, shorting one net's wire resistors at a time (2026-12-25 19:00 to 19:40 UTC, not committed), puts the loss of 1.5 deg (CHOP low) and 2.0 deg (CHOP high) on three paths: the feedback path, about 82 ohm from the FB pin through CH1 to the fed gate straight and 128 ohm crossed, whose outer switches sit farther along FB's line (0.7 and 1.1 deg), in series with the pair's gate; OUT's 13 ohm from the pin to the drains, a pole with the 2 pF load near 6 GHz (0.6 deg); and VSS's 5.7 ohm to M6's sources (0.26 deg). C's 41 ohm TopMetal1 bar adds to Rz and gives 0.55 deg back; with every wire resistor shorted the RC netlist gives the C-only figures within 0.001 deg. The crossing's spread over temperature at ff_hot rises from 5.3 to 5.8 % (limit 8 %): the same wires' resistance, which grows with temperature, moves that extra phase with it (not separated by a run). model_settling misses on the RC extraction, 22.7 % at ff_hot and 21.4 % at ss_cold against 15 % (13.7 % on C only): the model, fitted to the RC netlist, takes the wires' phase loss as a lower second pole and rises 3.8 ns slower than the transistors (signoff/pending, isle_drive_rc:spec:model_settling). Again with CH1 at 20u and the gate lines redrawn (`make rc`, 2026-12-25 23:48 UTC and 2026-12-26 01:07 UTC; docs/rc.md): the phase margin falls from 60.2 to 58.6 deg at ff_hot (57.9 deg with CHOP high), the spread at ff_hot rises from 5.3 to 5.8 %, every other row moves by under 5 % of its margin, and model_settling misses at 22.45 % (ff_hot) and 20.59 % (ss_cold), three attempts on the model recorded (Design failures, "The model's settling on the RC extraction"). |
 | P1 the chopper's targets rested on a folded cascode; systematic offset printed, not targeted | the choppers on today's stage 1; the function bench prints OUT - INP settled at 0.15 and 0.3 V and the gain error, in both phases at every corner (function and function_crossed rows) | Done. OUT - INP at 0.15 V: 1.88 mV (tt), 2.68 (ss_cold), 1.91 (ss_hot), 0.43 (ff_hot); at 0.3 V 1.35, 2.15, 1.34, -0.09 mV; gain error -0.35 to -0.39 %; the same in both phases to the last digit printed, since without mismatch the two phases are the same circuit (`signoff sim signoff/isle_drive.toml function --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the extraction, 2026-12-25 15:52 UTC). |
 | P2 the pair average keeps what the chopper cannot flip; target 100 uV | chop_offset row: the chop_offset bench over 30 fixed-seed mismatch samples at tt, the sigma of the mean of one settled sample in each phase, at most 0.1 mV | Met: sigma 0.056 mV (extraction, signoff run of 2026-12-25 16:15 UTC; 0.045 mV on the schematic), against 1.07 mV for either phase alone over the same samples; the pair's mean, 1.58 mV, is the systematic offset, which the chopper does not remove (P1). |
 | P3 the input chopper's cost budgeted against 0.24 pF; CH1 <= 2 deg, CH2 <= 1 deg | the loop bench in both phases at every corner (ugf, phase_margin and the crossed-phase rows), against the unchopped core's extraction (loop bench at commit ac0850b, 2026-12-25 14:22 UTC); each chopper's share from scratch copies with it replaced by wires (schematic) | Against the unchopped core, the phase margin is 1.0 to 2.4 deg lower with CHOP low and up to 2.6 deg lower with CHOP high (worst ss_cold, INP = 0.3 V), the crossing 0.6 to 1.3 % lower (loop bench, extraction, 2026-12-25 15:52 UTC): within the 3 deg and 3 % of all choppers together, with Rz raised from 1.1 to 1.2 kOhm, which gave back 1.4 to 1.5 deg; with Rz at 1.1 kOhm the drawn choppers cost 3.4 to 3.9 deg at ss_cold (Design failures, 'The choppers' phase cost on the extraction'). Alone, on the schematic: CH1 0.76 to 1.37 deg (budget 2), CH2 1.03 to 1.80 deg (budget 1, missed: signoff/pending, chop-ch2-budget); CH2 is inside the mirror's diode loop and its switches to X sit at M6's Vgs, where an NMOS has least overdrive. The input chopper adds 0.05 to 0.09 nV/rtHz to the input noise (noise bench, schematic, against the same bench at commit ac0850b; budget 1). These figures are of the core before its compaction; the compact core was not compared again with an unchopped twin, and its loop rows are in the datasheet's table. CH1 at 20u (from 24u), with G1 and G2 redrawn (L1), brings INP in the follower to 310 to 315 fF and the input pole to 8.08 x the crossing at ff_hot (9.61 at tt, 11.52 at ss_cold, 11.60 at ss_hot; model bench, extraction, `signoff sim signoff/isle_drive.toml model --corner ff_hot,ss_cold,tt,ss_hot`, 2026-12-25 22:39 to 22:51 UTC), the budget's 8 x met (Design failures, 'The input pole at ff_hot with CH1 at 20u'), the model's settling within 14.79 % of the transistors' at ss_cold (row model_settling, limit 15 %; 13.66 % in the sign-off run with CH1 at 24u), unchanged with the phase NMOS redrawn (L1; model bench, 23:02 UTC); CH1 alone then costs 0.80 to 1.57 deg on the schematic, and on the compact core all choppers together 1.68 to 3.29 deg against the same unchopped extraction (loop bench, extraction, both phases, 22:39 UTC), over the 3 deg (signoff/pending, chop-ch2-budget). |
