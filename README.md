@@ -148,8 +148,9 @@ From `signoff run signoff/isle_drive_core.toml` of 2026-12-25 23:42 UTC (signoff
 Both runs were made on the sources of commit d4fa02e: the compact core with
 the input chopper CH1 at 20u, the gate lines G1 and G2 of equal length and
 the phase generator's NMOS row drawn the way up of the others. The changes
-after that commit touch no netlist, bench or GDS: the documents and the
-datasheet's offset plot (tools/plots.py).
+after that commit touch no netlist, bench or GDS: the documents, the
+datasheet's offset plot (tools/plots.py), and the crossings' configuration
+and Makefile targets of the records outside CI.
 
 Every row ran once more on an RC extraction of the same GDS (signoff/rc/,
 `make rc`, outside CI): docs/rc.md lists each beside its C-only figure, and
