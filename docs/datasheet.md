@@ -138,9 +138,13 @@ The kick on INP is the input switches' channel charge, which returns through
 the source's 1 kOhm within a few ns; a reference line shared with other
 loads sees it too. On the compact core the choppers cost 1.7 to 3.3 deg of
 phase margin and 1.0 to 1.7 % of the crossing against the unchopped core,
-with Rz raised to 1.2 kOhm for them: over the 3 deg budget at ss_cold
-(Design review table, P3; the pending list, chop-ch2-budget). They add 0.05
-to 0.09 nV/rtHz of input noise.
+with Rz raised to 1.2 kOhm for them (loop bench, extraction, both phases at
+the four corners, 2026-12-25 22:39 UTC, against the unchopped core's
+extraction at commit ac0850b): over the 3 deg budget at ss_cold (Design
+review table, P3; the pending list, chop-ch2-budget). With CH1 at 24u they
+added 0.05 to 0.09 nV/rtHz of input noise (noise bench, schematic, against
+the same bench at commit ac0850b); that was not run again at 20u, where
+the noise row's figures above stand.
 
 ![offset, held and chopped](img/chop.png)
 
@@ -359,7 +363,9 @@ are met but the model's agreement row. The phase margin is 1.6 deg lower at
 its worst corner, 58.6 deg at ff_hot (57.9 deg with CHOP high, against 60.2
 and 60.2 on C only): the feedback path's 82 to 128 ohm from the FB pin through
 CH1 to the pair's gate, OUT's 13 ohm from the pin to the output devices and
-5.7 ohm of VSS to M6 each cost a part (Design review table, L4). The
+5.7 ohm of VSS to M6 each cost a part (a study on the RC netlist with CH1
+at 24u and the gate lines as first drawn, not run again; Design review
+table, L4). The
 crossing's spread over temperature at ff_hot is 5.8 % against 5.3 %; the
 crossing, settling, noise, supply, offset and chopped-mode rows move by
 under 4 % of their margins. The model, fitted to the RC netlist, settles

@@ -339,6 +339,14 @@ crossing 1 % higher and the spread at ff_hot 5.18 % (loop and spread
 benches, schematic, 15:27 UTC; 5.08 % for the unchopped core, Design review
 table, C2). The figures on the extraction are in
 the design review table (P3).
+On the compact core the cost came back over the budget: 1.61 to 3.17 deg
+with CH1 at 24u and 1.68 to 3.29 deg at 20u, worst at ss_cold with INP =
+0.3 V (loop bench, extraction, both phases at the four corners, 2026-12-25
+22:32 and 22:39 UTC, against the unchopped core's extraction at commit
+ac0850b). Cause: not separated by a run; the compaction moved the
+choppers' wires and the loop's (the 15:52 UTC figures were on the core
+before it), and CH1 narrowed for the input pole adds 0.12 deg. Not fixed:
+signoff/pending, chop-ch2-budget.
 
 ## The compact core's first draw: a short and two rule errors
 The first draw with the MIMs over the rows (2026-12-25 17:55 UTC, `signoff
