@@ -170,10 +170,12 @@ run` of each, 2026-12-25 23:15 to 23:48 UTC; 1074 s alone on the compact
 core before CH1's change, 18:25 to 18:43 UTC); the tests take under two
 minutes. The whole of CI, `.ci/run` on a clean clone with an empty
 HOME (packages, the tests, the layout, the model, both configurations and
-`make sim`), took 1154 s (2026-12-26 01:09 to 01:29 UTC, commit 9f43c50: 253 tests
-passed, SIGNOFF PASS on both configurations, `make sim` met; the clone had
-no ../shared beside it, so its lock check printed N/A, and `signoff lock`
-in the project passed). One bench
+`make sim`), took 1168 s (2026-12-26 01:30 to 01:50 UTC, commit 460910f: 253 tests
+passed, SIGNOFF PASS on both configurations, `make sim` met; 1154 s on
+commit 9f43c50 before it; the clone had no ../shared beside it, so its
+lock check printed N/A, and `signoff lock` in the project passed; `make
+sim` alone in a second fresh clone, 01:30 to 01:32 UTC, met the function
+rows). One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's
 headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
