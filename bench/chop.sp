@@ -19,7 +19,8 @@ xcl1  out1 0 cap_cmim w=36.5u l=36.5u
 xdut2 vdd 0 en chop inp2 out2 out2 isle_drive
 xcl2  out2 0 cap_cmim w=36.5u l=36.5u
 
-.save v(chopx) v(inp1) v(out1) v(inp2) v(out2) v(xdut1.ph) v(xdut1.phb) v(vdd)
+* the INP sources' currents: each CHOP edge's charge
+.save v(chopx) v(inp1) v(out1) v(inp2) v(out2) v(xdut1.ph) v(xdut1.phb) v(vdd) i(vinp1) i(vinp2)
 .tran 0.1n 2.4u
 .control
 run

@@ -1,5 +1,5 @@
 * isle-drive transistor summary: every device at the settled end of a transient
-* tools/transistors.py turns the log into docs/transistors.md (make summary)
+* tools/transistors.py turns the log into doc/transistors.md (make summary)
 
 vdd  vdd 0 {vdd}
 * EN up at 50 ns, through 1 kOhm

@@ -298,6 +298,8 @@ def offset(folder):
 # chop bench: CHOP's source edges and each window's end; the buffers' inputs
 CHOP_EDGES = (("rise", 1.2e-6, 1.8e-6), ("fall", 1.8e-6, 2.4e-6))
 CHOP_INPUTS = (0.15, 0.3)
+# a rise and a fall every 2 us: 1 M flips/s
+CHOP_PAIR_RATE = 0.5e6
 
 
 def crossing_time(t, v, level, start, end, rising):
@@ -317,9 +319,26 @@ def crossing_time(t, v, level, start, end, rising):
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
+def edge_charge(t, i, start, end):
+    """The charge (C) that the current i carries in [start, end], less i(start)
+    times the window (the leakage before the edge); i linear between samples,
+    with points added at start and end."""
+    t, i = np.asarray(t, dtype=float), np.real(np.asarray(i))
+    if np.count_nonzero((t >= start) & (t <= end)) < 2:
+        raise figures.MeasureError(f"fewer than two samples in [{start:g}, {end:g}]")
+    if not t[0] <= start < end <= t[-1]:
+        raise figures.MeasureError(f"window [{start:g}, {end:g}] not inside [{t[0]:g}, {t[-1]:g}]")
+    inside = (t > start) & (t < end)
+    tw = np.concatenate(([start], t[inside], [end]))
+    iw = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(end, t, i)]))
+    return float(np.trapezoid(iw - iw[0], tw))
+
+
 def chop(folder):
     """gap_ns between the phases at each CHOP edge; chop_settle_ns to 0.1 % of
-    OUT at each edge and input, with the edge's kicks of OUT and INP and OUT's step."""
+    OUT at each edge and input, with the edge's kicks of OUT and INP and OUT's
+    step; inp_charge_fc, the charge each edge draws out of INP through its
+    source, and inp_current_na, their average at 1 M flips/s."""
     data, t, at = transient(folder, "chop")
     half = at("v(vdd)", t[-1]) / 2
     ph, phb = raw.vec(data, "v(xdut1.ph)"), raw.vec(data, "v(xdut1.phb)")
@@ -331,7 +350,10 @@ def chop(folder):
         say("gap_ns", gap * 1e9)
     for n, level in enumerate(CHOP_INPUTS, 1):
         out, inp = np.real(raw.vec(data, f"v(out{n})")), np.real(raw.vec(data, f"v(inp{n})"))
+        # ngspice's i(vinpN) flows from INP through the 1 kOhm into the source's + node
+        source = np.real(raw.vec(data, f"i(vinp{n})"))
         print(f"INP = {level} V point {n}:")
+        charges = []
         for edge, start, end in CHOP_EDGES:
             mid = start + 0.5e-9
             before = at(f"v(out{n})", start)
@@ -341,6 +363,11 @@ def chop(folder):
             print(f"CHOP {edge}: OUT kick {np.max(np.abs(out[window] - before)) * 1e3:.3f} mV, "
                   f"INP kick {np.max(np.abs(inp[window] - at(f'v(inp{n})', start))) * 1e3:.3f} mV, "
                   f"OUT step {(at(f'v(out{n})', end) - before) * 1e3:.4f} mV")
+            charges.append(edge_charge(t, source, start, end))
+            print(f"INP charge at the CHOP {edge}, less the leakage before it, positive out of INP into the source:")
+            say("inp_charge_fc", charges[-1] * 1e15)
+        print("INP current at 1 M flips/s from the rise's and the fall's charges, positive out of INP:")
+        say("inp_current_na", sum(charges) * CHOP_PAIR_RATE * 1e9)
 
 
 def chop_offset(folder):

@@ -100,26 +100,42 @@ def white(total, flicker):
     return np.maximum(total ** 2 - flicker ** 2, 0.0)
 
 
-def conversion(freq, spectrum, devices, inside, n=N, t=T):
+def share(straight, crossed):
+    """The chopped share of a device's output noise power, from OUT's change
+    for its threshold shift in each phase.
+
+    The change is c + a straight and c - a crossed, so sample k of a chopped
+    conversion carries c + (-1)^k a: its noise power splits into a^2 under
+    the alternating pattern and c^2 under the sum. The two do not mix, since
+    for an even N the patterns' cross term vanishes.
+    """
+    a, c = (straight - crossed) / 2, (straight + crossed) / 2
+    return a * a / (a * a + c * c) if a * a + c * c > 0 else 0.0
+
+
+def conversion(freq, spectrum, devices, shares, n=N, t=T):
     """The conversion's rms noise from each device's output noise.
 
-    The conversion is the mean of N samples of OUT. The noise of the devices
-    inside the choppers enters sample k with sign (-1)^k, so chopped it is
-    integrated against |W_alt|^2, and every other device's against |W_sum|^2;
-    unchopped, every device's against |W_sum|^2. The white figures take each
-    device's 1/f part out: total^2 - flicker^2.
+    The conversion is the mean of N samples of OUT. Chopped, a device's
+    output noise power is integrated against |W_alt|^2 for its chopped share
+    and against |W_sum|^2 for the rest; unchopped, every device's against
+    |W_sum|^2. The white figures take each device's 1/f part out:
+    total^2 - flicker^2.
 
     freq: the sweep (Hz), from 1 Hz; spectrum: the total output noise
     (V/rtHz); devices: {name: (total, flicker)} in V/rtHz at OUT, from a
     .noise run with one point per summary, flicker None for a device with no
-    1/f part; inside: the names inside the choppers. Returns the figures in
-    uV and their ratios, and f S(f) at the sweep's end as a share of the
-    power within. Raises if the output has not rolled off, if the devices do
-    not add up to the output noise, or if the white part rises below 1 kHz.
+    1/f part; shares: {name: chopped share}, 0 for a name not in it. Returns
+    the figures in uV, their ratios and the 1/f variance as a percentage of
+    the white, and f S(f) at the sweep's end as a share of the power within.
+    Raises if the output has not rolled off, if the devices do not add up to
+    the output noise, or if the white part rises below 1 kHz.
     """
     freq = np.asarray(freq, dtype=float)
-    if not inside or not set(inside) <= set(devices):
-        raise MeasureError("no device inside the choppers, or one that is not among the devices")
+    if not set(shares) <= set(devices):
+        raise MeasureError(f"a share for {', '.join(sorted(set(shares) - set(devices)))}, not among the devices")
+    if any(not 0 <= value <= 1 for value in shares.values()):
+        raise MeasureError("a chopped share outside 0 to 1")
     power = np.asarray(spectrum, dtype=float) ** 2
     total = sum(np.asarray(s, dtype=float) ** 2 for s, _ in devices.values())
     if np.max(np.abs(total - power) / power) > 1e-6:
@@ -134,12 +150,15 @@ def conversion(freq, spectrum, devices, inside, n=N, t=T):
     alt, add = weights(freq, True, n, t), weights(freq, False, n, t)
 
     def variance(psd, chopped):
-        return sum(psd[name] @ (alt if chopped and name in inside else add) for name in devices)
+        return sum(psd[name] @ (shares.get(name, 0.0) * alt + (1 - shares.get(name, 0.0)) * add if chopped
+                                else add) for name in devices)
 
     full = {name: np.asarray(s, dtype=float) ** 2 for name, (s, _) in devices.items()}
     rms = {key: 1e6 * np.sqrt(variance(psd, chopped))
            for key, psd, chopped in (("chopped_uv", full, True), ("chopped_white_uv", kept, True),
                                      ("unchopped_uv", full, False), ("unchopped_white_uv", kept, False))}
-    rms["chop_ratio"] = rms["chopped_uv"] / rms["chopped_white_uv"]
-    rms["unchop_ratio"] = rms["unchopped_uv"] / rms["unchopped_white_uv"]
+    for mode in ("chop", "unchop"):
+        whole, part = rms[f"{mode}ped_uv"], rms[f"{mode}ped_white_uv"]
+        rms[f"{mode}_ratio"] = whole / part
+        rms[f"{mode}_flicker_pct"] = 100 * (whole ** 2 - part ** 2) / part ** 2
     return rms, tail

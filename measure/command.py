@@ -130,8 +130,12 @@ def startup_slow(folder):
 # kit devices: kind, and the noisy instance inside the model's subcircuit
 KIT = {"sg13_lv_nmos": ("mos", "nsg13_lv_nmos"), "sg13_lv_pmos": ("mos", "nsg13_lv_pmos"),
        "rppd": ("r3", "nr1"), "rsil": ("r3", "nr1"), "rhigh": ("r3", "nr1"), "cap_cmim": ("mim", "r1")}
-# gates of the devices inside the choppers: the pair and the mirror
-INSIDE_GATES = ("g1", "g2", "m")
+# the sign run's threshold shift: small against every overdrive, large
+# against the operating point's tolerance
+SHIFT = 1e-3
+# a change of OUT under FLOOR * SHIFT in both phases is no change
+FLOOR = 1e-4
+PHASES = {0: "straight", 1: "crossed"}
 # most vectors one ngspice 45 write line takes (1000 did not)
 MOST_VECTORS = 800
 
@@ -176,8 +180,9 @@ def _cells(text):
 
 def devices(deck, netlist):
     """Every noisy device of the deck (lines) and the netlist (text), flattened:
-    [(path, kind, noise instance, gate net)], paths and nets as ngspice names
-    them (xdut.xs1.xm1, xdut.g1); gate is None but for a MOS."""
+    [(path, kind, noise instance, nets)], paths and nets as ngspice names
+    them (xdut.xs1.xm1, xdut.g1); nets are a MOS's drain, gate, source and
+    bulk, None for any other device."""
     cells, _ = _cells(netlist)
     _, top = _cells("\n".join(deck))
     found = []
@@ -199,7 +204,7 @@ def devices(deck, netlist):
                          path + ".")
                 elif model in KIT:
                     kind_, inner = KIT[model]
-                    found.append((path, kind_, inner, net(nodes[1]) if kind_ == "mos" else None))
+                    found.append((path, kind_, inner, tuple(net(n) for n in nodes[:4]) if kind_ == "mos" else None))
                 else:
                     raise figures.MeasureError(f"{path}: no noise is known for model {model}")
             elif kind == "r":
@@ -234,27 +239,27 @@ def noise_vectors(device):
     return total, total + "_1overf", None
 
 
-def inside(deck, found):
-    """Paths of the MOS inside the choppers: their gates on g1, g2 or m of the
-    deck's isle_drive instance. Raises unless each of those nets gates one or more."""
-    _, top = _cells("\n".join(deck))
-    duts = [line.split()[0] for line in top if line.startswith("x")
-            and [w for w in line.split() if "=" not in w][-1] == "isle_drive"]
-    if len(duts) != 1:
-        raise figures.MeasureError(f"expected one isle_drive instance in the deck, found {duts}")
-    gates = {f"{duts[0]}.{net}" for net in INSIDE_GATES}
-    chosen = [path for path, kind, _, gate in found if kind == "mos" and gate in gates]
-    missing = gates - {gate for path, kind, _, gate in found if path in chosen}
-    if missing:
-        raise figures.MeasureError(f"no MOS has its gate on {', '.join(sorted(missing))}")
-    return chosen
+def with_params(deck, values):
+    """The deck's lines with each of its `.param NAME = ...` lines in values
+    set to the value given; raises unless the deck has each."""
+    lines, seen = [], set()
+    for line in deck:
+        match = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+        if match and match[1].lower() in values:
+            seen.add(match[1].lower())
+            line = f".param {match[1]} = {values[match[1].lower()]:g}"
+        lines.append(line)
+    if set(values) - seen:
+        raise figures.MeasureError(f"the deck has no .param {', '.join(sorted(set(values) - seen))}")
+    return lines
 
 
-def compose_noise(deck, header, netlist, found):
-    """The chop_noise deck: the write line of chop_noise_N.raw gains every
-    device's output noise and its 1/f part, after the let lines that name them;
-    past MOST_VECTORS the rest go to chop_noise_N.2.raw, .3.raw and on."""
-    lines = included(deck, header, netlist)
+def compose_noise(deck, header, netlist, found, chop=0):
+    """The chop_noise deck at the phase chop: the write line of chop_noise_N.raw
+    gains every device's output noise and its 1/f part, after the let lines
+    that name them; past MOST_VECTORS the rest go to chop_noise_N.2.raw, .3.raw
+    and on."""
+    lines = included(with_params(deck, {"chop": chop}), header, netlist)
     at = [k for k, line in enumerate(lines) if re.match(r"\s*write\s+chop_noise_\S*\.raw\s", line)]
     if len(at) != 1:
         raise figures.MeasureError("the deck has no single write line of chop_noise_N.raw")
@@ -270,6 +275,113 @@ def compose_noise(deck, header, netlist, found):
     lets = [indent + let for _, _, let in vectors if let]
     lines[at[0]:at[0] + 1] = lets + writes
     return "\n".join(lines) + "\n"
+
+
+def fingers(found):
+    """The MOS of found as devices: [[(path, noise instance)]], fingers of one
+    device (the same model, gate and bulk, and the same two channel nets)
+    together, in the order found."""
+    groups = {}
+    for path, kind, inner, nets in found:
+        if kind == "mos":
+            drain, gate, source, bulk = nets
+            groups.setdefault((inner, gate, frozenset((drain, source)), bulk), []).append((path, inner))
+    return list(groups.values())
+
+
+SIGN_MARK = "* the shifts and their operating points are added here"
+
+
+def compose_sign(deck, header, netlist, chop, level, groups=None, nodesets=None):
+    """The chop_sign deck at a phase and input level. Without groups: one
+    operating point, written to chop_sign.raw. With them: the operating point
+    from the nodesets ({node: volts}, the first run's), then each group's
+    fingers shifted by SHIFT in turn, each operating point's v(out) printed
+    after `shift K` (K = 0 unshifted)."""
+    lines = included(with_params(deck, {"chop": chop, "level": level}), header, netlist)
+    at = [k for k, line in enumerate(lines) if line.strip() == SIGN_MARK]
+    if len(at) != 1:
+        raise figures.MeasureError("the chop_sign deck has no single line where the shifts go")
+    if groups is None:
+        lines[at[0]:at[0] + 1] = ["op", "write chop_sign.raw"]
+        return "\n".join(lines) + "\n"
+    body = ["op", "echo shift 0", "print v(out)"]
+    for k, group in enumerate(groups, 1):
+        body += [f"alter @n.{path}.{inner}[delvto] = {SHIFT:g}" for path, inner in group]
+        body += ["op", f"echo shift {k}", "print v(out)"]
+        body += [f"alter @n.{path}.{inner}[delvto] = 0" for path, inner in group]
+    lines[at[0]:at[0] + 1] = body
+    control = next(k for k, line in enumerate(lines) if line.lower().startswith(".control"))
+    lines[control:control] = [f".nodeset v({node})={volts:.12g}" for node, volts in nodesets.items()]
+    return "\n".join(lines) + "\n"
+
+
+def nodesets(path):
+    """{node: volts} of an operating point's raw file, the circuit's nodes only
+    (a device's inner nodes, named with #, cannot be set)."""
+    data = raw.read(path)
+    found = {name[2:-1]: float(np.real(value[0])) for name, value in data.items()
+             if name.startswith("v(") and "#" not in name}
+    if "out" not in found:
+        raise figures.MeasureError(f"{path}: no v(out)")
+    return found
+
+
+def shifted(log, count):
+    """[v(out)] after `shift 0` to `shift count` in an ngspice log, in order;
+    raises unless each is there once."""
+    values, expect = [], None
+    for line in log.splitlines():
+        if (match := re.match(r"^shift (\d+)$", line.strip())):
+            if expect is not None or int(match[1]) != len(values):
+                raise figures.MeasureError(f"the sign run's log has shift {match[1]} out of order")
+            expect = int(match[1])
+        elif (match := re.match(r"^v\(out\) = (\S+)$", line.strip())) and expect is not None:
+            values.append(float(match[1]))
+            expect = None
+    if len(values) != count + 1 or expect is not None:
+        raise figures.MeasureError(f"the sign run's log has {len(values)} of its {count + 1} operating points")
+    return values
+
+
+def sign_run(deck, header, netlist, groups, chop, level, folder):
+    """OUT's change (V) for each group's threshold shift at a phase and level."""
+    folder.mkdir(parents=True, exist_ok=True)
+    run(compose_sign(deck, header, netlist, chop, level), folder)
+    start = nodesets(folder / "chop_sign.raw")
+    shifts = folder / "shifts"
+    shifts.mkdir(exist_ok=True)
+    run(compose_sign(deck, header, netlist, chop, level, groups, start), shifts)
+    out = shifted((shifts / "run.log").read_text(), len(groups))
+    if abs(out[0] - start["out"]) > 1e-6:
+        raise figures.MeasureError(f"{shifts}: OUT {out[0]:.9g} V from the nodesets, {start['out']:.9g} V before")
+    return [value - out[0] for value in out[1:]]
+
+
+def shares(groups, straight, crossed):
+    """{path: chopped share} of every finger, from OUT's changes in each phase.
+    A group that moves OUT by less than FLOOR * SHIFT in both phases counts as
+    not chopped. Raises when no group moves it: the shifts did not take."""
+    if max(max(abs(d) for d in straight), max(abs(d) for d in crossed)) < FLOOR * SHIFT:
+        raise figures.MeasureError(f"no threshold shift moved OUT by {FLOOR * SHIFT * 1e9:g} nV or more")
+    result = {}
+    for group, d0, d1 in zip(groups, straight, crossed):
+        value = chopnoise.share(d0, d1) if max(abs(d0), abs(d1)) >= FLOOR * SHIFT else 0.0
+        result.update({path: value for path, _ in group})
+    return result
+
+
+def averaged(first, second):
+    """The mean power of two phases' (freq, spectrum, parts), as densities."""
+    if not np.array_equal(first[0], second[0]):
+        raise figures.MeasureError("the two phases' noise runs have different frequencies")
+
+    def mean(a, b):
+        return None if a is None else np.sqrt((np.asarray(a) ** 2 + np.asarray(b) ** 2) / 2)
+
+    parts = {name: (mean(total, second[2][name][0]), mean(flicker, second[2][name][1]))
+             for name, (total, flicker) in first[2].items()}
+    return first[0], mean(first[1], second[1]), parts
 
 
 def _parts(path):
@@ -311,32 +423,56 @@ def spectra(path, found):
 
 
 def chop_noise(folder):
-    """bench/chop_noise.sp with every noisy device's output noise and 1/f part
-    added to its write line, then measure.chopnoise's estimate at each input."""
-    deck = bench("chop_noise")
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    """The sign run in both phases at each input, bench/chop_noise.sp in both
+    phases with every noisy device's output noise and 1/f part added to its
+    write line, then measure.chopnoise's estimate at each input."""
+    deck, sign_deck = bench("chop_noise"), bench("chop_sign")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    if re.search(r"(?im)^\.param\s+(chop|level)\s*=", Path(header).read_text()):
+        raise figures.MeasureError("the header sets chop or level: the bench runs both phases and inputs itself")
     found = devices(deck, Path(netlist).read_text())
-    chosen = inside(deck, found)
+    groups = fingers(found)
     print("chop_noise: an estimate from .noise (ngspice has no periodic noise analysis): each device's output "
-          f"noise from 1 Hz weighted by the mean of {chopnoise.N} samples at {1e-6 / chopnoise.T:g} MS/s, the "
-          "devices inside the choppers by the alternating pattern when chopped; the patterns resolved up to "
-          f"{chopnoise.RESOLVED * 1e-6 / chopnoise.T:g} MHz, their mean 1/N above")
-    print(f"inside the choppers ({len(chosen)}): {', '.join(chosen)}")
-    print(f"outside ({len(found) - len(chosen)} noisy devices)")
-    run(compose_noise(deck, os.environ["SIGNOFF_HEADER"], netlist, found), folder)
-    report(folder, found, chosen)
-
-
-def report(folder, found, chosen):
-    """Print the estimate at each input point from chop_noise_N.raw."""
-    for n, inp in enumerate(posts.POINTS, 1):
-        freq, spectrum, parts = spectra(folder / f"chop_noise_{n}.raw", found)
-        figures_, tail = chopnoise.conversion(freq, spectrum, parts, set(chosen))
-        print(f"INP = {inp} V point {n}:")
-        for name in ("chopped_uv", "chopped_white_uv", "chop_ratio", "unchopped_uv", "unchopped_white_uv",
-                     "unchop_ratio"):
+          f"noise from 1 Hz, the mean of both phases, weighted by the mean of {chopnoise.N} samples at "
+          f"{1e-6 / chopnoise.T:g} MS/s, its chopped share by the alternating pattern when chopped; the patterns "
+          f"resolved up to {chopnoise.RESOLVED * 1e-6 / chopnoise.T:g} MHz, their mean 1/N above")
+    print(f"sign run: each of {len(groups)} MOS ({sum(map(len, groups))} fingers) shifted by "
+          f"{SHIFT * 1e3:g} mV in threshold in turn, OUT's change at the operating point in each phase; the "
+          "chopped share is (d0 - d1)^2 / (2 (d0^2 + d1^2)); devices without a threshold count as not chopped")
+    noise = {}
+    for chop, phase in PHASES.items():
+        (folder / phase).mkdir(exist_ok=True)
+        run(compose_noise(deck, header, netlist, found, chop), folder / phase)
+        noise[chop] = [spectra(folder / phase / f"chop_noise_{n}.raw", found) for n in range(1, len(posts.POINTS) + 1)]
+    for n, level in enumerate(posts.POINTS, 1):
+        changes = {chop: sign_run(sign_deck, header, netlist, groups, chop, level, folder / f"sign_{phase}_{n}")
+                   for chop, phase in PHASES.items()}
+        chopped = shares(groups, changes[0], changes[1])
+        print(f"INP = {level} V point {n}:")
+        signs(groups, changes[0], changes[1])
+        freq, spectrum, parts = averaged(noise[0][n - 1], noise[1][n - 1])
+        figures_, tail = chopnoise.conversion(freq, spectrum, parts, chopped)
+        for name in ("chopped_uv", "chopped_white_uv", "chop_ratio", "chop_flicker_pct", "unchopped_uv",
+                     "unchopped_white_uv", "unchop_ratio", "unchop_flicker_pct"):
             posts.say(name, figures_[name])
         print(f"f S(f) of the output noise at {freq[-1]:.3g} Hz: {100 * tail:.2f} % of its power within the sweep")
+
+
+def signs(groups, straight, crossed):
+    """The sign run's table: each MOS that moves OUT, by its first finger."""
+    rows = sorted(zip(groups, straight, crossed), key=lambda row: -max(abs(row[1]), abs(row[2])))
+    quiet = 0
+    for group, d0, d1 in rows:
+        if max(abs(d0), abs(d1)) < FLOOR * SHIFT:
+            quiet += 1
+            continue
+        share = chopnoise.share(d0, d1)
+        fingers_ = f"{len(group)} finger{'s' if len(group) > 1 else ''}"
+        print(f"sign: {group[0][0]} ({fingers_}): straight {d0 * 1e6:+.4g} uV, crossed {d1 * 1e6:+.4g} uV, "
+              f"chopped share {share:.4f}{' (chopped)' if share > 0.5 else ''}")
+    print(f"sign: {quiet} more MOS move OUT by under {FLOOR * SHIFT * 1e9:g} nV in both phases (not chopped); "
+          f"{sum(1 for _, d0, d1 in rows if max(abs(d0), abs(d1)) >= FLOOR * SHIFT and chopnoise.share(d0, d1) > 0.5)}"
+          " MOS chopped")
 
 
 COMMANDS = {"startup": startup, "startup_slow": startup_slow, "chop_noise": chop_noise}

@@ -1,5 +1,7 @@
-"""The chop_noise estimate: its patterns against known sums, the devices inside
-found in both netlists, bad raw files refused, the command run in ngspice."""
+"""The chop_noise estimate: its patterns against known sums, the chopped shares
+from a sign run, the devices found in both netlists, bad raw files refused,
+the command run in ngspice on a follower that does not chop and on the
+schematic, straight and stuck."""
 
 import os
 import re
@@ -7,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from measure import chopnoise, command, raw
 from measure.figures import MeasureError
 
@@ -90,7 +92,7 @@ def spectrum(parts):
 
 def test_white_devices_give_ratio_one_and_the_same_rms_in_both_patterns():
     parts = devices(0, 0)
-    got, tail = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair"})
+    got, tail = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair": 1.0})
     assert got["chop_ratio"] == pytest.approx(1) and got["unchop_ratio"] == pytest.approx(1)
     assert got["chopped_uv"] == pytest.approx(got["unchopped_uv"], rel=1e-3)
     # one pole: noise bandwidth pi/2 fc
@@ -101,7 +103,7 @@ def test_white_devices_give_ratio_one_and_the_same_rms_in_both_patterns():
 
 def test_inside_1_over_f_is_removed_by_the_alternating_pattern_but_not_by_the_sum():
     parts = devices(3000, 0)
-    got, _ = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair"})
+    got, _ = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair": 1.0})
     chopped_fl = got["chopped_uv"] ** 2 - got["chopped_white_uv"] ** 2
     unchopped_fl = got["unchopped_uv"] ** 2 - got["unchopped_white_uv"] ** 2
     assert 0 < chopped_fl < 0.01 * unchopped_fl
@@ -109,11 +111,44 @@ def test_inside_1_over_f_is_removed_by_the_alternating_pattern_but_not_by_the_su
     assert got["chopped_white_uv"] == pytest.approx(got["unchopped_white_uv"], rel=1e-3)
     # the sum's 1/f variance: K/f against |W_sum|^2 from 1 Hz, about K ln(1/(N T) / 1 Hz)
     assert 1e12 * (3000e-9) ** 2 * 5 < unchopped_fl < 1e12 * (3000e-9) ** 2 * 9
+    assert got["chop_flicker_pct"] == pytest.approx(100 * chopped_fl / got["chopped_white_uv"] ** 2)
+    assert got["unchop_flicker_pct"] == pytest.approx(100 * unchopped_fl / got["unchopped_white_uv"] ** 2)
+
+
+def test_a_share_splits_a_device_s_noise_between_the_patterns():
+    parts = devices(3000, 0)
+    whole = {share: chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair": share})[0]
+             for share in (0.0, 0.25, 1.0)}
+    assert whole[0.0]["chopped_uv"] == pytest.approx(whole[0.0]["unchopped_uv"])
+    variance = {share: got["chopped_uv"] ** 2 for share, got in whole.items()}
+    assert variance[0.25] == pytest.approx(0.75 * variance[0.0] + 0.25 * variance[1.0], rel=1e-9)
+    assert all(got["unchopped_uv"] == pytest.approx(whole[0.0]["unchopped_uv"]) for got in whole.values())
+
+
+@pytest.mark.parametrize("straight, crossed, share", [
+    (1e-3, -1e-3, 1.0), (-2e-3, 2e-3, 1.0), (1e-3, 1e-3, 0.0), (-5e-5, -5e-5, 0.0),
+    (1e-3, 0.0, 0.5), (0.0, 1e-3, 0.5), (3e-3, -1e-3, 0.8), (-1e-3, 3e-3, 0.8), (0.0, 0.0, 0.0)])
+def test_the_chopped_share_from_the_two_phases(straight, crossed, share):
+    # (d0 - d1)^2 / (2 (d0^2 + d1^2)): 3 and -1 give 16/20
+    assert chopnoise.share(straight, crossed) == pytest.approx(share)
+
+
+def test_the_patterns_do_not_mix_for_an_even_count():
+    # the mean of samples c + (-1)^k a of a Lorentzian noise: c^2 W_sum + a^2 W_alt
+    # with no cross term, from the autocovariance sum
+    corners, c, a = [1e3, 3e5], 0.6, 0.8
+    d = np.arange(1, N)
+    r = sum(0.25 * np.exp(-2 * np.pi * fc * d * T) for fc in corners)
+    k = np.arange(N)
+    gain = c + (-1.0) ** k * a
+    pairs = np.array([np.sum(gain[:N - m] * gain[m:]) for m in d])
+    whole = (np.sum(gain ** 2) * 0.25 * len(corners) + 2 * np.sum(pairs * r)) / N ** 2
+    assert whole == pytest.approx(c * c * brute(corners, 1) + a * a * brute(corners, -1), rel=1e-9)
 
 
 def test_outside_1_over_f_stays_in_the_chopped_figure():
     parts = devices(0, 3000)
-    got, _ = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair"})
+    got, _ = chopnoise.conversion(SWEEP, spectrum(parts), parts, {"pair": 1.0})
     assert got["chop_ratio"] > 3
     assert got["chop_ratio"] == pytest.approx(got["unchop_ratio"], rel=1e-3)
 
@@ -122,16 +157,19 @@ def test_the_estimate_refuses_what_it_cannot_judge():
     parts = devices(3000, 300)
     total = spectrum(parts)
     with pytest.raises(MeasureError, match="add up"):
-        chopnoise.conversion(SWEEP, total, {"pair": parts["pair"]}, {"pair"})
-    with pytest.raises(MeasureError, match="inside"):
-        chopnoise.conversion(SWEEP, total, parts, set())
+        chopnoise.conversion(SWEEP, total, {"pair": parts["pair"]}, {"pair": 1.0})
+    with pytest.raises(MeasureError, match="not among"):
+        chopnoise.conversion(SWEEP, total, parts, {"pear": 1.0})
+    with pytest.raises(MeasureError, match="outside 0 to 1"):
+        chopnoise.conversion(SWEEP, total, parts, {"pair": 1.5})
     with pytest.raises(MeasureError, match="1/f part"):
-        chopnoise.conversion(SWEEP, total, {**parts, "pair": (parts["pair"][0], 0 * SWEEP)}, {"pair"})
+        chopnoise.conversion(SWEEP, total, {**parts, "pair": (parts["pair"][0], 0 * SWEEP)}, {"pair": 1.0})
     with pytest.raises(MeasureError, match="exceeds"):
-        chopnoise.conversion(SWEEP, total, {**parts, "pair": (parts["pair"][0], 2 * parts["pair"][0])}, {"pair"})
+        chopnoise.conversion(SWEEP, total, {**parts, "pair": (parts["pair"][0], 2 * parts["pair"][0])},
+                             {"pair": 1.0})
     flat = {"pair": (np.full(SWEEP.size, 1e-8), None)}
     with pytest.raises(MeasureError, match="rolled off"):
-        chopnoise.conversion(SWEEP, flat["pair"][0], flat, {"pair"})
+        chopnoise.conversion(SWEEP, flat["pair"][0], flat, {"pair": 1.0})
     short = SWEEP[SWEEP <= 1e7]
     with pytest.raises(MeasureError, match="sweep ends"):
         chopnoise.weights(short, True)
@@ -169,13 +207,14 @@ def flat():
     return (CASES / "chop_noise_flat.sp").read_text()
 
 
-def test_the_schematic_pair_and_mirror_are_inside_and_the_switches_outside():
+def test_the_schematic_s_devices_and_their_nets():
     found = command.devices(BENCH, SCHEMATIC)
-    assert command.inside(BENCH, found) == ["xdut.xs1.xm1", "xdut.xs1.xm2", "xdut.xs1.xm3", "xdut.xs1.xm4"]
     paths = {device[0]: device for device in found}
-    assert {"xren", "xrch", "xrin", "xcl", "xdut.xchop.xs1", "xdut.xchop.xs6", "xdut.xs1.xmt",
-            "xdut.xcomp.xrz", "xdut.xcomp.xcc"} == set(paths) - set(command.inside(BENCH, found))
-    assert paths["xdut.xs1.xm1"][3] == "xdut.g1" and paths["xdut.xs1.xmt"][3] == "xdut.pb"
+    assert {"xren", "xrch", "xrin", "xcl", "xdut.xchop.xs1", "xdut.xchop.xs6", "xdut.xs1.xmt", "xdut.xs1.xm1",
+            "xdut.xs1.xm2", "xdut.xs1.xm3", "xdut.xs1.xm4", "xdut.xcomp.xrz", "xdut.xcomp.xcc"} == set(paths)
+    assert paths["xdut.xs1.xm1"][3] == ("xdut.a", "xdut.g1", "xdut.cs", "vdd")
+    assert paths["xdut.xchop.xs1"][3] == ("inp", "xdut.ph", "xdut.g1", "0")
+    assert paths["xdut.xcomp.xrz"][3] is None
     assert command.noise_vectors(paths["xdut.xs1.xm1"])[:2] == (
         "onoise_n.xdut.xs1.xm1.nsg13_lv_pmos", "onoise_n.xdut.xs1.xm1.nsg13_lv_pmos_flicker")
     assert command.noise_vectors(paths["xdut.xcomp.xrz"]) == (
@@ -184,18 +223,18 @@ def test_the_schematic_pair_and_mirror_are_inside_and_the_switches_outside():
     assert command.noise_vectors(paths["xcl"])[:2] == ("onoise_r.xcl.r1", "onoise_r.xcl.r1_1overf")
 
 
-def test_the_fingers_of_a_flat_extraction_are_found_by_their_gates():
+def test_fingers_of_one_device_are_grouped_and_the_rest_are_not():
     found = command.devices(BENCH, flat())
-    assert command.inside(BENCH, found) == ["xdut.x1", "xdut.x2", "xdut.x6", "xdut.x3", "xdut.x7"]
+    groups = [[path for path, _ in group] for group in command.fingers(found)]
+    # X2 and X6: one sink drawn with drain and source either way round
+    assert groups == [["xdut.x0"], ["xdut.x1"], ["xdut.x2", "xdut.x6"], ["xdut.x3"], ["xdut.x7"], ["xdut.x8"]]
+    assert all(inner == "nsg13_lv_nmos" for group in command.fingers(found) for _, inner in group)
     paths = {device[0]: device for device in found}
     assert command.noise_vectors(paths["xdut.rfloat0"]) == ("onoise_r.xdut.rfloat0", None, None)
     assert "xdut.c0" not in paths
 
 
-def test_no_device_inside_or_an_unknown_device_fails():
-    no_m = re.sub(r"(?m)^X[236] .*\n(\+.*\n)?", "", flat())
-    with pytest.raises(MeasureError, match="xdut.m"):
-        command.inside(BENCH, command.devices(BENCH, no_m))
+def test_an_unknown_device_fails():
     with pytest.raises(MeasureError, match="d0"):
         command.devices(BENCH, flat().replace("C1 g1 VSS 2f", "D0 VSS g1 dantenna l=1u w=1u"))
     with pytest.raises(MeasureError, match="sg13_hv_nmos"):
@@ -204,9 +243,9 @@ def test_no_device_inside_or_an_unknown_device_fails():
 
 def test_the_write_line_gains_every_devices_vectors(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n.param chop=1\n")
+    header.write_text(".param vdd=1.2\n")
     found = command.devices(BENCH, flat())
-    lines = command.compose_noise(BENCH, header, "cells.spice", found).splitlines()
+    lines = command.compose_noise(BENCH, header, "cells.spice", found, chop=1).splitlines()
     write = [line for line in lines if line.strip().startswith("write chop_noise_")]
     assert len(write) == 1
     words = write[0].split()
@@ -215,7 +254,50 @@ def test_the_write_line_gains_every_devices_vectors(tmp_path):
     assert len(words) == 3 + sum(1 + bool(command.noise_vectors(d)[1]) for d in found)
     let = lines.index('  let onoise_n.xdut.x4.nr1_flicker = "onoise_n.xdut.x4.nr1_body 1/f noise"')
     assert let < lines.index(write[0])
-    assert not any(line.startswith(".param chop") for line in lines)
+    assert [line for line in lines if line.startswith(".param chop")] == [".param chop = 1"]
+
+
+# ------------------------------------------------------------ the sign run
+
+SIGN = command.bench("chop_sign")
+
+
+def test_the_sign_deck_writes_one_operating_point_then_shifts_each_device(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    first = command.compose_sign(SIGN, header, "cells.spice", 1, 0.3).splitlines()
+    assert ".param chop = 1" in first and ".param level = 0.3" in first
+    assert first[first.index("op") + 1] == "write chop_sign.raw"
+    groups = command.fingers(command.devices(BENCH, flat()))
+    lines = command.compose_sign(SIGN, header, "cells.spice", 0, 0.15, groups, {"out": 0.2, "xdut.g1": 0.5})
+    lines = lines.splitlines()
+    assert lines.index(".nodeset v(xdut.g1)=0.5") < lines.index(".control")
+    assert [line for line in lines if line.startswith("echo")] == [f"echo shift {k}" for k in range(7)]
+    shifted = [line for line in lines if line.startswith("alter") and not line.endswith("= 0")]
+    assert shifted == [f"alter @n.xdut.{name}.nsg13_lv_nmos[delvto] = 0.001" for name in
+                       ("x0", "x1", "x2", "x6", "x3", "x7", "x8")]
+    # each shift is taken back before the next
+    assert len([line for line in lines if line.startswith("alter") and line.endswith("= 0")]) == 7
+    assert command.SIGN_MARK not in lines
+
+
+def test_the_sign_log_is_read_in_order_and_a_missing_point_fails():
+    log = "Note: gmin\nshift 0\nv(out) = 2.2e-01\nshift 1\nDoing analysis\nv(out) = 2.21e-01\n"
+    assert command.shifted(log, 1) == [0.22, 0.221]
+    with pytest.raises(MeasureError, match="1 of its 3"):
+        command.shifted("shift 0\nv(out) = 1\nshift 1\n", 2)
+    with pytest.raises(MeasureError, match="out of order"):
+        command.shifted("shift 0\nv(out) = 1\nshift 2\nv(out) = 1\n", 2)
+    with pytest.raises(MeasureError, match="out of order"):
+        command.shifted("shift 0\nshift 1\nv(out) = 1\n", 1)
+
+
+def test_shares_from_the_changes_and_a_run_in_which_nothing_moved():
+    groups = [[("xdut.a", "n")], [("xdut.b", "n"), ("xdut.c", "n")], [("xdut.d", "n")]]
+    got = command.shares(groups, [1e-3, 4e-5, 5e-8], [-1e-3, 4e-5, -5e-8])
+    assert got == {"xdut.a": 1.0, "xdut.b": 0.0, "xdut.c": 0.0, "xdut.d": 0.0}
+    with pytest.raises(MeasureError, match="no threshold shift"):
+        command.shares(groups, [5e-8, 0, 0], [-5e-8, 0, 0])
 
 
 # ------------------------------------------------------------ raw files
@@ -256,7 +338,7 @@ def one_device_raw(path, extra=()):
 def test_a_whole_raw_file_is_read_and_judged(tmp_path):
     found = one_device_raw(tmp_path / "chop_noise_1.raw")
     freq, total, parts = command.spectra(tmp_path / "chop_noise_1.raw", found)
-    got, _ = chopnoise.conversion(freq, total, parts, set(command.inside(BENCH, found)))
+    got, _ = chopnoise.conversion(freq, total, parts, {"xdut.x1": 1.0})
     assert got["chop_ratio"] < 1.01 and got["unchop_ratio"] > 2
 
 
@@ -325,24 +407,65 @@ def test_the_named_flicker_vectors_are_all_of_the_1_over_f_noise(tmp_path):
     assert data["onoise_n.xr.nr1"] ** 2 == pytest.approx(res, rel=1e-9)
 
 
-def test_the_command_on_a_flat_netlist(tmp_path, monkeypatch, capsys):
+def command_values(tmp_path, monkeypatch, capsys, netlist):
+    """Run the command on a netlist at tt; its printed figures, and its output."""
     header = kit(tmp_path)
+    monkeypatch.setenv("HOME", str(tmp_path))  # .spiceinit for the runs in subfolders
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "chop_noise_flat.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     command.chop_noise(tmp_path)
     out = capsys.readouterr().out
     assert "an estimate from .noise" in out
-    assert "inside the choppers (5): xdut.x1, xdut.x2, xdut.x6, xdut.x3, xdut.x7" in out
     points = re.findall(r"(?m)^INP = ([\d.]+) V point (\d):$", out)
     assert points == [("0.15", "1"), ("0.225", "2"), ("0.3", "3")]
     values = {}
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", out):
         values.setdefault(name, []).append(float(value))
-    for name in ("chopped_uv", "chopped_white_uv", "chop_ratio", "unchopped_uv", "unchopped_white_uv",
-                 "unchop_ratio"):
+    for name in ("chopped_uv", "chopped_white_uv", "chop_ratio", "chop_flicker_pct", "unchopped_uv",
+                 "unchopped_white_uv", "unchop_ratio", "unchop_flicker_pct"):
         assert len(values[name]) == 3
-    assert all(1 <= r < 1.1 for r in values["chop_ratio"])
-    assert all(u > 1.1 * c for u, c in zip(values["unchop_ratio"], values["chop_ratio"]))
+    return values, out
+
+
+def test_the_command_on_a_follower_that_does_not_chop(tmp_path, monkeypatch, capsys):
+    # CHOP reaches no device: the sign run finds the same change in both
+    # phases, so chopped and unchopped agree
+    values, out = command_values(tmp_path, monkeypatch, capsys, CASES / "chop_noise_flat.sp")
+    assert "sign run: each of 6 MOS (7 fingers)" in out
+    follower = re.findall(r"(?m)^sign: xdut.x1 \(1 finger\): straight (\S+) uV, crossed (\S+) uV", out)
+    assert len(follower) == 3 and all(-1000 < float(a) == float(b) < -10 for a, b in follower)
+    assert all(c == pytest.approx(u, rel=1e-6) for c, u in zip(values["chop_ratio"], values["unchop_ratio"]))
+    assert all(0 < c == pytest.approx(u, rel=1e-6)
+               for c, u in zip(values["chop_flicker_pct"], values["unchop_flicker_pct"]))
+
+
+SCHEMATIC_FILES = ("isle_bias", "isle_stage1", "isle_stage2", "isle_comp", "isle_pd", "isle_chop", "isle_phase",
+                   "isle_drive")
+
+
+def schematic(tmp_path, stuck=False):
+    text = "".join((ROOT / "ip" / f"{name}.sp").read_text() for name in SCHEMATIC_FILES)
+    if stuck:
+        # as the planted fault chop_stuck: the phase generator's CHOP input on EN
+        assert text.count("xphase VDD VSS EN CHOP PH PHB isle_phase") == 1
+        text = text.replace("xphase VDD VSS EN CHOP PH PHB isle_phase", "xphase VDD VSS EN EN PH PHB isle_phase")
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_the_command_on_the_schematic_finds_the_pair_and_the_mirror_chopped(tmp_path, monkeypatch, capsys):
+    values, out = command_values(tmp_path, monkeypatch, capsys, schematic(tmp_path))
+    chopped = set(re.findall(r"(?m)^sign: (\S+) \(1 finger\): .* \(chopped\)$", out))
+    assert chopped == {"xdut.xs1.xm1", "xdut.xs1.xm2", "xdut.xs1.xm3", "xdut.xs1.xm4"}
+    assert all(p < 10 for p in values["chop_flicker_pct"])
+    assert all(p > 300 for p in values["unchop_flicker_pct"])
+
+
+def test_the_command_on_the_stuck_schematic_finds_nothing_chopped(tmp_path, monkeypatch, capsys):
+    values, out = command_values(tmp_path, monkeypatch, capsys, schematic(tmp_path, stuck=True))
+    assert "(chopped)" not in out and out.count(" 0 MOS chopped") == 3
+    assert all(p > 300 for p in values["chop_flicker_pct"])
 
 
 # ------------------------------------------------------------ RC extraction
@@ -351,7 +474,7 @@ def test_an_rc_extraction_s_net_pieces_are_their_nets():
     rc = flat().replace("X1 VDD g1 OUT", "X1 VDD g1__a_12_34t0 OUT")
     assert rc != flat()
     found = command.devices(BENCH, rc)
-    assert command.inside(BENCH, found) == command.inside(BENCH, command.devices(BENCH, flat()))
+    assert command.fingers(found) == command.fingers(command.devices(BENCH, flat()))
     assert command.net("xbias_pg__a_568_2586t3") == "xbias_pg" and command.net("xbias_st") == "xbias_st"
 
 

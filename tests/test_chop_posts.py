@@ -1,11 +1,15 @@
 """The chop bench's post arithmetic (measure/__main__.py): the crossing times
-that make the phases' gap, on ramps with known answers, in both directions."""
+that make the phases' gap, on ramps with known answers, in both directions;
+the charge an edge draws through INP's source, on pulses of known area and
+sign over a leakage baseline, alone and in the whole post."""
+
+import re
 
 import numpy as np
 import pytest
 
 from measure import __main__ as posts
-from measure import figures
+from measure import figures, raw
 
 
 def ramp(t, start, rise, low=0.0, high=1.2):
@@ -50,3 +54,102 @@ def test_crossing_time_refuses_a_signal_that_starts_past_the_level_or_never_cros
 def test_crossing_time_needs_samples_in_its_window():
     with pytest.raises(figures.MeasureError):
         posts.crossing_time(T, ramp(T, 2e-9, 1e-9), 0.6, 20e-9, 30e-9, True)
+
+
+# ------------------------------------------------------------ INP charge
+
+def pulse(t, start, amplitude, width, edge=0.2e-9):
+    """A trapezoid from `start`: `edge` up, `width` flat, `edge` down; its
+    area is amplitude (width + edge)."""
+    corners = [start, start + edge, start + edge + width, start + 2 * edge + width]
+    return amplitude * np.interp(t, corners, [0, 1, 1, 0])
+
+
+def uneven(start, end):
+    """Sample times as a transient run gives them: fine after each CHOP edge,
+    coarse between, none on the pulses' corners."""
+    return np.unique(np.concatenate([np.linspace(start, end, 601)] + [
+        np.linspace(edge + 0.037e-9, edge + 40e-9, 1500) for _, edge, _ in posts.CHOP_EDGES]))
+
+
+def test_edge_charge_is_a_pulses_area_over_its_baseline():
+    # 10 uA for 1 ns (+0.2 ns edges): 12 fC, on 3 nA of leakage that flows
+    # through the whole 600 ns window (1.8 fC, taken out).
+    t = uneven(0, 2.4e-6)
+    leak = 3e-9
+    i = leak + pulse(t, 1.2003e-6, 10e-6, 1e-9)
+    assert posts.edge_charge(t, i, 1.2e-6, 1.8e-6) == pytest.approx(12e-15, rel=0.01)
+    assert posts.edge_charge(t, leak - (i - leak), 1.2e-6, 1.8e-6) == pytest.approx(-12e-15, rel=0.01)
+
+
+def test_edge_charge_of_a_decaying_current_counts_its_tail_in_the_window():
+    # 7.5 fC leaving with tau = 5 ns after 1.8 us, on a leakage of -2 nA.
+    t = uneven(0, 2.4e-6)
+    tau = 5e-9
+    i = -2e-9 + np.where(t > 1.8e-6, 7.5e-15 / tau * np.exp(-(t - 1.8e-6) / tau), 0)
+    assert posts.edge_charge(t, i, 1.8e-6, 2.4e-6) == pytest.approx(7.5e-15, rel=0.01)
+
+
+def test_edge_charge_needs_two_samples_inside_the_run():
+    t = np.linspace(0, 2.4e-6, 25)  # 100 ns apart
+    i = np.zeros_like(t)
+    with pytest.raises(figures.MeasureError, match="fewer than two"):
+        posts.edge_charge(t, i, 1.21e-6, 1.29e-6)
+    with pytest.raises(figures.MeasureError):
+        posts.edge_charge(t, i, 2.0e-6, 3.0e-6)
+
+
+# the pulses in the synthetic run: {(point, edge): charge, C}
+CHARGES = {(1, "rise"): 12.7e-15, (1, "fall"): -7.5e-15, (2, "rise"): 7.5e-15, (2, "fall"): 3.0e-15}
+
+
+def chop_run(drop=()):
+    """A chop plot: phases 2 ns apart at the rise and 3 ns at the fall, each
+    OUT kicked 1 mV (tau = 20 ns) by each edge, and INP's source current a
+    leakage of 4 nA with a 2 ns pulse of CHARGES' area 0.3 ns after each edge."""
+    t = uneven(0, 2.4e-6)
+    ph = np.interp(t, [0, 1.202e-6, 1.203e-6, 1.805e-6, 1.806e-6, 2.4e-6], [1.2, 1.2, 0, 0, 1.2, 1.2])
+    phb = np.interp(t, [0, 1.204e-6, 1.205e-6, 1.802e-6, 1.803e-6, 2.4e-6], [0, 0, 1.2, 1.2, 0, 0])
+    vectors = {"time": t, "v(vdd)": np.full_like(t, 1.2), "v(xdut1.ph)": ph, "v(xdut1.phb)": phb}
+    for n, level in enumerate(posts.CHOP_INPUTS, 1):
+        out, current = np.full_like(t, level), np.full_like(t, 4e-9)
+        for _, start, _ in posts.CHOP_EDGES:
+            out += np.where(t > start, 1e-3 * np.exp(-(t - start) / 20e-9), 0)
+        for edge, start, _ in posts.CHOP_EDGES:
+            current += pulse(t, start + 0.3e-9, CHARGES[n, edge] / 2.2e-9, 2e-9)
+        vectors.update({f"v(out{n})": out, f"v(inp{n})": np.full_like(t, level), f"i(vinp{n})": current})
+    for name in drop:
+        del vectors[name]
+    return raw.Raw(vectors, "Transient Analysis", "chop")
+
+
+def test_the_chop_post_prints_each_edges_charge_and_the_average_current(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(raw, "read", lambda path: chop_run())
+    posts.chop(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    figures_printed = [line.split(" = ") for line in lines if re.fullmatch(r"\w+ = \S+", line)]
+    names = [name for name, _ in figures_printed]
+    per_point = ["chop_settle_ns", "inp_charge_fc"] * 2 + ["inp_current_na"]
+    assert names == ["gap_ns"] * 2 + per_point * 2
+    values = {}
+    for name, value in figures_printed:
+        values.setdefault(name, []).append(float(value))
+    assert values["gap_ns"] == pytest.approx([2.0, 3.0], abs=1e-3)
+    expected = [CHARGES[n, edge] * 1e15 for n in (1, 2) for edge in ("rise", "fall")]
+    assert values["inp_charge_fc"] == pytest.approx(expected, rel=0.01)
+    # (12.7 - 7.5) fC and (7.5 + 3.0) fC at 0.5 M rises and falls a second
+    assert values["inp_current_na"] == pytest.approx([2.6, 5.25], rel=0.01)
+    # the sign convention is stated before each figure
+    for k, line in enumerate(lines):
+        if line.startswith(("inp_charge_fc", "inp_current_na")):
+            assert "positive out of INP" in lines[k - 1]
+    # the kick lines as before
+    kicks = [line for line in lines if re.fullmatch(
+        r"CHOP (rise|fall): OUT kick \S+ mV, INP kick \S+ mV, OUT step \S+ mV", line)]
+    assert len(kicks) == 4
+
+
+def test_the_chop_post_fails_without_a_sources_current(monkeypatch, tmp_path):
+    monkeypatch.setattr(raw, "read", lambda path: chop_run(drop=["i(vinp2)"]))
+    with pytest.raises(raw.RawError, match="vinp2"):
+        posts.chop(tmp_path)

@@ -13,7 +13,7 @@ import results  # noqa: E402
 from results import RunError  # noqa: E402
 
 ROOT = results.ROOT
-DATASHEET = ROOT / "docs" / "datasheet.md"
+DATASHEET = ROOT / "doc" / "datasheet.md"
 # each between its markers; nothing else is rewritten
 SECTIONS = ("characteristics", "gain", "model")
 

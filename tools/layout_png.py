@@ -1,6 +1,6 @@
-"""Generator of docs/img/layout.png, the drawn core by layer; needs the klayout module.
+"""Generator of doc/img/layout.png, the drawn core by layer; needs the klayout module.
 
-    $PYTHON_EXE tools/layout_png.py build/gds/isle_drive.gds docs/img/layout.png
+    $PYTHON_EXE tools/layout_png.py build/gds/isle_drive.gds doc/img/layout.png
 """
 import os
 import sys

@@ -1,6 +1,6 @@
-"""Generator of docs/img/pins.png, the drawn core with its pins marked, and of the datasheet's pin table.
+"""Generator of doc/img/pins.png, the drawn core with its pins marked, and of the datasheet's pin table.
 
-    python3 tools/pins_png.py build/gds/isle_drive.gds docs/img/pins.png [docs/datasheet.md]
+    python3 tools/pins_png.py build/gds/isle_drive.gds doc/img/pins.png [doc/datasheet.md]
 """
 import os
 import sys

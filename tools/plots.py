@@ -1,6 +1,6 @@
-"""The datasheet's plots in docs/img, from a sign-off run's bench folders (make plots).
+"""The datasheet's plots in doc/img, from a sign-off run's bench folders (make plots).
 
-    python3 tools/plots.py build/signoff/isle_drive build/sim.devices docs/img
+    python3 tools/plots.py build/signoff/isle_drive build/sim.devices doc/img
 """
 
 import re

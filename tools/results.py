@@ -109,7 +109,7 @@ def date_text(run):
 
 
 def stamp(run):
-    """The line that names a run, the same in README.md and docs/datasheet.md.
+    """The line that names a run, the same in README.md and doc/datasheet.md.
     report.json holds no date, so the date is run_date's."""
     info = report(run)
     return (f"`signoff run signoff/{info['name']}.toml` of {date_text(run)} "

@@ -1,6 +1,6 @@
-"""Write the transistor and bias summary (docs/transistors.md) from the summary bench's log.
+"""Write the transistor and bias summary (doc/transistors.md) from the summary bench's log.
 
-    python3 tools/transistors.py RUN_LOG > docs/transistors.md    (make summary)
+    python3 tools/transistors.py RUN_LOG > doc/transistors.md    (make summary)
 """
 
 import re

@@ -1,5 +1,5 @@
 * isle_drive, flat as an extraction: a source follower with CHOP's net names
-* Inside by their gates: the follower X1 (g1), the sink X2 and X6 (m), X7 (g2).
+* CHOP reaches no device: a buffer that does not chop. X2 and X6 are one sink.
 .subckt isle_drive VDD VSS EN CHOP INP FB OUT
 X0 INP VDD g1 VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u
 X1 VDD g1 OUT VSS sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u

@@ -18,7 +18,7 @@ the kit's DRC deck and LVS, and every row of the specification runs on its
 C-only extraction at four corners, and once on an RC extraction. The Verilog-A macromodel (model/isle_drive.va,
 compiled by OpenVAF) takes its parameters from simulations of the extracted
 transistors at each corner (model/fit.py, the model bench) and settles
-within 15 % of them, the model_settling row; the datasheet (docs/datasheet.md)
+within 15 % of them, the model_settling row; the datasheet (doc/datasheet.md)
 says how to use it in a system deck.
 
 A chopped mode takes stage 1's offset and 1/f noise out of a conversion that
@@ -28,6 +28,12 @@ sequencer flips between samples; the ADC takes its samples in pairs, one in
 each phase, and the pair's mean keeps what stage 1 cannot flip. Held at
 either level, CHOP leaves an ordinary buffer: the locked rows run with CHOP
 low, and the loop, settle, noise and function rows run again with CHOP high.
+The 1/f left in a chopped conversion (row chop_flicker) is estimated from
+.noise with each device's chopped share taken from a sign run, in which
+each MOS's threshold is shifted in turn in both phases and OUT's change is
+read. A device whose effect flips sign is chopped, so a chopper that never
+moves leaves every device unchopped, and the planted fault chop_stuck (the
+phase generator's CHOP input typed EN) fails that row.
 
 ## Block diagram
 
@@ -72,7 +78,7 @@ The drawn core is 89.20 x 68.03 um (6,068 um2, signoff's lvs figure, the
 area row, in the isle_drive_core run of 2026-12-25 23:42 UTC), its pins on
 its edges on Metal2 and Metal3:
 
-![layout](docs/img/layout.png)
+![layout](doc/img/layout.png)
 
 | view | file | made by |
 |---|---|---|
@@ -80,10 +86,10 @@ its edges on Metal2 and Metal3:
 | GDS | build/gds/isle_drive.gds | `make layout` (layout/isle_drive.py) |
 | LEF | build/lef/isle_drive.lef | `make lef` (layout/lef.py, from the GDS); judged by signoff's lef check |
 | Verilog-A model | model/isle_drive.va, build/model/isle_drive.osdi | by hand; `make model` (OpenVAF) |
-| datasheet | docs/datasheet.md | by hand, its tables by `make datasheet` and `make pictures` |
+| datasheet | doc/datasheet.md | by hand, its tables by `make datasheet` and `make pictures` |
 
 The GDS, the LEF and the .osdi are built, not committed. The datasheet's
-Integration section gives the pins' layers and places (docs/img/pins.png),
+Integration section gives the pins' layers and places (doc/img/pins.png),
 the keep-out layers and the routing advice.
 
 ## Results
@@ -153,10 +159,10 @@ datasheet's offset plot (tools/plots.py), and the crossings' configuration
 and Makefile targets of the records outside CI.
 
 Every row ran once more on an RC extraction of the same GDS (signoff/rc/,
-`make rc`, outside CI): docs/rc.md lists each beside its C-only figure, and
-the design review table (L4) says why the rows that moved did.
+`make rc`, outside CI): doc/rc.md lists each beside its C-only figure, and
+Runs behind the design review (L4) says why the rows that moved did.
 
-Plots of the main curves are in the datasheet (docs/datasheet.md).
+Plots of the main curves are in the datasheet (doc/datasheet.md).
 
 ## Commands
 
@@ -180,16 +186,16 @@ at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's
 headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
 `make model` (build/model/isle_drive.osdi, from model/isle_drive.va),
-`make summary` (docs/transistors.md), `make results` (the tables above, from
+`make summary` (doc/transistors.md), `make results` (the tables above, from
 the last `make check`), `make datasheet` (the datasheet's generated tables,
-from the same runs), `make plots` (docs/img), and the records outside CI,
-`make crossings` and `make ramps` (docs/crossings.md) and `make records`
-(through the model: docs/records.md). Both were last run on the chopped
+from the same runs), `make plots` (doc/img), and the records outside CI,
+`make crossings` and `make ramps` (doc/crossings.md) and `make records`
+(through the model: doc/records.md). Both were last run on the chopped
 core at commit 1ac59e8: `make crossings` took 51 minutes (2026-12-25 23:19
 to 2026-12-26 00:10 UTC; every row met at every crossing, in both phases),
 `make ramps` 7 and `make records` 15 (00:13 to 00:35 UTC). Outside CI
 too, `make rc` runs every row once on an
-RC extraction of the drawn core (signoff/rc/) and writes docs/rc.md,
+RC extraction of the drawn core (signoff/rc/) and writes doc/rc.md,
 each row beside the C-only run of the last `make signoff`; its run of the
 macro took 78 minutes while other simulations shared the cores (2026-12-25
 23:49 to 2026-12-26 01:07 UTC, commit d4fa02e; 65 minutes alone before),
@@ -233,7 +239,9 @@ the core's under two.
   ramps), which find their two devices in the netlist they are given, and
   of the chopped conversion's noise (`python3 -m measure.command
   chop_noise`, with measure/chopnoise.py: the sampling patterns), which
-  finds the devices inside the choppers by the nets on their gates;
+  takes each device's chopped share from a sign run (bench/chop_sign.sp:
+  each MOS's threshold shifted in turn in both phases, a device whose effect
+  on OUT flips sign is chopped);
   tests/ holds the tests, with the decks they simulate in tests/cases/.
 - signoff/: the configurations (isle_drive: every row on the extraction;
   isle_drive_core: DRC, LVS, the LEF, the area, the loop crossing and the
@@ -242,11 +250,13 @@ the core's under two.
   CI; signoff/rc/: both configurations on an RC extraction (`make rc`,
   outside CI);
   tests/faults/: the planted faults.
-- tools/: the generators of docs/transistors.md, the tables above, the
+- tools/: the generators of doc/transistors.md, the tables above, the
   datasheet's tables, the plots, the layout picture and the pin picture
   with the datasheet's pin table (`make pictures`); records.py, the records
   through the model; rc_compare.py, each row on the RC extraction beside
   the C-only run (`make rc`).
-- docs/: datasheet, design review table (review.md), design failures
-  (failures.md), transistor summary (transistors.md), the records at the
-  ranges' crossings and from slow ramps (crossings.md).
+- doc/: datasheet, design review table (design_review.rst) and the runs
+  behind it (review_runs.md), design failures (failures.md), transistor
+  summary (transistors.md), the records at the ranges' crossings and from
+  slow ramps (crossings.md), through the model (records.md) and on an RC
+  extraction (rc.md).

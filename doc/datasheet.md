@@ -18,7 +18,7 @@ Every figure below is from the C-only extraction of the drawn core
 named beside it; the model's figures are marked as the model's. The runs
 that made the tables name their verdict: only SIGNOFF PASS is signed off.
 What is still unmet, budgets rather than rows, is on the pending list.
-Every row also ran once on an RC extraction, outside CI: docs/rc.md, and
+Every row also ran once on an RC extraction, outside CI: doc/rc.md, and
 Wire resistance below.
 
 ## Pins
@@ -140,8 +140,8 @@ loads sees it too. On the compact core the choppers cost 1.7 to 3.3 deg of
 phase margin and 1.0 to 1.7 % of the crossing against the unchopped core,
 with Rz raised to 1.2 kOhm for them (loop bench, extraction, both phases at
 the four corners, 2026-12-25 22:39 UTC, against the unchopped core's
-extraction at commit ac0850b): over the 3 deg budget at ss_cold (Design
-review table, P3; the pending list, chop-ch2-budget). With CH1 at 24u they
+extraction at commit ac0850b): over the 3 deg budget at ss_cold (Runs
+behind the design review, P3; the pending list, chop-ch2-budget). With CH1 at 24u they
 added 0.05 to 0.09 nV/rtHz of input noise (noise bench, schematic, against
 the same bench at commit ac0850b); that was not run again at 20u, where
 the noise row's figures above stand.
@@ -358,14 +358,14 @@ ADC's sample comes well after: the overshoot is a known limit, not a row.
 ## Wire resistance
 Every row ran once on Magic's RC extraction of the same GDS (signoff/rc/,
 `make rc`; signoff runs of 2026-12-25 23:48 UTC, the core, and 2026-12-26
-01:07 UTC, the macro), each figure beside its C-only one in docs/rc.md. All
+01:07 UTC, the macro), each figure beside its C-only one in doc/rc.md. All
 are met but the model's agreement row. The phase margin is 1.6 deg lower at
 its worst corner, 58.6 deg at ff_hot (57.9 deg with CHOP high, against 60.2
 and 60.2 on C only): the feedback path's 82 to 128 ohm from the FB pin through
 CH1 to the pair's gate, OUT's 13 ohm from the pin to the output devices and
 5.7 ohm of VSS to M6 each cost a part (a study on the RC netlist with CH1
-at 24u and the gate lines as first drawn, not run again; Design review
-table, L4). The
+at 24u and the gate lines as first drawn, not run again; Runs behind the design
+review, L4). The
 crossing's spread over temperature at ff_hot is 5.8 % against 5.3 %; the
 crossing, settling, noise, supply, offset and chopped-mode rows move by
 under 4 % of their margins. The model, fitted to the RC netlist, settles

@@ -54,7 +54,7 @@ run below repeated it at the three corners after the merge.
 `make records`, 2026-12-26 00:20:02 to 00:35:09 UTC, exit 0, on commit
 1ac59e8 (the merge of d4fa02e: the input chopper CH1 at 20u, the gate
 lines G1 and G2 of one shape, the phase generator's NMOS row redrawn), the
-working tree clean but for docs/ (which neither command reads); output in
+working tree clean but for doc/ (which neither command reads); output in
 build/ramps_records.log. The target rebuilt build/gds/isle_drive.gds from
 layout/ (the same SHA-256 as the build of 23:19 UTC that `make crossings`
 used) and found build/model/isle_drive.osdi up to date with

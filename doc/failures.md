@@ -303,7 +303,7 @@ the switches to X at 12u and those to M, inside the mirror's diode loop, at
 ss_cold while the edge's charge on the inputs grows with the width, so CH1
 stays at 24u. Kept: 2.6 to 3.1 deg lost at ss_cold, 1.8 to 2.1 at tt and
 ff_hot, the crossing 1.4 to 1.9 % lower (schematic); the figures on the
-extraction are in the design review table (P3).
+extraction are in Runs behind the design review, P3.
 
 ## The phases' gap was 3 to 4.6 ns
 The phase generator's delay pairs at L = 2 um gave a gap of 3.0 (ff_hot)
@@ -336,9 +336,9 @@ the gate lines G1 and G2 add their wires to the nodes the switches drive.
 Fix: Rz from 1.1 to 1.2 kOhm (rppd 9.02 um long for 8.25), which on the
 schematic gave 1.4 to 1.5 deg back at tt, ss_cold and ff_hot with the
 crossing 1 % higher and the spread at ff_hot 5.18 % (loop and spread
-benches, schematic, 15:27 UTC; 5.08 % for the unchopped core, Design review
-table, C2). The figures on the extraction are in
-the design review table (P3).
+benches, schematic, 15:27 UTC; 5.08 % for the unchopped core, 'The input
+pair near triode at the skewed crossing sf_hot', above). The figures on the
+extraction are in Runs behind the design review, P3.
 On the compact core the cost came back over the budget: 1.61 to 3.17 deg
 with CH1 at 24u and 1.68 to 3.29 deg at 20u, worst at ss_cold with INP =
 0.3 V (loop bench, extraction, both phases at the four corners, 2026-12-25
@@ -397,10 +397,10 @@ at the four corners in both phases, extraction, 22:37 UTC); CH1 alone cost
 bench, schematic, 22:34 UTC, against a copy with CH1 replaced by wires).
 Cause: besides the switches, INP drives G1's own line in the follower, 29
 fF of it to VDD, VSS, A (the pair's drain) and the phases, 7.7 fF to A.
-Fix: G1 and G2 drawn to one shape of equal length (Design review table,
-L1), G1 on its straps away from A, and A's line on Metal4 above both: 311.9
-fF with CHOP low and 313.0 fF with CHOP high, 8.08 and 8.07 x at ff_hot
-(model bench and follower deck, extraction, 22:40 UTC).
+Fix: G1 and G2 drawn to one shape of equal length (Runs behind the
+design review, L1), G1 on its straps away from A, and A's line on Metal4
+above both: 311.9 fF with CHOP low and 313.0 fF with CHOP high, 8.08 and
+8.07 x at ff_hot (model bench and follower deck, extraction, 22:40 UTC).
 
 ## The model's settling on the RC extraction
 On the RC extraction the model bench gave settle_err_pct 22.7 % at ff_hot
@@ -412,8 +412,8 @@ mV, inside the 0.15 mV band, and the model's at 0.204 mV, outside, so the
 model falls inside the band 3.8 ns later (20.69 against 16.86 ns); on the
 C-only extraction both lobes sit inside (0.088 and 0.118 mV). The model's
 loop follows the transistors' within 0.8 deg up to 100 MHz but lags 2.9 deg
-at 150 MHz and 15 deg at 300 MHz: the wires' phase loss (Design review
-table, L4) lies in poles at several GHz, which the fit folds into its
+at 150 MHz and 15 deg at 300 MHz: the wires' phase loss (Runs behind the
+design review, L4) lies in poles at several GHz, which the fit folds into its
 excess-phase pole (400 MHz on RC, 555 MHz on C only at ff_hot).
 Attempts, on scratch copies of the model bench (ss_cold on the C-only
 extraction, the row's worst there; ff_hot on the RC extraction;
@@ -436,3 +436,20 @@ band's edge, where a lobe 8 % larger costs a ring period (about 4 ns, 23 %
 of the settling time). With CH1 at 20u the RC run gives 22.45 % at ff_hot
 and 20.59 % at ss_cold (`make rc`, 2026-12-26 01:07 UTC); the row stays
 open on RC (signoff/pending).
+
+## The chopped conversion's noise row could not fail
+A copy of the macro with isle_chop's PH and PHB ports on VDD and VSS, a
+buffer that never chops, met chop_noise at tt (1.013 against its 1.2
+bar). The chop_noise bench classed a device as chopped by the net on its
+gate (G1, G2 or M), so the classes were fixed by the netlist whatever the
+switches did, and the bar saw only the 1/f from outside stage 1. Fix: each
+device's chopped share comes from a sign run on the netlist being judged
+(bench/chop_sign.sp), each MOS's threshold shifted by 1 mV in turn at the
+operating point in both phases, and the noise is the mean of both phases'
+.noise runs. A new row, chop_flicker, holds the chopped 1/f variance
+under 10 % of the white. On the stuck copy of the planted fault chop_stuck
+(the phase generator's CHOP input typed EN) the sign run finds no device
+that flips, and chopped and unchopped agree at 782 to 825 % at tt (chop_noise
+bench, extraction, `signoff sim signoff/isle_drive.toml chop_noise
+--corner tt` on a patched copy, 2026-12-26 03:35 UTC); the drawn core
+chops at 2.4 to 4.7 % over the four corners (the same bench, 03:38 UTC).
