@@ -1,9 +1,9 @@
 # Runs behind the design review
 
 This record keeps the figures of the runs that showed the design review's
-findings handled, as the review table's earlier form (the old table below)
-gave them, where no other document holds them. Each is the figure of the
-run named, on the core as it was then, and later changes moved many of them.
+findings handled, where no other document holds them. Each is the figure of
+the run named, on the core as it was then, and later changes moved many of
+them.
 
 Times are UTC on 2026-12-25 unless a date is given. Most figures of F1 to
 C5 and of the model's fault come from two runs of the core before the
