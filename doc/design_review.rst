@@ -229,7 +229,7 @@ Figures stand in the datasheet and the records, not here.
        an operating point. The chopped 1/f variance against the white variance
        as project row chop_flicker (at most 10 %), the unchopped figure
        printed beside it.
-     - row chop_flicker at every corner; [[fault]] chop_stuck (the phase
+     - row chop_flicker at every corner; [[fault]] choppers_stuck (the phase
        generator's CHOP input typed EN) caught by chop_flicker, the chop
        bench giving no value there (PH and PHB never cross)
    * - K2 INP is not gate only when chopped

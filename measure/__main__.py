@@ -183,11 +183,23 @@ def started(t, out, target, start):
     return figures.settling(t, out, start, t[-1], 0.001 * abs(final))
 
 
+# the wake bench's second EN edge, midpoint
+WAKE_AT = 3.0005e-6
+
+
 def wake(folder):
-    """wake_ns of the second wake, from EN's source edge midpoint, bias start-up included."""
+    """wake_ns of the second wake, from EN's source edge midpoint, bias start-up
+    included; wake_peak_v, OUT's largest value from that edge to the run's end,
+    and wake_overshoot_mv, its height over OUT's final value."""
     data, t, at = transient(folder, "wake")
     out = np.real(raw.vec(data, "v(out)"))
-    say("wake_ns", started(t, out, at("v(inpx)", t[-1]), 3.0005e-6) * 1e9)
+    say("wake_ns", started(t, out, at("v(inpx)", t[-1]), WAKE_AT) * 1e9)
+    after = t >= WAKE_AT
+    if np.count_nonzero(after) < 10:
+        raise figures.MeasureError(f"fewer than 10 samples after EN's edge at {WAKE_AT:g}")
+    peak = float(np.max(out[after]))
+    say("wake_peak_v", peak)
+    say("wake_overshoot_mv", (peak - at("v(out)", t[-1])) * 1e3)
 
 
 def average(t, i, start, end):
@@ -380,8 +392,73 @@ def chop_offset(folder):
     say("pair_mv", (straight + crossed) / 2 * 1e3)
 
 
+def chop_edges(t, v, level):
+    """Every crossing of level by v as (time, rising), interpolated linearly."""
+    t, v = np.asarray(t, dtype=float), np.real(np.asarray(v))
+    above = v > level
+    k = np.flatnonzero(above[1:] != above[:-1])
+    times = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return [(float(when), bool(above[i + 1])) for when, i in zip(times, k)]
+
+
+def chop_pulse(folder):
+    """For each CHOP pulse (from CHOP's source: each rise followed by a fall),
+    whether PH fell and PHB rose through vdd/2 (ph_flipped, phb_flipped, both
+    pulse_flipped), OUT's largest excursion from its level at the rise
+    (pulse_kick_mv) and its settling to 0.1 % from the rise (pulse_settle_ns);
+    for the last rise, held to the run's end, step_kick_mv and step_settle_ns."""
+    data, t, at = transient(folder, "chop_pulse")
+    half = at("v(vdd)", t[-1]) / 2
+    out = np.real(raw.vec(data, "v(out)"))
+    ph, phb = np.real(raw.vec(data, "v(xdut.ph)")), np.real(raw.vec(data, "v(xdut.phb)"))
+    edges = chop_edges(t, raw.vec(data, "v(chopx)"), half)
+    pulses = len(edges) // 2
+    if pulses == 0 or [rising for _, rising in edges] != [True, False] * pulses + [True]:
+        raise figures.MeasureError("CHOP's source is not pulses up and back, then one step up")
+    rises, falls = [when for when, _ in edges[::2]], [when for when, _ in edges[1::2]]
+    # each window ends just before the next source edge begins
+    ends = [when - 1e-9 for when in rises[1:]] + [t[-1]]
+
+    def phases(when):
+        """+1 straight (PH high, PHB low), -1 crossed, 0 neither."""
+        p, q = at("v(xdut.ph)", when), at("v(xdut.phb)", when)
+        return 1 if p > half > q else -1 if q > half > p else 0
+
+    def kick_and_settling(rise, end):
+        if phases(rise) != 1:
+            raise figures.MeasureError(f"the phases are not straight at CHOP's rise at {rise:g}")
+        window = (t >= rise) & (t <= end)
+        kick = float(np.max(np.abs(out[window] - at("v(out)", rise))))
+        return window, kick, figures.settling(t, out, rise, end, 0.001 * abs(at("v(out)", end)))
+
+    kicks = []
+    for rise, fall, end in zip(rises, falls, ends):
+        window, kick, settle = kick_and_settling(rise, end)
+        if phases(end) != 1:
+            raise figures.MeasureError(f"the phases are not straight again at {end:g}, after CHOP's pulse at {rise:g}")
+        ph_flipped, phb_flipped = bool(np.any(ph[window] < half)), bool(np.any(phb[window] > half))
+        print(f"CHOP pulse {(fall - rise) * 1e9:.3g} ns: PH down to {np.min(ph[window]):.3f} V, "
+              f"PHB up to {np.max(phb[window]):.3f} V")
+        say("ph_flipped", int(ph_flipped))
+        say("phb_flipped", int(phb_flipped))
+        say("pulse_flipped", int(ph_flipped and phb_flipped))
+        say("pulse_kick_mv", kick * 1e3)
+        say("pulse_settle_ns", settle * 1e9)
+        kicks.append(kick)
+    _, step_kick, settle = kick_and_settling(rises[-1], ends[-1])
+    if phases(ends[-1]) != -1:
+        raise figures.MeasureError("the clean CHOP step does not leave the phases crossed")
+    print("CHOP step, up and held:")
+    say("step_kick_mv", step_kick * 1e3)
+    say("step_settle_ns", settle * 1e9)
+    if step_kick <= 0:
+        raise figures.MeasureError("the clean CHOP step does not move OUT")
+    print("each pulse's kick over the step's: " + ", ".join(
+        f"{(fall - rise) * 1e9:.3g} ns {kick / step_kick:.2f}" for rise, fall, kick in zip(rises, falls, kicks)))
+
+
 POSTS = {f.__name__: f for f in (loop, spread, noise, psrr, devices, settle, wake, supply, function, startup,
-                                 startup_slow, offset, chop, chop_offset)}
+                                 startup_slow, offset, chop, chop_offset, chop_pulse)}
 
 
 def main(argv):

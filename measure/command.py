@@ -135,6 +135,8 @@ KIT = {"sg13_lv_nmos": ("mos", "nsg13_lv_nmos"), "sg13_lv_pmos": ("mos", "nsg13_
 SHIFT = 1e-3
 # a change of OUT under FLOOR * SHIFT in both phases is no change
 FLOOR = 1e-4
+# a chopped share between UNCLEAR and 1 - UNCLEAR is neither class
+UNCLEAR = 0.05
 PHASES = {0: "straight", 1: "crossed"}
 # most vectors one ngspice 45 write line takes (1000 did not)
 MOST_VECTORS = 800
@@ -358,17 +360,34 @@ def sign_run(deck, header, netlist, groups, chop, level, folder):
     return [value - out[0] for value in out[1:]]
 
 
-def shares(groups, straight, crossed):
-    """{path: chopped share} of every finger, from OUT's changes in each phase.
-    A group that moves OUT by less than FLOOR * SHIFT in both phases counts as
-    not chopped. Raises when no group moves it: the shifts did not take."""
+def classes(groups, straight, crossed):
+    """[(class, chopped share)] of each group, from OUT's changes in each
+    phase: 'no effect' under FLOOR * SHIFT in both phases, else 'chopped' for
+    a share of at least 1 - UNCLEAR, 'not chopped' for at most UNCLEAR.
+    Raises for a group between the two, and when no group moves OUT at all:
+    the shifts did not take."""
     if max(max(abs(d) for d in straight), max(abs(d) for d in crossed)) < FLOOR * SHIFT:
         raise figures.MeasureError(f"no threshold shift moved OUT by {FLOOR * SHIFT * 1e9:g} nV or more")
-    result = {}
+    result = []
     for group, d0, d1 in zip(groups, straight, crossed):
-        value = chopnoise.share(d0, d1) if max(abs(d0), abs(d1)) >= FLOOR * SHIFT else 0.0
-        result.update({path: value for path, _ in group})
+        share = chopnoise.share(d0, d1)
+        if max(abs(d0), abs(d1)) < FLOOR * SHIFT:
+            result.append(("no effect", 0.0))
+        elif share >= 1 - UNCLEAR:
+            result.append(("chopped", share))
+        elif share <= UNCLEAR:
+            result.append(("not chopped", share))
+        else:
+            raise figures.MeasureError(f"{group[0][0]} cannot be classed: OUT moves {d0 * 1e6:+.4g} uV straight "
+                                       f"and {d1 * 1e6:+.4g} uV crossed (chopped share {share:.3f})")
     return result
+
+
+def shares(groups, straight, crossed):
+    """{path: chopped share} of every finger, its group's share; a group of
+    no effect counts as not chopped."""
+    return {path: share for group, (_, share) in zip(groups, classes(groups, straight, crossed))
+            for path, _ in group}
 
 
 def averaged(first, second):
@@ -432,13 +451,15 @@ def chop_noise(folder):
         raise figures.MeasureError("the header sets chop or level: the bench runs both phases and inputs itself")
     found = devices(deck, Path(netlist).read_text())
     groups = fingers(found)
+    nets = {path: terminals for path, kind, _, terminals in found if kind == "mos"}
     print("chop_noise: an estimate from .noise (ngspice has no periodic noise analysis): each device's output "
           f"noise from 1 Hz, the mean of both phases, weighted by the mean of {chopnoise.N} samples at "
           f"{1e-6 / chopnoise.T:g} MS/s, its chopped share by the alternating pattern when chopped; the patterns "
           f"resolved up to {chopnoise.RESOLVED * 1e-6 / chopnoise.T:g} MHz, their mean 1/N above")
     print(f"sign run: each of {len(groups)} MOS ({sum(map(len, groups))} fingers) shifted by "
           f"{SHIFT * 1e3:g} mV in threshold in turn, OUT's change at the operating point in each phase; the "
-          "chopped share is (d0 - d1)^2 / (2 (d0^2 + d1^2)); devices without a threshold count as not chopped")
+          "chopped share is (d0 - d1)^2 / (2 (d0^2 + d1^2)), chopped from 0.95, not chopped to 0.05, and a device "
+          "between fails the bench; devices without a threshold count as not chopped")
     noise = {}
     for chop, phase in PHASES.items():
         (folder / phase).mkdir(exist_ok=True)
@@ -449,7 +470,7 @@ def chop_noise(folder):
                    for chop, phase in PHASES.items()}
         chopped = shares(groups, changes[0], changes[1])
         print(f"INP = {level} V point {n}:")
-        signs(groups, changes[0], changes[1])
+        signs(groups, nets, changes[0], changes[1])
         freq, spectrum, parts = averaged(noise[0][n - 1], noise[1][n - 1])
         figures_, tail = chopnoise.conversion(freq, spectrum, parts, chopped)
         for name in ("chopped_uv", "chopped_white_uv", "chop_ratio", "chop_flicker_pct", "unchopped_uv",
@@ -458,21 +479,19 @@ def chop_noise(folder):
         print(f"f S(f) of the output noise at {freq[-1]:.3g} Hz: {100 * tail:.2f} % of its power within the sweep")
 
 
-def signs(groups, straight, crossed):
-    """The sign run's table: each MOS that moves OUT, by its first finger."""
-    rows = sorted(zip(groups, straight, crossed), key=lambda row: -max(abs(row[1]), abs(row[2])))
-    quiet = 0
-    for group, d0, d1 in rows:
-        if max(abs(d0), abs(d1)) < FLOOR * SHIFT:
-            quiet += 1
-            continue
-        share = chopnoise.share(d0, d1)
-        fingers_ = f"{len(group)} finger{'s' if len(group) > 1 else ''}"
-        print(f"sign: {group[0][0]} ({fingers_}): straight {d0 * 1e6:+.4g} uV, crossed {d1 * 1e6:+.4g} uV, "
-              f"chopped share {share:.4f}{' (chopped)' if share > 0.5 else ''}")
-    print(f"sign: {quiet} more MOS move OUT by under {FLOOR * SHIFT * 1e9:g} nV in both phases (not chopped); "
-          f"{sum(1 for _, d0, d1 in rows if max(abs(d0), abs(d1)) >= FLOOR * SHIFT and chopnoise.share(d0, d1) > 0.5)}"
-          " MOS chopped")
+def signs(groups, nets, straight, crossed):
+    """The sign run's table: each MOS by its first finger and its nets, OUT's
+    change in each phase, its chopped share and class, largest change first."""
+    rows = sorted(zip(groups, straight, crossed, classes(groups, straight, crossed)),
+                  key=lambda row: -max(abs(row[1]), abs(row[2])))
+    for group, d0, d1, (name, share) in rows:
+        count = f"{len(group)} finger{'s' if len(group) > 1 else ''}"
+        terminals = " ".join(n.removeprefix("xdut.") for n in nets[group[0][0]][:3])
+        print(f"sign: {group[0][0]} ({count}; d g s {terminals}): straight {d0 * 1e6:+.4g} uV, "
+              f"crossed {d1 * 1e6:+.4g} uV, chopped share {share:.4f}, {name}")
+    counted = [name for *_, (name, _) in rows]
+    print(f"sign: {counted.count('chopped')} MOS chopped, {counted.count('not chopped')} not chopped, "
+          f"{counted.count('no effect')} of no effect (under {FLOOR * SHIFT * 1e9:g} nV in both phases)")
 
 
 COMMANDS = {"startup": startup, "startup_slow": startup_slow, "chop_noise": chop_noise}

@@ -296,8 +296,13 @@ def test_shares_from_the_changes_and_a_run_in_which_nothing_moved():
     groups = [[("xdut.a", "n")], [("xdut.b", "n"), ("xdut.c", "n")], [("xdut.d", "n")]]
     got = command.shares(groups, [1e-3, 4e-5, 5e-8], [-1e-3, 4e-5, -5e-8])
     assert got == {"xdut.a": 1.0, "xdut.b": 0.0, "xdut.c": 0.0, "xdut.d": 0.0}
+    assert [name for name, _ in command.classes(groups, [1e-3, 4e-5, 5e-8], [-1e-3, 4e-5, -5e-8])] == [
+        "chopped", "not chopped", "no effect"]
     with pytest.raises(MeasureError, match="no threshold shift"):
         command.shares(groups, [5e-8, 0, 0], [-5e-8, 0, 0])
+    # 3 and -1: share 0.8, neither class
+    with pytest.raises(MeasureError, match="xdut.b cannot be classed"):
+        command.shares(groups, [1e-3, 3e-4, 0], [-1e-3, -1e-4, 0])
 
 
 # ------------------------------------------------------------ raw files
@@ -432,7 +437,8 @@ def test_the_command_on_a_follower_that_does_not_chop(tmp_path, monkeypatch, cap
     # phases, so chopped and unchopped agree
     values, out = command_values(tmp_path, monkeypatch, capsys, CASES / "chop_noise_flat.sp")
     assert "sign run: each of 6 MOS (7 fingers)" in out
-    follower = re.findall(r"(?m)^sign: xdut.x1 \(1 finger\): straight (\S+) uV, crossed (\S+) uV", out)
+    follower = re.findall(r"(?m)^sign: xdut.x1 \(1 finger; d g s vdd g1 out\): straight (\S+) uV, "
+                          r"crossed (\S+) uV, chopped share 0.0000, not chopped$", out)
     assert len(follower) == 3 and all(-1000 < float(a) == float(b) < -10 for a, b in follower)
     assert all(c == pytest.approx(u, rel=1e-6) for c, u in zip(values["chop_ratio"], values["unchop_ratio"]))
     assert all(0 < c == pytest.approx(u, rel=1e-6)
@@ -446,7 +452,7 @@ SCHEMATIC_FILES = ("isle_bias", "isle_stage1", "isle_stage2", "isle_comp", "isle
 def schematic(tmp_path, stuck=False):
     text = "".join((ROOT / "ip" / f"{name}.sp").read_text() for name in SCHEMATIC_FILES)
     if stuck:
-        # as the planted fault chop_stuck: the phase generator's CHOP input on EN
+        # as the planted fault choppers_stuck: the phase generator's CHOP input on EN
         assert text.count("xphase VDD VSS EN CHOP PH PHB isle_phase") == 1
         text = text.replace("xphase VDD VSS EN CHOP PH PHB isle_phase", "xphase VDD VSS EN EN PH PHB isle_phase")
     path = tmp_path / "cells.spice"
@@ -456,15 +462,19 @@ def schematic(tmp_path, stuck=False):
 
 def test_the_command_on_the_schematic_finds_the_pair_and_the_mirror_chopped(tmp_path, monkeypatch, capsys):
     values, out = command_values(tmp_path, monkeypatch, capsys, schematic(tmp_path))
-    chopped = set(re.findall(r"(?m)^sign: (\S+) \(1 finger\): .* \(chopped\)$", out))
+    chopped = set(re.findall(r"(?m)^sign: (\S+) \(1 finger; .*, chopped$", out))
     assert chopped == {"xdut.xs1.xm1", "xdut.xs1.xm2", "xdut.xs1.xm3", "xdut.xs1.xm4"}
+    kept = set(re.findall(r"(?m)^sign: (\S+) \(1 finger; .*, not chopped$", out))
+    assert {"xdut.xs1.xmt", "xdut.xs2.xm6", "xdut.xs2.xm7", "xdut.xs2.xm7c", "xdut.xbias.xmpb"} <= kept
+    quiet = set(re.findall(r"(?m)^sign: (\S+) \(1 finger; .*, no effect$", out))
+    assert {f"xdut.xchop.xs{k}" for k in range(1, 9)} <= quiet
     assert all(p < 10 for p in values["chop_flicker_pct"])
     assert all(p > 300 for p in values["unchop_flicker_pct"])
 
 
 def test_the_command_on_the_stuck_schematic_finds_nothing_chopped(tmp_path, monkeypatch, capsys):
     values, out = command_values(tmp_path, monkeypatch, capsys, schematic(tmp_path, stuck=True))
-    assert "(chopped)" not in out and out.count(" 0 MOS chopped") == 3
+    assert not re.search(r"(?m), chopped$", out) and out.count("sign: 0 MOS chopped,") == 3
     assert all(p > 300 for p in values["chop_flicker_pct"])
 
 

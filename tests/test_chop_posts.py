@@ -153,3 +153,75 @@ def test_the_chop_post_fails_without_a_sources_current(monkeypatch, tmp_path):
     monkeypatch.setattr(raw, "read", lambda path: chop_run(drop=["i(vinp2)"]))
     with pytest.raises(raw.RawError, match="vinp2"):
         posts.chop(tmp_path)
+
+
+
+# ------------------------------------------------------------ CHOP pulses
+
+# the synthetic pulse run at INP 0.15 V: CHOP high for 1 ns (a triangle of
+# 1 ns edges) and 3 ns at half height, then up and held; OUT kicked 1 ns
+# after each rise, decaying with tau = 10 ns
+RISES = (1.2e-6, 1.6e-6, 2.0e-6)
+KICKS = (0.5e-3, 2e-3, 1e-3)
+TAU = 10e-9
+
+
+def pulse_run(stuck=False, drop=()):
+    """A chop_pulse plot: the 1 ns pulse takes PH down to 0.5 V and PHB up
+    to 0.3 V (one phase flips), the 3 ns pulse flips both and back, the step
+    flips both for good; `stuck` leaves the 3 ns pulse's phases crossed."""
+    t = np.unique(np.concatenate([np.linspace(0, 2.4e-6, 2401)] + [
+        np.linspace(rise, rise + 200e-9, 8001) for rise in RISES]))
+    a, b, c = RISES
+    chopx = np.interp(t, [0, a - 0.5e-9, a + 0.5e-9, a + 1.5e-9, b - 0.5e-9, b + 0.5e-9, b + 2.5e-9, b + 3.5e-9,
+                          c - 0.5e-9, c + 0.5e-9, 2.4e-6], [0, 0, 1.2, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    back = 1.2 if not stuck else 0
+    ph = np.interp(t, [0, a + 1e-9, a + 2e-9, a + 3e-9, b + 1e-9, b + 2e-9, b + 4e-9, b + 5e-9,
+                       c + 1e-9, c + 2e-9, 2.4e-6], [1.2, 1.2, 0.5, 1.2, 1.2, 0, 0, back, back, 0, 0])
+    phb = np.interp(t, [0, a + 1e-9, a + 2e-9, a + 3e-9, b + 2e-9, b + 3e-9, b + 4e-9, b + 4.5e-9,
+                        c + 2e-9, c + 3e-9, 2.4e-6], [0, 0, 0.3, 0, 0, 1.2, 1.2, 1.2 - back, 1.2 - back, 1.2, 1.2])
+    out = np.full_like(t, 0.15)
+    for rise, kick in zip(RISES, KICKS):
+        out += np.where(t >= rise + 1e-9, kick * np.exp(-(t - rise - 1e-9) / TAU), 0)
+    vectors = {"time": t, "v(vdd)": np.full_like(t, 1.2), "v(chopx)": chopx, "v(out)": out,
+               "v(xdut.ph)": ph, "v(xdut.phb)": phb}
+    for name in drop:
+        del vectors[name]
+    return raw.Raw(vectors, "Transient Analysis", "chop_pulse")
+
+
+def test_the_chop_pulse_post_reads_each_pulses_flip_kick_and_settling(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(raw, "read", lambda path: pulse_run())
+    posts.chop_pulse(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    printed = [line.split(" = ") for line in lines if re.fullmatch(r"\w+ = \S+", line)]
+    per_pulse = ["ph_flipped", "phb_flipped", "pulse_flipped", "pulse_kick_mv", "pulse_settle_ns"]
+    assert [name for name, _ in printed] == per_pulse * 2 + ["step_kick_mv", "step_settle_ns"]
+    values = {}
+    for name, value in printed:
+        values.setdefault(name, []).append(float(value))
+    assert values["ph_flipped"] == [1, 1]
+    assert values["phb_flipped"] == [0, 1]
+    assert values["pulse_flipped"] == [0, 1]
+    assert values["pulse_kick_mv"] == pytest.approx([0.5, 2.0], rel=1e-3)
+    assert values["step_kick_mv"] == pytest.approx([1.0], rel=1e-3)
+    # 1 ns to the kick, then tau ln(kick / 0.15 mV), the band of 0.1 % of 0.15 V
+    settle = [1 + TAU * 1e9 * np.log(kick / 0.15e-3) for kick in KICKS]
+    assert values["pulse_settle_ns"] + values["step_settle_ns"] == pytest.approx(settle, rel=1e-3)
+    # a label line with the width before each pulse's figures
+    labels = [line for line in lines if line.startswith("CHOP pulse")]
+    assert [line.split(":")[0] for line in labels] == ["CHOP pulse 1 ns", "CHOP pulse 3 ns"]
+    assert lines.index(labels[1]) == lines.index(labels[0]) + 6
+    assert lines[-1] == "each pulse's kick over the step's: 1 ns 0.50, 3 ns 2.00"
+
+
+def test_the_chop_pulse_post_fails_when_a_pulse_leaves_the_phases_crossed(monkeypatch, tmp_path):
+    monkeypatch.setattr(raw, "read", lambda path: pulse_run(stuck=True))
+    with pytest.raises(figures.MeasureError, match="not straight again"):
+        posts.chop_pulse(tmp_path)
+
+
+def test_the_chop_pulse_post_fails_without_a_phase(monkeypatch, tmp_path):
+    monkeypatch.setattr(raw, "read", lambda path: pulse_run(drop=["v(xdut.phb)"]))
+    with pytest.raises(raw.RawError, match="phb"):
+        posts.chop_pulse(tmp_path)

@@ -62,3 +62,25 @@ def test_a_post_with_no_raw_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(raw.RawError):
         posts.main(["settle"])
+
+
+def test_the_wake_post_reads_the_peak_after_the_second_edge(monkeypatch, tmp_path, capsys):
+    # The second wake rises to 0.41 V at 3.2 us and decays to 0.3 V with
+    # tau = 30 ns; the first wake's higher peak (0.5 V) is before EN's edge.
+    from measure import raw
+
+    t = np.unique(np.concatenate((np.linspace(0, 4.6e-6, 4601), np.linspace(3.0e-6, 3.6e-6, 6001))))
+    out = np.interp(t, [0, 50e-9, 0.3e-6, 0.6e-6, 1.0e-6, 1.1e-6, posts.WAKE_AT, 3.2e-6],
+                    [0, 0, 0.5, 0.3, 0.3, 0, 0, 0.41])
+    out = np.where(t > 3.2e-6, 0.3 + 0.11 * np.exp(-(t - 3.2e-6) / 30e-9), out)
+    run = raw.Raw({"time": t, "v(out)": out, "v(inpx)": np.full_like(t, 0.3)}, "Transient Analysis", "wake")
+    monkeypatch.setattr(raw, "read", lambda path: run)
+    posts.wake(tmp_path)
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    assert [name for name, _ in printed] == ["wake_ns", "wake_peak_v", "wake_overshoot_mv"]
+    values = {name: float(value) for name, value in printed}
+    # to 0.3 mV of 0.3 V: 0.11 V decays by 0.3 mV / 0.11 V
+    assert values["wake_ns"] == pytest.approx((3.2e-6 - posts.WAKE_AT + 30e-9 * np.log(0.11 / 0.3e-3)) * 1e9,
+                                              rel=1e-3)
+    assert values["wake_peak_v"] == pytest.approx(0.41, rel=1e-6)
+    assert values["wake_overshoot_mv"] == pytest.approx(110, rel=1e-4)

@@ -32,7 +32,7 @@ The 1/f left in a chopped conversion (row chop_flicker) is estimated from
 .noise with each device's chopped share taken from a sign run, in which
 each MOS's threshold is shifted in turn in both phases and OUT's change is
 read. A device whose effect flips sign is chopped, so a chopper that never
-moves leaves every device unchopped, and the planted fault chop_stuck (the
+moves leaves every device unchopped, and the planted fault choppers_stuck (the
 phase generator's CHOP input typed EN) fails that row.
 
 ## Block diagram

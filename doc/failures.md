@@ -447,7 +447,7 @@ device's chopped share comes from a sign run on the netlist being judged
 (bench/chop_sign.sp), each MOS's threshold shifted by 1 mV in turn at the
 operating point in both phases, and the noise is the mean of both phases'
 .noise runs. A new row, chop_flicker, holds the chopped 1/f variance
-under 10 % of the white. On the stuck copy of the planted fault chop_stuck
+under 10 % of the white. On the stuck copy of the planted fault choppers_stuck
 (the phase generator's CHOP input typed EN) the sign run finds no device
 that flips, and chopped and unchopped agree at 782 to 825 % at tt (chop_noise
 bench, extraction, `signoff sim signoff/isle_drive.toml chop_noise
