@@ -238,13 +238,14 @@ Figures stand in the datasheet and the records, not here.
      - low
      - The chop bench prints the charge per edge out of INP. The datasheet's
        pin table gives the average INP current at 1 M flips/s.
-     - chop bench at every corner
+     - chop bench at every corner; figures in Runs behind the design review
+       (K2)
    * - K3 the 1/f claim worked on paper
      - The datasheet's 1/f claim is worked on paper
      - medium
      - Follows K1
-     - the chop_noise bench's sign run, recorded in the datasheet ('The
-       chopped mode')
+     - the chop_noise bench's sign run at every corner; its table at tt in
+       Runs behind the design review (K1 and K3)
    * - I1 CHOP near the antenna limit, no antenna data in the LEF
      - A 15 um Metal3 stub on CHOP fails Ant.b (200.66 against 200)
      - high

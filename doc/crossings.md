@@ -65,6 +65,7 @@ comment line that names the bench).
 | locked corners, for comparison | `signoff sim signoff/isle_drive.toml chop chop_noise --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/locked.chop` | 2026-12-26 00:22 to 00:30 | extraction | build/locked.chop/spec |
 | locked corners, for comparison | `signoff sim signoff/isle_drive.toml loop settle wake startup noise function --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 3 --out build/locked` | 2026-12-26 00:35 to 00:49 | extraction | build/locked/spec |
 | locked corners, headroom | `signoff sim signoff/isle_drive.toml devices --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0 -j 3 --out build/locked.devices` | 2026-12-26 00:49 | schematic | build/locked.devices/spec |
+| crossings, chop_noise with the sign run | `signoff sim signoff/crossings/isle_drive_crossings.toml chop_noise --corner (the same 13) --samples 0 -j 2 --out build/crossings.chop_noise`, on commit 77793dd, beside `make signoff` | 2026-12-26 04:31 to 04:39 | extraction | build/crossings.chop_noise/spec |
 
 Every run exited 0: every simulation finished and every row was met. The
 locked corners' runs, on the same commit and netlist, are there for
@@ -126,9 +127,14 @@ same commit), both on the extraction:
 | chop_settle | <= 100 ns | 15.45 | tt_rwcs_cbcs, INP 0.15 V, CHOP falling | 16.11 | ss_cold, INP 0.15 V, CHOP falling |
 | chop_gap | 0.3 to 2 ns | **0.500** (least); 1.059 (greatest) | ff_cold_hv, CHOP rising; ss_cold_bcs, falling | 0.581 (least); 1.177 (greatest) | ff_hot, rising; ss_hot, falling |
 | chop_noise | <= 1.2 | **1.0223** | ss_hot_hv, INP 0.15 V | 1.0221 | ss_hot, INP 0.15 V |
+| chop_flicker | <= 10 % | **4.760** | ss_hot_hv, INP 0.15 V | 4.736 | ss_hot, INP 0.15 V |
 
-In bold, the rows whose worst case lies outside the locked corners; all of
-them hold, in both phases. The phase margin is least at ss_cold_bcs (slow
+chop_flicker came later, at commit 77793dd: its worst at the crossings is
+from the crossings' chop_noise run with the sign run, beside the locked
+corners' in `signoff run signoff/isle_drive.toml` of 2026-12-26 04:54 UTC
+on the same commit (Chop bench and chop_noise, below). In bold, the rows
+whose worst case lies outside the locked corners; all of them hold, in
+both phases. The phase margin is least at ss_cold_bcs (slow
 and cold at low supply, passives low: Rb low gives the most bias current,
 a 61 MHz crossing on the slowest devices): 57.78 deg straight and 57.84 deg
 crossed, 2.4 deg under the locked corners' least (ff_hot) and 0.8 deg above
@@ -324,6 +330,38 @@ ss_hot), within the 2 ns ceiling. chop_ratio stays within 1.010 to 1.022: the
 chopped conversion keeps its error within 2.3 % of its white part at every
 crossing (the unchopped conversion's ratio, printed beside it, is 2.73 to
 3.29).
+
+The chop_ratio column above is from the crossings run on commit 1ac59e8,
+when chop_noise took each device's class from its nets' names and one
+phase's .noise. The bench now takes each MOS's class from a sign run (a
+1 mV threshold shift per MOS at the operating point, OUT's change read in
+both phases) and averages both phases' .noise; row chop_flicker holds the
+chopped conversion's 1/f variance to 10 % of its white variance. Its run at
+the crossings (crossings, chop_noise with the sign run, in the table of runs)
+gave the figures below, at INP = 0.15, 0.225 and 0.3 V. At every crossing
+and point the sign run found the same 4 MOS chopped (the pair and the
+mirror, chopped share 0.9993 or more), 17 not chopped (share under 0.0001)
+and 43 of no effect (OUT moves by under 100 nV in both phases); no device
+fell between the classes. chop_ratio in the same run is 1.010 to 1.024.
+
+| corner | chop_flicker 0.15; 0.225; 0.3 V (%, limit 10) | unchopped 1/f over white (%) |
+|---|---|---|
+| ss_cold_bcs | 2.29; 2.18; 2.07 | 711 to 758 |
+| ss_hot_hv | 4.76; 4.47; 4.24 | 926 to 981 |
+| ff_hot_lv_wcs | 4.52; 4.14; 3.86 | 815 to 871 |
+| ff_hot_lv_bcs | 4.12; 3.70; 3.40 | 656 to 710 |
+| ff_cold_hv | 2.24; 2.13; 2.04 | 644 to 679 |
+| tt_wcs | 3.10; 2.96; 2.83 | 865 to 910 |
+| tt_bcs | 2.78; 2.62; 2.49 | 696 to 737 |
+| tt_rwcs_cbcs | 2.56; 2.44; 2.34 | 703 to 741 |
+| tt_rbcs_cwcs | 3.37; 3.18; 3.02 | 859 to 908 |
+| sf_cold | 2.39; 2.28; 2.19 | 759 to 801 |
+| sf_hot | 4.40; 4.01; 3.73 | 776 to 833 |
+| fs_cold | 2.42; 2.32; 2.24 | 783 to 820 |
+| fs_hot | 4.32; 4.01; 3.77 | 802 to 856 |
+
+The chopped 1/f is largest hot and at the low input: 4.76 % at ss_hot_hv,
+INP = 0.15 V, under half the limit. The run exited 0 with both rows met at every crossing.
 
 ## Headroom at the crossings (a budget rule, no row)
 

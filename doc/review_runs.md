@@ -358,3 +358,56 @@ transistors' OUT kick at INP = 0.15 and 0.3 V, both within 0.5 %. The old
 table names no run or date for these figures, which entered it with commit
 855acc2. The kicks fitted in the latest sign-off run are in the datasheet
 ('Using the model').
+
+## K1 and K3 the sign run
+
+The chop_noise bench's sign run in `signoff run signoff/isle_drive.toml` of
+2026-12-26 04:54 UTC (commit 77793dd, C-only extraction, tt, INP = 0.225
+V). Each MOS's threshold is shifted by 1 mV, all fingers of one device
+together, and OUT's settled change is read at the operating point with
+CHOP low (straight) and high (crossed). The extraction's names are matched
+to the schematic's by their nets; the bench prints every MOS with its
+nets.
+
+| device | extraction | straight | crossed | chopped share | class |
+|---|---|---|---|---|---|
+| M1, pair, INP side | x21 | +1004 uV | -1004 uV | 1.0000 | chopped |
+| M2, pair, FB side | x4 | -1004 uV | +1004 uV | 1.0000 | chopped |
+| M3, mirror on B | x3 | +809.6 uV | -845.6 uV | 0.9995 | chopped |
+| M4, mirror on A | x74 | -845.6 uV | +809.6 uV | 0.9995 | chopped |
+| M6, stage 2 | x52 | +36.72 uV | +36.72 uV | 0.0000 | not chopped |
+| MT, the tail | x24 | +32.88 uV | +32.88 uV | 0.0000 | not chopped |
+| M7, stage 2's source | x0 | -24.06 uV | -24.06 uV | 0.0000 | not chopped |
+| MPB, PB's diode | x23 | -8.781 uV | -8.781 uV | 0.0000 | not chopped |
+| M7C, M7's cascode | x16 | -0.3584 uV | -0.3584 uV | 0.0000 | not chopped |
+| CH1 and CH2, eight switches | x34, x26, x39, x40, x11, x2, x7, x61 | 0.0011 uV or less | 0.0011 uV or less | | no effect |
+
+A change under 100 nV in both phases is no effect; a share of 0.95 or more
+is chopped, 0.05 or less not chopped, and a device between fails the
+bench. Over the 64 MOS of the extraction, the same run classed 4 chopped,
+17 not chopped (the bias core's among them) and 43 of no effect at every
+corner and input point. At the 13 crossings (Crossings of the ranges,
+'Chop bench and chop_noise') the classes were the same.
+
+On the copy with the fault choppers_stuck (the phase generator's CHOP input
+typed EN) the sign run found no device that flips, and the chopped and
+unchopped 1/f agree at 782 to 825 % of the white variance at tt (Design
+failures, 'The chopped conversion's noise row could not fail'). The same
+`signoff run` caught it.
+
+## K2 INP's charge at each CHOP edge
+
+The chop bench in the same `signoff run`: the charge that leaves INP
+through the source's 1 kOhm at each CHOP edge, from its current less the
+leakage before the edge, and the average current at 1 M flips/s.
+
+| corner | INP 0.15 V: rise; fall | current | INP 0.3 V: rise; fall | current |
+|---|---|---|---|---|
+| tt | 14.72; 14.24 fC | 14.48 nA | 9.52; 9.17 fC | 9.34 nA |
+| ss_cold | 11.61; 11.26 fC | 11.43 nA | 7.05; 6.73 fC | 6.89 nA |
+| ss_hot | 10.85; 10.47 fC | 10.66 nA | 6.16; 5.84 fC | 6.00 nA |
+| ff_hot | 17.23; 16.36 fC | 16.79 nA | 11.34; 11.17 fC | 11.26 nA |
+
+Both edges take charge out of INP, so it does not average away: the
+average current grows with the flip rate. The datasheet's pin table gives
+it.
