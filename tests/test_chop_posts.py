@@ -103,6 +103,29 @@ def test_edge_charge_needs_two_samples_inside_the_run():
 CHARGES = {(1, "rise"): 12.7e-15, (1, "fall"): -7.5e-15, (2, "rise"): 7.5e-15, (2, "fall"): 3.0e-15}
 
 
+def transient(vectors, drop, plot):
+    """A transient plot of the vectors, less those named in drop."""
+    return raw.Raw({name: v for name, v in vectors.items() if name not in drop}, "Transient Analysis", plot)
+
+
+def post_lines(monkeypatch, capsys, post, run, folder):
+    """The lines a post prints when it reads the given run."""
+    monkeypatch.setattr(raw, "read", lambda path: run)
+    post(folder)
+    return capsys.readouterr().out.splitlines()
+
+
+def printed(lines):
+    """The figures a post printed: their names in order, and {name: [values]}."""
+    names, values = [], {}
+    for line in lines:
+        if re.fullmatch(r"\w+ = \S+", line):
+            name, value = line.split(" = ")
+            names.append(name)
+            values.setdefault(name, []).append(float(value))
+    return names, values
+
+
 def chop_run(drop=()):
     """A chop plot: phases 2 ns apart at the rise and 3 ns at the fall, each
     OUT kicked 1 mV (tau = 20 ns) by each edge, and INP's source current a
@@ -118,22 +141,14 @@ def chop_run(drop=()):
         for edge, start, _ in posts.CHOP_EDGES:
             current += pulse(t, start + 0.3e-9, CHARGES[n, edge] / 2.2e-9, 2e-9)
         vectors.update({f"v(out{n})": out, f"v(inp{n})": np.full_like(t, level), f"i(vinp{n})": current})
-    for name in drop:
-        del vectors[name]
-    return raw.Raw(vectors, "Transient Analysis", "chop")
+    return transient(vectors, drop, "chop")
 
 
 def test_the_chop_post_prints_each_edges_charge_and_the_average_current(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(raw, "read", lambda path: chop_run())
-    posts.chop(tmp_path)
-    lines = capsys.readouterr().out.splitlines()
-    figures_printed = [line.split(" = ") for line in lines if re.fullmatch(r"\w+ = \S+", line)]
-    names = [name for name, _ in figures_printed]
+    lines = post_lines(monkeypatch, capsys, posts.chop, chop_run(), tmp_path)
+    names, values = printed(lines)
     per_point = ["chop_settle_ns", "inp_charge_fc"] * 2 + ["inp_current_na"]
     assert names == ["gap_ns"] * 2 + per_point * 2
-    values = {}
-    for name, value in figures_printed:
-        values.setdefault(name, []).append(float(value))
     assert values["gap_ns"] == pytest.approx([2.0, 3.0], abs=1e-3)
     expected = [CHARGES[n, edge] * 1e15 for n in (1, 2) for edge in ("rise", "fall")]
     assert values["inp_charge_fc"] == pytest.approx(expected, rel=0.01)
@@ -153,7 +168,6 @@ def test_the_chop_post_fails_without_a_sources_current(monkeypatch, tmp_path):
     monkeypatch.setattr(raw, "read", lambda path: chop_run(drop=["i(vinp2)"]))
     with pytest.raises(raw.RawError, match="vinp2"):
         posts.chop(tmp_path)
-
 
 
 # ------------------------------------------------------------ CHOP pulses
@@ -185,21 +199,14 @@ def pulse_run(stuck=False, drop=()):
         out += np.where(t >= rise + 1e-9, kick * np.exp(-(t - rise - 1e-9) / TAU), 0)
     vectors = {"time": t, "v(vdd)": np.full_like(t, 1.2), "v(chopx)": chopx, "v(out)": out,
                "v(xdut.ph)": ph, "v(xdut.phb)": phb}
-    for name in drop:
-        del vectors[name]
-    return raw.Raw(vectors, "Transient Analysis", "chop_pulse")
+    return transient(vectors, drop, "chop_pulse")
 
 
 def test_the_chop_pulse_post_reads_each_pulses_flip_kick_and_settling(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(raw, "read", lambda path: pulse_run())
-    posts.chop_pulse(tmp_path)
-    lines = capsys.readouterr().out.splitlines()
-    printed = [line.split(" = ") for line in lines if re.fullmatch(r"\w+ = \S+", line)]
+    lines = post_lines(monkeypatch, capsys, posts.chop_pulse, pulse_run(), tmp_path)
+    names, values = printed(lines)
     per_pulse = ["ph_flipped", "phb_flipped", "pulse_flipped", "pulse_kick_mv", "pulse_settle_ns"]
-    assert [name for name, _ in printed] == per_pulse * 2 + ["step_kick_mv", "step_settle_ns"]
-    values = {}
-    for name, value in printed:
-        values.setdefault(name, []).append(float(value))
+    assert names == per_pulse * 2 + ["step_kick_mv", "step_settle_ns"]
     assert values["ph_flipped"] == [1, 1]
     assert values["phb_flipped"] == [0, 1]
     assert values["pulse_flipped"] == [0, 1]
