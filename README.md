@@ -180,12 +180,13 @@ to 05:02 UTC, commit 77793dd; the macro's rows 1408 s and its five faults
 446 s; another simulation of two processes shared the cores for the first
 8 minutes); the tests take under a minute. The whole of CI, `.ci/run` on a clean clone with an empty
 HOME (packages, the tests, the layout, the model, both configurations and
-`make sim`), took 1168 s (2026-12-26 01:30 to 01:50 UTC, commit 460910f: 253 tests
-passed, SIGNOFF PASS on both configurations, `make sim` met; 1154 s on
-commit 9f43c50 before it; the clone had no ../shared beside it, so its
-lock check printed N/A, and `signoff lock` in the project passed; `make
-sim` alone in a second fresh clone, 01:30 to 01:32 UTC, met the function
-rows). One bench
+`make sim`), took 2179 s (2026-12-26 05:08 to 05:44 UTC, commit 40fcbc2:
+278 tests passed, SIGNOFF PASS on both configurations with their six
+planted faults caught, `make sim` met; `make sim` alone in a second fresh
+clone, of commit b211265, which differs only in a test helper, met the
+function rows in 110 s, 05:07 to 05:09 UTC, beside it). The clone had no
+../shared beside it, so its lock check printed N/A; in the project the lock
+check of `make signoff` passed (04:31 UTC). One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
 `make layout` (build/gds/isle_drive.gds), `make devices` (each device's
 headroom, gm1/(2 pi Cc) and noise shares at every corner, on the schematic),
@@ -196,7 +197,9 @@ from the same runs), `make plots` (doc/img), and the records outside CI,
 `make crossings` and `make ramps` (doc/crossings.md) and `make records`
 (through the model: doc/records.md). Both were last run on the chopped
 core at commit 1ac59e8: `make crossings` took 51 minutes (2026-12-25 23:19
-to 2026-12-26 00:10 UTC; every row met at every crossing, in both phases),
+to 2026-12-26 00:10 UTC; every row met at every crossing, in both phases;
+its chop_noise bench ran again with the sign run at commit 77793dd, 04:31
+to 04:39 UTC, chop_flicker met at every crossing),
 `make ramps` 7 and `make records` 15 (00:13 to 00:35 UTC). Outside CI
 too, `make rc` runs every row once on an
 RC extraction of the drawn core (signoff/rc/) and writes doc/rc.md,

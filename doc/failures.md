@@ -453,3 +453,5 @@ that flips, and chopped and unchopped agree at 782 to 825 % at tt (chop_noise
 bench, extraction, `signoff sim signoff/isle_drive.toml chop_noise
 --corner tt` on a patched copy, 2026-12-26 03:35 UTC); the drawn core
 chops at 2.4 to 4.7 % over the four corners (the same bench, 03:38 UTC).
+In `signoff run signoff/isle_drive.toml` of 2026-12-26 04:54 UTC the fault
+was caught by chop_flicker at every corner (659 to 984 %).
