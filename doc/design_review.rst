@@ -231,7 +231,8 @@ Figures stand in the datasheet and the records, not here.
        printed beside it.
      - row chop_flicker at every corner; [[fault]] choppers_stuck (the phase
        generator's CHOP input typed EN) caught by chop_flicker, the chop
-       bench giving no value there (PH and PHB never cross)
+       bench giving no value there (PH and PHB never cross); the review's
+       copy misses chop_flicker too (Runs behind the design review, K1 and K3)
    * - K2 INP is not gate only when chopped
      - Each CHOP edge moves 12.7 fC (INP 0.15 V) out of INP at ss_cold, same
        sign both edges

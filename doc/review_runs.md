@@ -395,6 +395,15 @@ unchopped 1/f agree at 782 to 825 % of the white variance at tt (Design
 failures, 'The chopped conversion's noise row could not fail'). The same
 `signoff run` caught it.
 
+The review's own copy, isle_chop's PH and PHB ports tied to VDD and VSS
+(a scratch clone of commit 895ccfc, not kept as a fault: it is the same
+slip as choppers_stuck one level down), ran through the new bench too:
+`signoff sim signoff/isle_drive.toml chop_noise --corner tt --schematic`,
+2026-12-26 05:47 UTC. The sign run classed no MOS as chopped (21 not
+chopped, 42 of no effect, the schematic's 63), and the copy missed
+chop_flicker at 752 to 793 % and chop_noise at 2.92 to 2.99, where it had
+met chop_noise at 1.013 before the sign run.
+
 ## K2 INP's charge at each CHOP edge
 
 The chop bench in the same `signoff run`: the charge that leaves INP
