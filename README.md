@@ -180,11 +180,11 @@ to 05:02 UTC, commit 77793dd; the macro's rows 1408 s and its five faults
 446 s; another simulation of two processes shared the cores for the first
 8 minutes); the tests take under a minute. The whole of CI, `.ci/run` on a clean clone with an empty
 HOME (packages, the tests, the layout, the model, both configurations and
-`make sim`), took 2179 s (2026-12-26 05:08 to 05:44 UTC, commit 40fcbc2:
+`make sim`), took 1336 s (2026-12-26 05:48 to 06:10 UTC, commit bb60dab:
 278 tests passed, SIGNOFF PASS on both configurations with their six
-planted faults caught, `make sim` met; `make sim` alone in a second fresh
-clone, of commit b211265, which differs only in a test helper, met the
-function rows in 110 s, 05:07 to 05:09 UTC, beside it). The clone had no
+planted faults caught, `make sim` met; 2179 s on commit 40fcbc2 before it,
+05:08 to 05:44 UTC; `make sim` alone in a second fresh clone of bb60dab met
+the function rows in 131 s, 05:48 to 05:50 UTC, beside it). The clone had no
 ../shared beside it, so its lock check printed N/A; in the project the lock
 check of `make signoff` passed (04:31 UTC). One bench
 at one corner while designing: `make bench B=settle C=ss_hot`. Also
