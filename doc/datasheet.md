@@ -27,7 +27,7 @@ Wire resistance below.
 | VDD, VSS | supply | VSS is the substrate |
 | EN | input | enable; low = sleep: all currents cut, OUT and Cc at VSS |
 | CHOP | input | chopper phase, CMOS at VDD level: low = straight, high = crossed; change it only between acquisitions; either level is a valid static state; held straight in sleep |
-| INP | input | non-inverting input, gate only while CHOP is held (sleep too); each CHOP edge draws a charge from it (pin currents below) |
+| INP | input | non-inverting input, gate only while enabled with CHOP held; asleep it is not gate only: the input chopper's off switches leak from INP into FB, which the sleep pull-down holds at VSS through OUT, most when hot on the fast corner; each CHOP edge draws a charge from it (pin currents below) |
 | FB | input | inverting input; tie to OUT at the load (Kelvin sense) |
 | OUT | output | buffered INP into 2 pF; pulled to VSS in sleep |
 
@@ -355,8 +355,8 @@ The pin picture: tools/pins_png.py (`make pictures`) from the GDS.
 | VDD | 255 uA enabled at tt (idd_on), 0.23 uA asleep at ff_hot (idd_off): supply bench, extracted, the isle_drive run above | 2 um of Metal2 on the core's VDD spine |
 | VSS | the same, returned | 2 um of Metal2; M6's current (171 uA at tt, summary bench, schematic) comes to it on a Metal2 line of its own (the star point), so the mirror's source rail carries only stage 1's current; VSS is the substrate |
 | OUT | the load's charge: up to M7's current sourced (171 uA at tt, summary bench, schematic), M6's drain current sunk (its peak not measured) | 1 um of Metal2 |
-| FB | gate only | 0.4 um of Metal2, 0.3 um beside OUT |
-| INP | gate only while CHOP is held; chopped, 5.8 to 17.2 fC out of INP into its source at each CHOP edge, the same sign at both edges, so 6.0 to 16.8 nA on average at 1 M flips/s, in proportion to the flip rate (9.3 to 14.5 nA at tt, the lower figure at INP = 0.3 V; chop bench, the isle_drive run above) | 0.4 um of Metal3 |
+| FB | gate only while enabled; asleep it passes INP's leak on to OUT's pull-down | 0.4 um of Metal2, 0.3 um beside OUT |
+| INP | gate only while enabled with CHOP held; asleep it leaks into FB through the input chopper's off switches, most when hot on the fast corner; chopped, 5.8 to 17.2 fC out of INP into its source at each CHOP edge, the same sign at both edges, so 6.0 to 16.8 nA on average at 1 M flips/s, in proportion to the flip rate (9.3 to 14.5 nA at tt, the lower figure at INP = 0.3 V; chop bench, the isle_drive run above) | 0.4 um of Metal3 |
 | EN, CHOP | gates only | 0.4 um of Metal3, 1.1 um apart |
 
 The supply pins carry about 0.13 mA per um of width; the kit's own
